@@ -1,0 +1,88 @@
+======================
+TX DAC design failures
+======================
+
+1 Failures met in the first whole circuit
+=========================================
+
+Each note gives what failed, its cause and the fix. All were met in ngspice runs at the typical
+corner unless a note says otherwise.
+
+1.1 Bias copies off by the load voltage
+---------------------------------------
+
+I_ref came out 1.0 % low with uncascoded PMOS copies, because the copy drains sat at the
+next stage's 0.74 V against 0.4 V on the loop device. The 1 % settling band was never reached.
+The second stage and both copies were given cascodes with one resistor-biased gate, so every
+upper drain sits at the same voltage whatever the load.
+
+1.2 First-stage offset of the bias op-amp
+-----------------------------------------
+
+A plain NMOS mirror load gave 35 dB of first-stage gain and 1.7 mV of systematic offset at tt,
+estimated at over 1 % of I_ref at ff_1v26_m40C. A low-voltage cascode mirror raised the loop
+gain to 51 dB and brought fb within 0.08 % of vref.
+
+1.3 Input-pair headroom of the bias op-amp at ff
+------------------------------------------------
+
+With the second stage at gm/ID 9, the gm/ID tables put its gate at 0.76 V against a tail node
+of 0.785 V at ff_1v26_m40C, so one input transistor left saturation. The second stage was moved
+to gm/ID 6.5 and the input pair's bodies were tied to avdd.
+
+1.4 Cascode in triode at ss_1v14_85C
+------------------------------------
+
+The first cascode bias put the unit sources 170 mV above Vdsat and left the cascode 46 mV
+below Vdsat at ss_1v14_85C (static probe at code 255). The triode device of the vcas replica
+was widened from 3 um to 5 um, which gives the unit 58 to 89 mV and the cascode 55 to 294 mV
+above Vdsat over the four corners.
+
+1.5 Shared slave clock device corrupted the held output
+-------------------------------------------------------
+
+When the master flipped while the slave held, a clocked device shared by both sides joined gp
+and gn for a moment, so gp fell to 0.95 V and the common node to 0.35 V. Each side was given
+its own clocked device.
+
+1.6 Code-dependent blip from the latch's slave stack
+----------------------------------------------------
+
+With the slave's clocked PMOS at the rail and the data PMOS at the switch gate, each master flip
+shared the data device's charge into the held gate. The whole-circuit run showed a 16 mV output
+blip half a period before each capture edge, in proportion to the number of cells that change.
+The clocked device was moved next to the gate node. Its clock edge now couples the same charge
+into every cell, which moves the output in proportion to the code and adds no distortion; the
+lowest common node in the latch bench went from 0.518 V to 0.522 V.
+
+1.7 Drivers crossing too low
+----------------------------
+
+A 2 um write stack against a 0.3 um keeper crossed at 0.89 V and pulled the common node down
+to 0.34 V. A stronger write stack and a weak 0.15 um by 0.5 um keeper raised the crossing to
+1.11 V.
+
+1.8 Slow clock edges at the latches
+-----------------------------------
+
+The first tree gave 175 ps edges (10 to 90 %) into 11 fF of clock load per latch. The latch's
+clock load was cut to 7.8 fF and the tree re-tapered at a fanout near 3, for 39 ps (20 to 80 %).
+
+1.9 Decoder outputs a period late in d_cosim
+--------------------------------------------
+
+d_cosim delays every output by 1 ns unless told otherwise, which put sel on the latches' capture
+edge. The model card sets the delay to the decoder's clock-to-sel of 0.28 ns.
+
+1.10 Icarus shim hangs on a port wider than 32 bits
+---------------------------------------------------
+
+A 33-bit port hung ngspice, since the shim keeps one 32-bit word per port. The wrapper sends
+sel out through three ports of at most 32 bits, which d_cosim joins into one node list.
+
+1.11 Latency read from a clock blip
+-----------------------------------
+
+The first latency measurement took the first crossing of the step's midpoint after the step's
+edge, and a 16 mV clock blip near mid-scale crossed it at 0.9 ns. The measurement now requires
+the output to be within a quarter step of the earlier code before it looks for the crossing.

@@ -1,0 +1,52 @@
+# =============================================================================================
+# rules.mk: decoder logic builds, benches and power estimate
+# =============================================================================================
+
+BUILD    ?= build
+PYTHON   ?= python3
+IVERILOG ?= iverilog
+VVP      ?= vvp
+
+DECODER_RTL := rtl/txdac_decoder.sv rtl/txdac_cell_map.svh
+
+.PHONY: cellmap cosim logic_bench logic_reset decoder_power
+
+# ---------------------------------------------------------------------------------------------
+# Cell map header
+# ---------------------------------------------------------------------------------------------
+
+rtl/txdac_cell_map.svh: txdac/cellmap.py
+	$(PYTHON) -m txdac.cellmap $@
+
+cellmap: rtl/txdac_cell_map.svh
+
+# ---------------------------------------------------------------------------------------------
+# d_cosim image for ngspice
+# ---------------------------------------------------------------------------------------------
+
+$(BUILD)/txdac_decoder_cosim.vvp: rtl/txdac_decoder_cosim.sv $(DECODER_RTL)
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Irtl -s txdac_decoder_cosim -o $@ rtl/txdac_decoder_cosim.sv rtl/txdac_decoder.sv
+
+cosim: $(BUILD)/txdac_decoder_cosim.vvp
+
+# ---------------------------------------------------------------------------------------------
+# Logic bench and reset test
+# ---------------------------------------------------------------------------------------------
+
+$(BUILD)/logic/tb_txdac_decoder.vvp: rtl/tb_txdac_decoder.sv $(DECODER_RTL)
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Irtl -s tb_txdac_decoder -o $@ rtl/tb_txdac_decoder.sv rtl/txdac_decoder.sv
+
+logic_bench: $(BUILD)/logic/tb_txdac_decoder.vvp
+	$(VVP) -n $<
+
+logic_reset: $(DECODER_RTL)
+	$(PYTHON) -m txdac.logic_reset --build $(BUILD)/logic
+
+# ---------------------------------------------------------------------------------------------
+# Power estimate at 500 MHz
+# ---------------------------------------------------------------------------------------------
+
+decoder_power: $(DECODER_RTL)
+	BUILD=$(BUILD) flow/decoder_power.sh

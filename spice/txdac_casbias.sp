@@ -1,0 +1,40 @@
+* =============================================================================================
+* txdac_casbias.sp: array gate and cascode bias from replicas
+* =============================================================================================
+
+.subckt txdac_casbias iref0 iref1 vbn vcas avdd avss
+
+* ---------------------------------------------------------------------------------------------
+* vbn: replica unary cell, diode-connected at the cascode drain
+* ---------------------------------------------------------------------------------------------
+
+* four unit sources as in the array, so vbn carries the array's Vds
+xu0 sr vbn avss avss sg13_lv_nmos w=12u l=1u ng=2
+xu1 sr vbn avss avss sg13_lv_nmos w=12u l=1u ng=2
+xu2 sr vbn avss avss sg13_lv_nmos w=12u l=1u ng=2
+xu3 sr vbn avss avss sg13_lv_nmos w=12u l=1u ng=2
+* unary cascode copy
+xcr vbn vcas sr avss sg13_lv_nmos w=40u l=0.5u ng=8
+* strap from the copy input to the gate line, estimate
+rw0 iref0 vbn 2
+
+* ---------------------------------------------------------------------------------------------
+* vcas: cascode replica on a triode device
+* ---------------------------------------------------------------------------------------------
+
+* cascode copy at the array's current density, diode-connected
+xcc vcas vcas sc avss sg13_lv_nmos w=40u l=0.5u ng=8
+* triode device: W 5u puts the unit at Vdsat + 58 to 89 mV and the cascode at Vdsat + 55
+* to 294 mV over the four corners (static probe at code 255); gate on vcas tracks overdrive
+xt  sc vcas avss avss sg13_lv_nmos w=5u l=1u ng=1
+* strap from the copy input to the cascode line, estimate
+rw1 iref1 vcas 2
+
+* ---------------------------------------------------------------------------------------------
+* Decoupling
+* ---------------------------------------------------------------------------------------------
+
+* 2 pF each, cap_cmim at about 1.5 fF/um2
+xdbn vbn avss cap_cmim w=37u l=37u
+xdcas vcas avss cap_cmim w=37u l=37u
+.ends

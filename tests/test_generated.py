@@ -1,0 +1,37 @@
+# =============================================================================================
+# test_generated.py: committed generated files match their generators
+# =============================================================================================
+
+from pathlib import Path
+
+from txdac import analognet, arraynet, cellmap, circuit
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_array_netlist_is_current():
+    assert (ROOT / "spice" / "txdac_array.sp").read_text() == arraynet.netlist()
+
+
+def test_analog_netlist_is_current():
+    assert (ROOT / "spice" / "txdac_analog.sp").read_text() == analognet.netlist()
+
+
+def test_cell_map_header_is_current():
+    assert (ROOT / "rtl" / "txdac_cell_map.svh").read_text() == cellmap.render_header()
+
+
+def test_array_has_every_unit_source_as_its_own_instance():
+    text = arraynet.netlist()
+    assert " m=" not in text
+    assert text.count("txdac_array_unary") == 63 + 1
+    assert text.count("txdac_array_dummy") == 36 + 1
+
+
+def test_select_bits_follow_the_map():
+    assert sum(circuit.select_bits(0)) == 0
+    assert sum(circuit.select_bits(255)) == 65
+    bits = circuit.select_bits(4)
+    assert bits.index(1) == cellmap.slots()[0]
+    assert sum(bits) == 1
+    assert circuit.select_bits(3)[63:] == [1, 1]

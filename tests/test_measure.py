@@ -1,0 +1,190 @@
+# =============================================================================================
+# test_measure.py: known answers for the bench measurements
+# =============================================================================================
+
+import math
+
+import numpy
+import pytest
+
+from txdac import measure
+
+PERIOD = measure.PERIOD
+FIRST = 1.0e-9
+DELAY = 3.7e-9
+LSB = measure.LSB_NOMINAL
+
+
+def record_waveform(periods=140, delay=DELAY, start_code=128):
+    codes = measure.sine_record()
+    stop = FIRST + delay + periods * PERIOD
+    time, values = measure.ideal_waveform(codes, FIRST, delay, stop, start_code=start_code)
+    return codes, time, values, stop
+
+
+# ---------------------------------------------------------------------------------------------
+# SFDR
+# ---------------------------------------------------------------------------------------------
+
+def test_ideal_record_with_latency_gives_quantisation_ceiling():
+    codes, time, values, stop = record_waveform()
+    assert measure.sfdr(time, values, stop - 128 * PERIOD) == pytest.approx(58.2, abs=0.05)
+
+
+def test_sampled_record_gives_57_4():
+    spectrum = numpy.abs(numpy.fft.rfft(measure.sine_record()))[1:65] ** 2
+    assert 10 * math.log10(spectrum[12] / numpy.delete(spectrum, 12).max()) == pytest.approx(57.4, abs=0.05)
+
+
+def test_midscale_lead_in_inside_window_reads_about_34():
+    codes, time, values, stop = record_waveform()
+    # window placed as if the latency were absent: 1.5 periods of the mid-scale lead-in fall in
+    figure = measure.sfdr(time, values, FIRST + DELAY - 1.5 * PERIOD)
+    assert 32 < figure < 37
+
+
+def test_second_harmonic_is_read_at_its_size():
+    time = numpy.linspace(0, 256e-9, 256 * 64 + 1)
+    tone = numpy.sin(2 * math.pi * 13 * time / 256e-9) + 0.01 * numpy.sin(2 * math.pi * 26 * time / 256e-9)
+    assert measure.sfdr(time, tone, 0.0) == pytest.approx(40.0, abs=0.1)
+    # a spur at half the level reads 6 dB better; a factor of 2 must show
+    tone = numpy.sin(2 * math.pi * 13 * time / 256e-9) + 0.005 * numpy.sin(2 * math.pi * 26 * time / 256e-9)
+    assert measure.sfdr(time, tone, 0.0) == pytest.approx(46.0, abs=0.1)
+
+
+def test_cut_waveform_fails():
+    codes, time, values, stop = record_waveform()
+    keep = time < stop - 10 * PERIOD
+    with pytest.raises(measure.MeasureError):
+        measure.sfdr(time[keep], values[keep], stop - 128 * PERIOD)
+
+
+def test_garbled_waveform_fails():
+    codes, time, values, stop = record_waveform()
+    values = values.copy()
+    values[100] = numpy.nan
+    with pytest.raises(measure.MeasureError):
+        measure.sfdr(time, values, stop - 128 * PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.sfdr([], [], 0.0)
+
+
+# ---------------------------------------------------------------------------------------------
+# Latency
+# ---------------------------------------------------------------------------------------------
+
+def test_latency_of_ideal_record():
+    codes, time, values, stop = record_waveform()
+    assert measure.latency(time, values, codes, FIRST) == pytest.approx(DELAY, abs=2e-12)
+
+
+def test_latency_of_falling_step_and_blip():
+    codes = [255, 0, 0, 0]
+    time, values = measure.ideal_waveform(codes, FIRST, 2.5e-9, 12e-9, start_code=255)
+    # a blip toward the new code just after the step's edge is not the crossing
+    blip = (time > FIRST + PERIOD + 0.2e-9) & (time < FIRST + PERIOD + 0.3e-9)
+    values = numpy.where(blip, 0.0, values)
+    assert measure.latency(time, values, codes, FIRST) == pytest.approx(2.5e-9, abs=2e-12)
+
+
+def test_latency_needs_a_step_and_a_crossing():
+    time = numpy.linspace(0, 10e-9, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.latency(time, numpy.zeros_like(time), [128, 129, 128], FIRST)
+    with pytest.raises(measure.MeasureError):
+        measure.latency(time, numpy.full_like(time, -0.3), [0, 255], FIRST)
+
+
+# ---------------------------------------------------------------------------------------------
+# Code error
+# ---------------------------------------------------------------------------------------------
+
+def test_code_error_of_a_straight_line_is_zero():
+    codes = measure.function_codes()
+    levels = [(code - 127.5) * LSB for code in codes]
+    assert measure.code_error(codes, levels) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_code_error_reads_a_bow_in_lsb():
+    codes = measure.function_codes()
+    levels = [(code - 127.5) * LSB + 0.3 * LSB * math.sin(math.pi * code / 255) for code in codes]
+    assert measure.code_error(codes, levels) == pytest.approx(0.3, abs=0.01)
+
+
+def test_code_error_fails_on_inverted_output_and_missing_levels():
+    codes = measure.function_codes()
+    with pytest.raises(measure.MeasureError):
+        measure.code_error(codes, [-(code - 127.5) * LSB for code in codes])
+    with pytest.raises(measure.MeasureError):
+        measure.code_error(codes, [0.0] * (len(codes) - 1))
+    with pytest.raises(measure.MeasureError):
+        measure.code_error([1, 2, 3], [0.0, 1.0, 2.0])
+
+
+def test_settled_level_outside_the_run_fails():
+    time = numpy.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_levels_at(time, time, [11e-9])
+
+
+# ---------------------------------------------------------------------------------------------
+# Glitch energy
+# ---------------------------------------------------------------------------------------------
+
+def glitch(area_vs, width=20e-12, step=LSB, sign=1):
+    """A clean step at 1 ns after the capture edge with a triangular glitch of the given area."""
+    time = numpy.linspace(0, 4e-9, 40001)
+    values = numpy.where(time >= 1e-9, step, 0.0)
+    peak = 2 * area_vs / width
+    triangle = numpy.clip(1 - numpy.abs(time - 1.5e-9) / (width / 2), 0, None) * peak * sign
+    return time, values + triangle
+
+
+def test_glitch_energy_of_known_triangle():
+    time, values = glitch(0.5e-12)
+    assert measure.glitch_energy(time, values, [0.5e-9], [0.0], [LSB]) == pytest.approx(0.5e-12, rel=0.02)
+
+
+def test_glitch_energy_counts_both_signs():
+    time, values = glitch(0.5e-12, sign=-1)
+    assert measure.glitch_energy(time, values, [0.5e-9], [0.0], [LSB]) == pytest.approx(0.5e-12, rel=0.02)
+
+
+def test_glitch_energy_picks_the_worse_in_both_orders():
+    small_time, small = glitch(0.2e-12)
+    large_time, large = glitch(0.6e-12)
+    time = numpy.concatenate([small_time, large_time[1:] + 4e-9])
+    values = numpy.concatenate([small, large[1:] - LSB])
+    captures = [0.5e-9, 4.5e-9]
+    first = measure.glitch_energy(time, values, captures, [0.0, -LSB], [LSB, 0.0])
+    second = measure.glitch_energy(time, values, captures[::-1], [-LSB, 0.0], [0.0, LSB])
+    assert first == pytest.approx(0.6e-12, rel=0.02)
+    assert second == pytest.approx(0.6e-12, rel=0.02)
+
+
+def test_glitch_window_past_the_run_fails():
+    time, values = glitch(0.5e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.glitch_energy(time, values, [3.5e-9], [0.0], [LSB])
+
+
+# ---------------------------------------------------------------------------------------------
+# Settling
+# ---------------------------------------------------------------------------------------------
+
+def test_settle_time_of_exponential():
+    time = numpy.linspace(0, 10e-6, 10001)
+    values = 94e-6 * (1 - numpy.exp(-time / 1e-6))
+    assert measure.settle_time(time, values, 94e-6) == pytest.approx(math.log(100) * 1e-6, rel=0.01)
+
+
+def test_waveform_that_never_rises_fails():
+    time = numpy.linspace(0, 10e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, numpy.zeros_like(time), 94e-6)
+
+
+def test_waveform_pinned_high_fails():
+    time = numpy.linspace(0, 10e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, numpy.full_like(time, 2 * 94e-6), 94e-6)

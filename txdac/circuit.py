@@ -1,0 +1,258 @@
+# =============================================================================================
+# circuit.py: whole-circuit decks around txdac_analog and the decoder
+# =============================================================================================
+
+import os
+import shutil
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from txdac import cellmap, spice
+from txdac.analognet import drain
+
+CELLS = 65
+PERIOD = 2.0e-9
+EDGE = 40e-12
+# first rising clock edge at the pin; din changes half a period before each rising edge
+FIRST_EDGE = 1.0e-9
+# clock to sel of the decoder's output register and buffer (typ Liberty, sg13g2_buf_2)
+CLOCK_TO_SEL = 280e-12
+# series resistance of the sel buffer's output stage
+SEL_RESISTANCE = 1000
+VREF = 0.400
+NOMINAL_TRIM = 16
+COSIM = "build/txdac_decoder_cosim.vvp"
+
+
+@dataclass
+class Run:
+    """One whole-circuit transient: codes from t = 0, one code a period."""
+
+    codes: list
+    periods: int
+    trim: int = NOMINAL_TRIM
+    forced: bool = False
+    force_resistance: tuple = (1.0, 2.0)
+    saves: list = field(default_factory=list)
+    step: float = 20e-12
+    supplies: bool = False
+    headroom: bool = False
+    reset_periods: int = 1
+    initial_code: int = 128
+
+    def edge(self, index):
+        """Rising clock edge at the pin that registers code index."""
+        return FIRST_EDGE + (index + self.reset_periods) * PERIOD
+
+    @property
+    def stop(self):
+        return FIRST_EDGE + (self.periods + self.reset_periods) * PERIOD
+
+
+def corner_from_environment():
+    """Corner of a command bench: from the sign-off tool's variables, else the typical corner."""
+    name = os.environ.get("SIGNOFF_CORNER", "tt_1v20_27C")
+    corners = spice.corners()
+    if name not in corners:
+        raise spice.SimulationError(f"unknown corner {name}")
+    corner = dict(corners[name])
+    if os.environ.get("SIGNOFF_VDD"):
+        corner["vdd"] = float(os.environ["SIGNOFF_VDD"])
+    if os.environ.get("SIGNOFF_VDD_DIGITAL"):
+        corner.setdefault("params", {})["vdd_digital"] = float(os.environ["SIGNOFF_VDD_DIGITAL"])
+    return corner
+
+
+def header_text(corner):
+    """The sign-off tool's header where it gave one, so its models and seed are used."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    return Path(path).read_text() if path else spice.header(corner)
+
+
+def netlist_text():
+    """Leaf cells from the sign-off tool's netlist where it gave one, then the parents."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        cells = Path(path).read_text()
+    else:
+        cells = "\n".join((spice.ROOT / "spice" / f"{name}.sp").read_text() for name in LEAF_CELLS)
+    parents = "\n".join((spice.ROOT / "spice" / name).read_text() for name in ("txdac_fsbias.sp", "txdac_analog.sp"))
+    return cells + "\n" + parents
+
+
+LEAF_CELLS = ["txdac_opamp", "txdac_trimres", "txdac_casbias", "txdac_array", "txdac_switch",
+              "txdac_latch", "txdac_clktree", "txdac_load"]
+
+
+def select_bits(code):
+    """sel0 to sel64 for a code: unary slots through the cell map, then the two binary cells."""
+    if not 0 <= code <= 255:
+        raise ValueError(f"code {code} is outside 0 to 255")
+    bits = [0] * CELLS
+    for slot in cellmap.slots()[:code >> 2]:
+        bits[slot] = 1
+    bits[63], bits[64] = code & 1, (code >> 1) & 1
+    return bits
+
+
+def latch_states(code, high):
+    """Initial conditions that put every latch in the state of code, so the operating point
+    starts with valid switch levels instead of undecided latches."""
+    lines = []
+    for index, bit in enumerate(select_bits(code)):
+        on, off = (high, 0) if bit else (0, high)
+        lines.append(f".ic v(xdut.xlatch{index}.m)={on:g} v(xdut.xlatch{index}.mb)={off:g} "
+                     f"v(xdut.gp{index})={on:g} v(xdut.gn{index})={off:g}")
+    return lines
+
+
+def _bits(code, bit):
+    return (code >> bit) & 1
+
+
+def _pwl(levels, high, first_change):
+    """PWL of a logic signal that takes levels[n] from first_change + (n - 1) T, with real edges."""
+    points = [f"0 {high * levels[0]:g}"]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            at = first_change + (index - 1) * PERIOD
+            points += [f"{at:.6e} {high * levels[index - 1]:g}", f"{at + EDGE:.6e} {high * levels[index]:g}"]
+    return " ".join(points)
+
+
+def deck(run, corner, folder):
+    """The deck text; links the decoder image into folder, since ngspice lowers the case of sim_args."""
+    folder = Path(folder)
+    image = spice.ROOT / COSIM
+    if not image.exists():
+        raise spice.SimulationError(f"{image} is missing; run make first")
+    link = folder / "decoder.vvp"
+    link.unlink(missing_ok=True)
+    shutil.copyfile(image, link)
+    digital = corner.get("params", {}).get("vdd_digital", corner["vdd"])
+    codes = [run.codes[0]] * run.reset_periods + [run.codes[index % len(run.codes)] for index in range(run.periods)]
+    stop = run.stop
+
+    lines = ["* txdac whole circuit", header_text(corner), netlist_text(), ""]
+    lines += ["* supplies",
+              "vavdd avdd 0 {vdd}",
+              "vdvdd dvdd 0 {vdd_digital}",
+              ""]
+    lines += ["* clock and reset through 50 ohm",
+              f"vclk clksrc 0 pulse(0 {{vdd_digital}} {FIRST_EDGE - EDGE / 2:.6e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6e} {PERIOD})",
+              "rclk clksrc clk 50",
+              f"vrst rstsrc 0 pwl(0 {{vdd_digital}} 10p {{vdd_digital}} 50p 0 {FIRST_EDGE + (run.reset_periods - 0.5) * PERIOD:.6e} 0 "
+              f"{FIRST_EDGE + (run.reset_periods - 0.5) * PERIOD + EDGE:.6e} {{vdd_digital}})",
+              "rrst rstsrc rst_n 50", ""]
+    lines.append("* code, changing half a period ahead of each rising edge")
+    for bit in range(8):
+        levels = [_bits(code, bit) for code in codes]
+        lines.append(f"vdin{bit} din{bit} 0 pwl({_pwl(levels, digital, FIRST_EDGE - PERIOD / 2 + PERIOD)})")
+    lines.append("")
+    lines += ["* reference from the bandgap through 1 kohm, static trim code",
+              f"vvref vrefsrc 0 {VREF}",
+              "rvref vrefsrc vref 1k"]
+    for bit in range(5):
+        lines.append(f"vtrim{bit} trim{bit} 0 {digital * _bits(run.trim, bit):g}")
+    lines.append("")
+
+    lines += ["* decoder in Icarus",
+              ".model decoder d_cosim simulation=\"ivlng\" sim_args=[\"./decoder.vvp\"]",
+              f"+ delay={CLOCK_TO_SEL:.4g}",
+              ".model bridgein adc_bridge in_low={vdd_digital/2} in_high={vdd_digital/2} rise_delay=1p fall_delay=1p",
+              f".model bridgeout dac_bridge out_low=0 out_high={{vdd_digital}} out_undef={{vdd_digital/2}} t_rise={EDGE} t_fall={EDGE}",
+              "abridgein [rst_n clk din7 din6 din5 din4 din3 din2 din1 din0] "
+              "[drst dclk dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] bridgein",
+              "adecoder [drst dclk dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] [" +
+              " ".join(f"dsel{index}" for index in reversed(range(CELLS))) + "] decoder",
+              "abridgeout [" + " ".join(f"dsel{index}" for index in reversed(range(CELLS))) + "] [" +
+              " ".join(f"selsrc{index}" for index in reversed(range(CELLS))) + "] bridgeout"]
+    lines.append(f"* sel buffer output resistance, {SEL_RESISTANCE} ohm")
+    lines += [f"rsel{index} selsrc{index} sel{index} {SEL_RESISTANCE}" for index in range(CELLS)]
+    lines.append("")
+
+    ports = " ".join(f"sel{index}" for index in range(CELLS))
+    lines += ["* converter",
+              f"xdut {ports} clk vref trim4 trim3 trim2 trim1 trim0 outp outn avdd 0 dvdd 0 txdac_analog", ""]
+    if run.forced:
+        low = corner["vdd"] - 0.150
+        # Four-wire forcing: the source drives its pin through the path resistance and senses at
+        # the pin, so the pin sits at exactly avdd - 150 mV whatever the current.
+        lines += ["* tester force and sense, avdd - 150 mV at each pin",
+                  f"bforcep fp 0 v = {low:g} + 1e4 * ({low:g} - v(outp))",
+                  f"vsensep fp fpx 0",
+                  f"rpathp fpx outp {run.force_resistance[0]:g}",
+                  f"bforcen fn 0 v = {low:g} + 1e4 * ({low:g} - v(outn))",
+                  f"vsensen fn fnx 0",
+                  f"rpathn fnx outn {run.force_resistance[1]:g}", ""]
+    else:
+        lines += ["* pad capacitance", "cpadp outp 0 0.5p", "cpadn outn 0 0.5p", ""]
+
+    lines.append("* latches in the reset code's state at the operating point")
+    lines += latch_states(run.initial_code, digital)
+    lines.append("")
+
+    saves = ["outp", "outn", "clk", "xdut.ck0", *run.saves]
+    if run.headroom:
+        saves += headroom_saves()
+    if run.forced:
+        saves += ["i(vsensep)", "i(vsensen)"]
+    if run.supplies:
+        saves += ["i(vavdd)", "i(vdvdd)"]
+    lines += [".option klu",
+              ".control",
+              "save " + " ".join(saves),
+              f"tran {run.step:.4g} {stop:.6e}",
+              "wrdata wave.txt " + " ".join(_vector(name) for name in saves),
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n", saves, stop
+
+
+def _vector(name):
+    return name if name.startswith(("i(", "@")) else f"v({name})"
+
+
+UNIT = "@n.xdut.xarray.xs00.xu0.nsg13_lv_nmos[vdss]"
+CASCODE = "@n.xdut.xarray.xs00.xc.nsg13_lv_nmos[vdss]"
+
+
+def headroom_saves():
+    """Nodes and device values from which the smallest Vds - Vdsat of the stack is read."""
+    sources = [f"xdut.xarray.xs{row}{column}.s" for row in range(8) for column in range(8) if (row, column) != (3, 3)]
+    return [UNIT, CASCODE, *sources, "xdut.xarray.xs33.s0", "xdut.xarray.xs33.s1",
+            *[f"xdut.d{index}" for index in range(63)], "xdut.dl0", "xdut.dl1"]
+
+
+def headroom(columns):
+    """Smallest Vds - Vdsat over the run of every unit source and cascode, in volts.
+
+    Every unit source has the same gate and so, mismatch aside, the same Vdsat; the unary
+    cascodes likewise. One device of each gives Vdsat over time.
+    """
+    import numpy
+
+    unit = numpy.asarray(columns[UNIT])
+    cascode = numpy.asarray(columns[CASCODE])
+    worst = float("inf")
+    pairs = [(f"xdut.xarray.xs{row}{column}.s", f"xdut.d{slot}") for slot, (row, column) in
+             enumerate((row, column) for row in range(8) for column in range(8) if (row, column) != (3, 3))]
+    pairs += [("xdut.xarray.xs33.s0", "xdut.dl0"), ("xdut.xarray.xs33.s1", "xdut.dl1")]
+    for source, drain in pairs:
+        vs = numpy.asarray(columns[source])
+        vd = numpy.asarray(columns[drain])
+        worst = min(worst, float(numpy.min(vs - unit)), float(numpy.min(vd - vs - cascode)))
+    return worst
+
+
+def simulate(run, corner, folder, minutes=60):
+    """Run the deck in folder and return its waveforms by saved name, and the stop time."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text, saves, stop = deck(run, corner, folder)
+    spice.run(text, folder, "whole", minutes=minutes)
+    columns = spice.read_columns(folder / "wave.txt", saves)
+    columns["time"] = columns.pop("scale")
+    if columns["time"][-1] < stop * (1 - 1e-6):
+        raise spice.SimulationError(f"the transient stopped at {columns['time'][-1]:.4g} s, before {stop:.4g} s")
+    return columns, stop

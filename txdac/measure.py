@@ -1,0 +1,206 @@
+# =============================================================================================
+# measure.py: figures of the whole-circuit benches
+# =============================================================================================
+
+import math
+
+import numpy
+
+PERIOD = 2.0e-9
+# differential output step of one code: 2 x 23.53 uA x 50 ohm
+LSB_NOMINAL = 2 * 6.0e-3 / 255 * 50.0
+MIDSCALE = 127.5
+POINTS_PER_PERIOD = 32
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------------------------------------
+# Records
+# ---------------------------------------------------------------------------------------------
+
+def sine_record(length=128, cycles=13):
+    """Coherent full-scale sine: code(n) = round(127.5 + 127.5 sin(2 pi cycles n / length))."""
+    return [int(math.floor(127.5 + 127.5 * math.sin(2 * math.pi * cycles * n / length) + 0.5)) for n in range(length)]
+
+
+def function_codes():
+    return [0, 255, 1, 2, 3] + list(range(4, 253, 4)) + [127, 128, 127]
+
+
+def glitch_codes():
+    return [127, 128, 127, 128]
+
+
+def _waveform(time, values):
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if time.ndim != 1 or time.size < 2 or time.size != values.size:
+        raise MeasureError("a waveform needs matching time and value arrays of two points or more")
+    if not numpy.all(numpy.isfinite(time)) or not numpy.all(numpy.isfinite(values)):
+        raise MeasureError("the waveform holds a value that is not a number")
+    if numpy.any(numpy.diff(time) < 0):
+        raise MeasureError("the waveform's time runs backwards")
+    return time, values
+
+
+def _sample(time, values, at):
+    at = numpy.asarray(at, dtype=float)
+    if at.size and (at.min() < time[0] or at.max() > time[-1]):
+        raise MeasureError(f"a sample at {at.max() * 1e9:.3f} ns lies outside the run (0 to {time[-1] * 1e9:.3f} ns)")
+    return numpy.interp(at, time, values)
+
+
+# ---------------------------------------------------------------------------------------------
+# Latency
+# ---------------------------------------------------------------------------------------------
+
+def latency(time, values, codes, first_edge, period=PERIOD, lsb=LSB_NOMINAL, least_step=16):
+    """Delay from the clock edge that registers a code to the output's midpoint crossing for it.
+
+    The first step of at least least_step codes is taken. Its midpoint is the nominal
+    differential level halfway between the two codes. The output must first be seen within a
+    quarter step of the earlier code after the step's edge, so a late earlier code or a blip
+    is not taken for it.
+    """
+    time, values = _waveform(time, values)
+    for index in range(1, len(codes)):
+        step = codes[index] - codes[index - 1]
+        if abs(step) >= least_step:
+            break
+    else:
+        raise MeasureError(f"the codes hold no step of {least_step} codes or more")
+    edge = first_edge + index * period
+    start = numpy.searchsorted(time, edge)
+    if start >= time.size:
+        raise MeasureError("the run ends before the latency step is launched")
+    target = (0.5 * (codes[index] + codes[index - 1]) - MIDSCALE) * lsb
+    side = numpy.sign(values[start:] - target) * math.copysign(1, step)
+    earlier = (codes[index - 1] - MIDSCALE) * lsb
+    before = numpy.nonzero(numpy.abs(values[start:] - earlier) < 0.25 * abs(step) * lsb)[0]
+    if before.size == 0:
+        raise MeasureError("the output never settles near the earlier code of the latency step")
+    after = numpy.nonzero(side[before[0]:] > 0)[0]
+    if after.size == 0:
+        raise MeasureError("the output never crosses the midpoint of the latency step")
+    k = start + before[0] + after[0]
+    t0, t1, v0, v1 = time[k - 1], time[k], values[k - 1], values[k]
+    at = t0 + (target - v0) * (t1 - t0) / (v1 - v0) if v1 != v0 else t1
+    return at - edge
+
+
+# ---------------------------------------------------------------------------------------------
+# SFDR
+# ---------------------------------------------------------------------------------------------
+
+def sfdr(time, values, start, periods=128, carrier=13, period=PERIOD, points=POINTS_PER_PERIOD):
+    """SFDR in dBc of the window of `periods` periods from `start`, resampled at `points` per period.
+
+    No window function; carrier in bin `carrier`, spurs from bin 1 to bin periods / 2.
+    """
+    time, values = _waveform(time, values)
+    end = start + periods * period
+    if end > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"the window ends at {end * 1e9:.3f} ns, after the run's end at {time[-1] * 1e9:.3f} ns")
+    if start < time[0]:
+        raise MeasureError("the window starts before the run")
+    at = start + (numpy.arange(periods * points) + 0.5) * period / points
+    spectrum = numpy.abs(numpy.fft.rfft(_sample(time, values, at)))
+    power = spectrum[1:periods // 2 + 1] ** 2
+    signal = power[carrier - 1]
+    spurs = numpy.delete(power, carrier - 1)
+    if signal <= 0 or spurs.max() <= 0:
+        raise MeasureError("the spectrum has no carrier or no spur")
+    return 10 * math.log10(signal / spurs.max())
+
+
+def spectrum_dbc(time, values, start, periods=128, carrier=13, period=PERIOD, points=POINTS_PER_PERIOD):
+    """Bins 1 to periods / 2 in dB against the carrier, for the plot."""
+    time, values = _waveform(time, values)
+    at = start + (numpy.arange(periods * points) + 0.5) * period / points
+    spectrum = numpy.abs(numpy.fft.rfft(_sample(time, values, at)))[1:periods // 2 + 1]
+    return 20 * numpy.log10(numpy.maximum(spectrum, 1e-30) / spectrum[carrier - 1])
+
+
+def ideal_waveform(codes, first_edge, delay, stop, period=PERIOD, lsb=LSB_NOMINAL, start_code=128, step=1e-12):
+    """Zero-order-hold output of a perfect converter: code n appears at first_edge + n T + delay."""
+    time = numpy.arange(0.0, stop + step / 2, step)
+    index = numpy.floor((time - first_edge - delay) / period).astype(int)
+    table = numpy.asarray(codes, dtype=float)
+    values = numpy.where(index < 0, start_code, table[numpy.clip(index, 0, None) % len(codes)])
+    return time, (values - MIDSCALE) * lsb
+
+
+# ---------------------------------------------------------------------------------------------
+# Static error against the endpoint line
+# ---------------------------------------------------------------------------------------------
+
+def settled_levels_at(time, values, at):
+    """Output level at each of the given times, which must lie inside the run."""
+    time, values = _waveform(time, values)
+    return _sample(time, values, at)
+
+
+def code_error(codes, levels):
+    """Worst |error| in LSB against the line through codes 0 and 255."""
+    codes = list(codes)
+    levels = numpy.asarray(levels, dtype=float)
+    if len(codes) != levels.size:
+        raise MeasureError("one level is needed for every code")
+    if 0 not in codes or 255 not in codes:
+        raise MeasureError("the endpoint line needs codes 0 and 255")
+    zero, full = levels[codes.index(0)], levels[codes.index(255)]
+    lsb = (full - zero) / 255
+    if lsb <= 0:
+        raise MeasureError("the output does not rise from code 0 to code 255")
+    line = zero + numpy.asarray(codes) * lsb
+    return float(numpy.max(numpy.abs(levels - line)) / lsb)
+
+
+# ---------------------------------------------------------------------------------------------
+# Glitch energy
+# ---------------------------------------------------------------------------------------------
+
+def glitch_energy(time, values, captures, before, after, period=PERIOD):
+    """Integral of |v - step| over one period from each capture edge; the step jumps from
+    before[i] to after[i] at the first midpoint crossing. Returns the worst, in V s."""
+    time, values = _waveform(time, values)
+    worst = 0.0
+    for capture, low, high in zip(captures, before, after):
+        if capture + period > time[-1] * (1 + 1e-9):
+            raise MeasureError("a glitch window ends after the run")
+        mask = (time >= capture) & (time <= capture + period)
+        t, v = time[mask], values[mask]
+        if t.size < 3:
+            raise MeasureError("a glitch window holds too few points")
+        middle = 0.5 * (low + high)
+        side = numpy.sign(v - middle) == numpy.sign(high - low)
+        if not side.any():
+            raise MeasureError("the output never crosses the midpoint of a glitch step")
+        jump = t[numpy.argmax(side)]
+        step = numpy.where(t < jump, low, high)
+        worst = max(worst, float(numpy.trapezoid(numpy.abs(v - step), t)))
+    return worst
+
+
+# ---------------------------------------------------------------------------------------------
+# Settling of a start-up waveform
+# ---------------------------------------------------------------------------------------------
+
+def settle_time(time, values, target, band=0.01, final_limit=0.05):
+    """Time after which the waveform stays within band of target; fails where the final value
+    misses target by more than final_limit."""
+    time, values = _waveform(time, values)
+    if target == 0:
+        raise MeasureError("the target is zero")
+    final = values[-1]
+    if abs(final - target) > final_limit * abs(target):
+        raise MeasureError(f"the final value {final:.6g} misses the target {target:.6g} by more than {final_limit:.0%}")
+    outside = numpy.nonzero(numpy.abs(values - target) > band * abs(target))[0]
+    if outside.size == 0:
+        return float(time[0])
+    if outside[-1] == time.size - 1:
+        raise MeasureError("the waveform is still outside the band at the end of the run")
+    return float(time[outside[-1] + 1])

@@ -1,0 +1,26 @@
+# =============================================================================================
+# plots.py: datasheet plots
+# =============================================================================================
+
+import numpy
+
+
+def spectrum(dbc, sfdr, corner, path):
+    """Bar plot of bins 1 to 64 against the carrier."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    bins = numpy.arange(1, len(dbc) + 1)
+    figure, axes = pyplot.subplots(figsize=(6.4, 3.2), dpi=100)
+    axes.vlines(bins, -120, numpy.maximum(dbc, -120), color="tab:blue", linewidth=1.5)
+    axes.set_xlim(0, len(dbc) + 1)
+    axes.set_ylim(-100, 5)
+    axes.set_xlabel("bin (3.906 MHz)")
+    axes.set_ylabel("dBc")
+    axes.set_title(f"Output spectrum, bin-13 tone, {corner}: SFDR {sfdr:.1f} dBc", fontsize=10)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
