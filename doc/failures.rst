@@ -86,3 +86,30 @@ sel out through three ports of at most 32 bits, which d_cosim joins into one nod
 The first latency measurement took the first crossing of the step's midpoint after the step's
 edge, and a 16 mV clock blip near mid-scale crossed it at 0.9 ns. The measurement now requires
 the output to be within a quarter step of the earlier code before it looks for the crossing.
+
+1.12 Cascode near triode at ss_1v14_85C during transitions
+-----------------------------------------------------------
+
+The first full run of the function bench found the smallest Vds - Vdsat of the cascodes at
+8.7 mV at ss_1v14_85C, where the common node sat at 0.47 V and dipped about 35 mV at each
+crossing. The static probe had shown 55 mV. The switch was widened from 5 um to 8 um and the
+cascode from 40 um to 56 um, and the vcas replica's triode device resized, which lifts the common
+node by 46 mV and gives the cascode 116 mV in the static probe at that corner.
+
+1.13 Endpoint error from a slow cascode bias
+--------------------------------------------
+
+The function bench read a code error of 0.38 to 0.44 LSB at tt, a straight-line residue with
+codes 0 and 255 off the rest. The full-scale steps at the start of the sequence kicked vcas by
+about 1 mV through the cascodes' gate-drain capacitance, and vcas recovered with a time
+constant of about 24 ns, so the unit sources' Vds was still off when the endpoints were sampled.
+The vcas replica now runs at four times the cell current (iref1 376 uA), which settles the kick
+within about three periods.
+
+1.14 Common-node dip over the limit at ff with the wider switch
+---------------------------------------------------------------
+
+With the 8 um switch the common node dipped 52 mV at ff_1v26_m40C in the latch bench, over the
+50 mV row. A weaker clocked device made it worse (61 mV at 1.5 um), since the rising gate then
+crossed lower. The slave's clocked device went from 2 um to 3 um and its data device from 3 um to
+4 um, which gives 37 mV or less at all four corners with the crossing at 1.07 V or more.

@@ -14,7 +14,7 @@ xu1 sr vbn avss avss sg13_lv_nmos w=12u l=1u ng=2
 xu2 sr vbn avss avss sg13_lv_nmos w=12u l=1u ng=2
 xu3 sr vbn avss avss sg13_lv_nmos w=12u l=1u ng=2
 * unary cascode copy
-xcr vbn vcas sr avss sg13_lv_nmos w=40u l=0.5u ng=8
+xcr vbn vcas sr avss sg13_lv_nmos w=56u l=0.5u ng=8
 * strap from the copy input to the gate line, estimate
 rw0 iref0 vbn 2
 
@@ -22,11 +22,13 @@ rw0 iref0 vbn 2
 * vcas: cascode replica on a triode device
 * ---------------------------------------------------------------------------------------------
 
+* Four times the cell current, so vcas recovers within a few periods from the kick of a
+* full-scale step through the cascodes' gate-drain capacitance (24 ns at one cell current).
 * cascode copy at the array's current density, diode-connected
-xcc vcas vcas sc avss sg13_lv_nmos w=40u l=0.5u ng=8
-* triode device: W 5u puts the unit at Vdsat + 58 to 89 mV and the cascode at Vdsat + 55
-* to 294 mV over the four corners (static probe at code 255); gate on vcas tracks overdrive
-xt  sc vcas avss avss sg13_lv_nmos w=5u l=1u ng=1
+xcc vcas vcas sc avss sg13_lv_nmos w=224u l=0.5u ng=32
+* triode device: W 24u puts the unit at Vdsat + 53 to 83 mV and the cascode at Vdsat + 116
+* to 350 mV over the four corners (static probe at code 255); gate on vcas tracks overdrive
+xt  sc vcas avss avss sg13_lv_nmos w=24u l=1u ng=4
 * strap from the copy input to the cascode line, estimate
 rw1 iref1 vcas 2
 

@@ -69,7 +69,7 @@ cws7   s7     dvss   3f
 * follow the unary slots in raster order with site (3,3) left out; ck63 and ck64 are the
 * binary cells at (3,3). Wire resistances are plain resistors because the sign-off
 * netlister does not accept the kit's Rparasitic.
-* Row driver: about 95 fF of row (nine 7.8 fF ck inputs and the wire) at 40 ps 20-80 % edges.
+* Row driver: about 115 fF of row (nine 10 fF ck inputs and the wire) at 42 ps 20-80 % edges.
 
 * row 0
 xr0n   row0   s0     dvss  dvss  sg13_lv_nmos w=8u    l=0.13u ng=4

@@ -39,8 +39,9 @@ xrz      mid    fb     avss   rppd   w=1u   l=30u
 * copies match xmr whatever the load voltage, even where the upper devices reach triode.
 xmc0     dc0    gate   avdd   avdd   sg13_lv_pmos  w=48u   l=2u    ng=4
 xmcc0    iref0  vcp    dc0    avdd   sg13_lv_pmos  w=100u  l=0.5u  ng=8
-xmc1     dc1    gate   avdd   avdd   sg13_lv_pmos  w=48u   l=2u    ng=4
-xmcc1    iref1  vcp    dc1    avdd   sg13_lv_pmos  w=100u  l=0.5u  ng=8
+* copy 1 is four times wider: iref1 carries 376 uA into the stiffer vcas replica
+xmc1     dc1    gate   avdd   avdd   sg13_lv_pmos  w=192u  l=2u    ng=16
+xmcc1    iref1  vcp    dc1    avdd   sg13_lv_pmos  w=400u  l=0.5u  ng=32
 
 * ---------------------------------------------------------------------------------------------
 * Cascode gate

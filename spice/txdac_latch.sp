@@ -41,12 +41,13 @@ xmm8 mb   m    dvdd dvdd sg13_lv_pmos w=0.4u  l=0.13u ng=1
 * shared the data device's charge into the held gate, a code-dependent blip of 16 mV on the
 * output. At the gate node each ck edge couples the same into every cell, so the output
 * moves linearly with the code instead.
-* ck device 2u, most of the 7.8 fF ck load; the stack gives about 200 uA at 173 uA/um
-* (pmos tt table) against a 31 uA keeper
-xms1 gp   ck   p1   dvdd sg13_lv_pmos w=2u    l=0.13u ng=1
-xms2 p1   mb   dvdd dvdd sg13_lv_pmos w=3u    l=0.13u ng=1
-xms3 gn   ck   p2   dvdd sg13_lv_pmos w=2u    l=0.13u ng=1
-xms4 p2   m    dvdd dvdd sg13_lv_pmos w=3u    l=0.13u ng=1
+* ck device 3u and data device 4u, about 300 uA at 173 uA/um (pmos tt table) against a 31 uA
+* keeper: with the 8u switch this holds the crossing at 1.07 V or more and the common-node dip
+* under 37 mV at all four corners (latch bench); ck load about 10 fF
+xms1 gp   ck   p1   dvdd sg13_lv_pmos w=3u   l=0.13u ng=1
+xms2 p1   mb   dvdd dvdd sg13_lv_pmos w=4u   l=0.13u ng=1
+xms3 gn   ck   p2   dvdd sg13_lv_pmos w=3u   l=0.13u ng=1
+xms4 p2   m    dvdd dvdd sg13_lv_pmos w=4u   l=0.13u ng=1
 
 * keeper: strong pull-up holds the on gate at dvdd
 xms5 gp   gn   dvdd dvdd sg13_lv_pmos w=1u    l=0.13u ng=1

@@ -14,11 +14,12 @@ BINARY_SITE = (3, 3)
 
 # unit source: gm/ID 14.4 tt, 12.0 ss_1v14_85C (L 1u, 1.96 uA/um, nmos tables, Vsb 0, Vds 0.3)
 UNIT = "w=12u l=1u ng=2"
-# unary cascode: 94.1 uA, Vdsat 0.137 tt, 0.158 ss_1v14_85C (L 0.5u, 2.35 uA/um, nmos tables, Vsb 0.2)
-CASCODE = "w=40u l=0.5u ng=8"
+# unary cascode: 94.1 uA, Vdsat 0.130 tt, 0.150 ss_1v14_85C (L 0.5u, 1.68 uA/um, nmos tables,
+# Vsb 0.2); wide for margin at ss_1v14_85C, where the common node sits lowest
+CASCODE = "w=56u l=0.5u ng=8"
 # binary cascodes at the unary cascode's current density
-CASCODE_LSB1 = "w=10u l=0.5u ng=2"
-CASCODE_LSB2 = "w=20u l=0.5u ng=4"
+CASCODE_LSB1 = "w=14u l=0.5u ng=2"
+CASCODE_LSB2 = "w=28u l=0.5u ng=4"
 
 HEADER = """\
 * =============================================================================================
