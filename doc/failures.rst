@@ -96,15 +96,17 @@ crossing. The static probe had shown 55 mV. The switch was widened from 5 um to 
 cascode from 40 um to 56 um, and the vcas replica's triode device resized, which lifts the common
 node by 46 mV and gives the cascode 116 mV in the static probe at that corner.
 
-1.13 Endpoint error from a slow cascode bias
---------------------------------------------
+1.13 Endpoint error from cascode-bias kicks
+-------------------------------------------
 
-The function bench read a code error of 0.38 to 0.44 LSB at tt, a straight-line residue with
-codes 0 and 255 off the rest. The full-scale steps at the start of the sequence kicked vcas by
-about 1 mV through the cascodes' gate-drain capacitance, and vcas recovered with a time
-constant of about 24 ns, so the unit sources' Vds was still off when the endpoints were sampled.
-The vcas replica now runs at four times the cell current (iref1 376 uA), which settles the kick
-within about three periods.
+The function bench read a code error of 0.40 LSB at tt and 0.51 LSB at ss_1v14_85C, with codes
+0 and 255 off the line of the other codes. Each switching cell dips its common node at the
+crossing, and the dip couples into vcas through the cascode's gate-drain capacitance, so the
+full-scale steps at the start of the sequence pulled vcas down 5 mV at ss_1v14_85C. The unit
+sources' Vds followed, and their current fell 0.2 % while the endpoints were sampled. A clocked
+lead-in before the codes changed nothing, which ruled out the operating point. The vcas replica
+now runs at four times the cell current (iref1 376 uA) for a faster recovery, and vcas carries
+about 25 pF of NMOS capacitance beside its 2 pF MIM, which cut the dip to 2 mV.
 
 1.14 Common-node dip over the limit at ff with the wider switch
 ---------------------------------------------------------------

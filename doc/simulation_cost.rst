@@ -30,19 +30,21 @@ simulations, so the times below are wall-clock under load.
    * - 1e-3
      - 58.146
      - 25,445
-     - 9.8
+     - 9.6
    * - 1e-4
      - 58.144
      - 47,606
      - 17.0
    * - 1e-5
-     - RELTOL5_SFDR
-     - RELTOL5_POINTS
-     - RELTOL5_COST
+     - 58.148
+     - 95,968
+     - 33.5
 
-The three settings agree within 0.5 dB, so the sign-off configuration uses reltol 1e-3, the
-loosest setting. The largest spurs sit in bins 33, 5 and 39 at -58.1 to -59.4 dBc, the pattern
-of the record's own quantisation (58.2 dBc for a perfect zero-order hold).
+The three settings agree within 0.005 dB, far inside the 0.5 dB allowed, so the sign-off
+configuration uses reltol 1e-3, the loosest setting, at less than a third of the cost of 1e-5.
+The largest spurs sit in bins 33, 5 and 39 at -58.1 to -59.4 dBc, the pattern of the record's
+own quantisation (58.2 dBc for a perfect zero-order hold). These runs predate the wider switch
+and cascode and the stiffer vcas replica of doc/failures.rst, notes 1.12 to 1.14.
 
 3 Cost of each bench
 ====================

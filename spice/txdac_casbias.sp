@@ -39,4 +39,8 @@ rw1 iref1 vcas 2
 * 2 pF each, cap_cmim at about 1.5 fF/um2
 xdbn vbn avss cap_cmim w=37u l=37u
 xdcas vcas avss cap_cmim w=37u l=37u
+* About 25 pF of thin-oxide NMOS (15 fF/um2, in inversion at vcas). Every switching cell's
+* common-node dip couples into vcas through its cascode's gate-drain capacitance; with 2 pF
+* alone a full-scale step moved vcas 5 mV at ss_1v14_85C and the units' current 0.2 %.
+xdcasmos avss vcas avss avss sg13_lv_nmos w=160u l=10u ng=8
 .ends
