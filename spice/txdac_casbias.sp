@@ -26,9 +26,9 @@ rw0 iref0 vbn 2
 * full-scale step through the cascodes' gate-drain capacitance (24 ns at one cell current).
 * cascode copy at the array's current density, diode-connected
 xcc vcas vcas sc avss sg13_lv_nmos w=224u l=0.5u ng=32
-* triode device: W 24u puts the unit at Vdsat + 53 to 83 mV and the cascode at Vdsat + 116
-* to 350 mV over the four corners (static probe at code 255); gate on vcas tracks overdrive
-xt  sc vcas avss avss sg13_lv_nmos w=24u l=1u ng=4
+* triode device: W 22u puts the unit at Vdsat + 64 to 97 mV and the cascode at Vdsat + 101
+* to 339 mV over the four corners (static probe at code 255); gate on vcas tracks overdrive
+xt  sc vcas avss avss sg13_lv_nmos w=22u l=1u ng=4
 * strap from the copy input to the cascode line, estimate
 rw1 iref1 vcas 2
 
