@@ -8,8 +8,8 @@ TX DAC design review: findings and fixes
 The plan of the converter was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it by arithmetic, with no circuit simulated. The table below
 keeps each finding with its failing case, its severity, the fix and the test or run that covers
-it. Cases 1.10 and 1.11 came from a second reading of the plan and were each checked by a
-simulation of the built circuit.
+it. Cases 1.10 and 1.11 came from a second reading of the plan and were each checked by one
+reading of the whole circuit at tt_1v20_27C, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -44,8 +44,9 @@ simulation of the built circuit.
      - At ss_1v14_m40C the switch's Vgs with body effect leaves 0.42 to 0.49 V below the
        common node, so the cascode has no margin in the first plan.
      - Serious
-     - Unit source L 1u W 12u (12 um2), cascode L 0.5u W 40u, vcas from a triode replica that
-       tracks the unit's overdrive; sizes from gm/ID tables with Vsb at all four corners.
+     - Unit source L 1u W 12u (12 um2), cascode L 0.5u W 56u, switch W 8u, vcas from a triode
+       replica that tracks the unit's overdrive; sizes from gm/ID tables with Vsb at all four
+       corners and a static probe of the stack at code 255.
      - function.headroom_mv at every corner, held by the row stack_headroom (at least 50 mV).
    * - DR-4
      - The kit's rppd adds 35 ohm um of end resistance at each end with -950 ppm/K, which
@@ -80,8 +81,10 @@ simulation of the built circuit.
      - A mid-supply crossing of the switch drive leaves both switches off for about 31 ps and
        pulls the common node down by about 97 mV.
      - Medium
-     - The driver crosses high (1.11 V at tt) with a strong pull-up and a weak keeper.
-     - Bench latch: common_min_v and cross_v; row glitch.
+     - The driver crosses high (1.07 V or more at all four corners, 1.12 V at tt) with a
+       strong pull-up and a weak keeper.
+     - Bench latch: common_min_v, cross_v and common_dip_mv (row switch_pair_overlap, at most
+       50 mV); row glitch.
    * - DR-9
      - A 4 % gradient over the outer site centres gives 1.42 LSB for raster order, not the
        specification's 1.3 LSB.
@@ -93,14 +96,17 @@ simulation of the built circuit.
      - The trim reading ends before the array's gate bias has settled: 256 units put about
        27 pF on vbn, and undecided latches push the units into triode before the first edges.
      - Serious
-     - Held for the plan. Each reading starts from valid latch levels (initial conditions),
-       runs until two successive period averages agree within 0.1 %, and the trim bench reads
-       the final code again after 76 periods (152 ns).
+     - Held. At tt and code 15 a reading from undecided latches read 6.033, 6.015 and
+       6.008 mA in its third to fifth periods, still falling, against 5.986 mA settled. Each
+       reading now starts from valid latch levels (initial conditions at the reset code), runs
+       until two successive period averages agree within 0.1 %, and the trim bench reads the
+       final code again after 76 periods (152 ns).
      - Bench trim (its recheck must agree within 0.1 %); row ifs_trimmed.
    * - 1.11
      - Unequal force-path resistance between tester and pins biases the trim by about 2 % per
        ohm when the pins are forced without sense.
      - Serious
-     - Held for the plan. The trim reading forces both pins four-wire, with sense at outp and
-       outn, through 1 ohm and 2 ohm of unequal path resistance.
+     - Held. At tt and code 15, forcing through 1 ohm and 2 ohm without sense read 5.812 mA
+       against 5.986 mA, 2.9 % low. The trim reading now forces both pins four-wire, with sense
+       at outp and outn, through that unequal path resistance.
      - Bench trim; row ifs_trimmed.

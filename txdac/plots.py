@@ -24,3 +24,21 @@ def spectrum(dbc, sfdr, corner, path):
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
+
+
+def main():
+    """Spectrum plot from the main transient of an sfdr bench run: WAVE CORNER OUT."""
+    import sys
+
+    from txdac import circuit, measure, spice
+
+    wave, corner, out = sys.argv[1:4]
+    columns = spice.read_columns(wave, ["outp", "outn", "clk", "xdut.ck0", "i(vavdd)", "i(vdvdd)"])
+    time = numpy.asarray(columns["scale"])
+    values = numpy.asarray(columns["outn"]) - numpy.asarray(columns["outp"])
+    start = time[-1] - len(measure.sine_record()) * circuit.PERIOD
+    spectrum(measure.spectrum_dbc(time, values, start), measure.sfdr(time, values, start), corner, out)
+
+
+if __name__ == "__main__":
+    main()
