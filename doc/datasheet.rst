@@ -55,7 +55,79 @@ The macro has the pins below. Both supplies run from 1.14 to 1.26 V over -40 to 
 3 Performance
 =============
 
-PERFORMANCE
+The table below gives the specification's rows with the worst figure of the CI run of this
+revision (`signoff run signoff/txdac.toml`), all on the schematic. The whole-circuit benches run
+at the trim code found at their corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Specification
+     - tt_1v20_27C
+     - Worst, corner
+   * - Code error against the endpoint line
+     - 500 MS/s, sampled at 90 % of the period
+     - at most 0.5 LSB
+     - 0.144 LSB
+     - 0.315 LSB, ss_1v14_85C
+   * - Full-scale current after trim
+     - five-step search, code 255
+     - 5.88 to 6.12 mA
+     - 5.986 mA
+     - 6.024 mA, ff_1v26_m40C
+   * - DNL
+     - worst of 20 mismatch samples, schematic array
+     - at most 0.25 LSB
+     - 0.137 LSB
+     -
+   * - INL
+     - worst of 20 mismatch samples, schematic array
+     - at most 0.5 LSB
+     - 0.358 LSB
+     -
+   * - SFDR
+     - bin 13 (50.78 MHz), 128-sample record
+     - at least 50 dBc (tt), 46 dBc
+     - 55.8 dBc
+     - 53.0 dBc, ss_1v14_85C
+   * - Glitch energy
+     - 127 to 128, worse direction
+     - at most 1 pV·s
+     - 0.217 pV·s
+     - 0.380 pV·s, ss_1v14_85C
+   * - Power
+     - full-scale bin-13 tone, 500 MS/s
+     - at most 25 mW
+     - 12.3 mW
+     -
+   * - Bias loop phase margin
+     -
+     - at least 60°
+     - 79.5°
+     - 79.1°, ff_1v26_m40C
+   * - Bias start-up to 1 %
+     - supplies ramped in 1 µs, both orders
+     - at most 5 µs
+     - 2.10 µs
+     - 2.15 µs, ss_1v14_85C
+   * - Stack headroom (Vds - Vdsat)
+     - over the function run
+     - at least 50 mV (design)
+     - 87.6 mV
+     - 55.8 mV, ss_1v14_85C
+   * - Latency
+     - registering edge to output midpoint
+     -
+     - 3.57 ns
+     - 3.79 ns, ss_1v14_85C
+
+Power at tt is 9.57 mW from avdd and dvdd in the transistor run and 2.76 mW for the decoder from
+OpenSTA's report_power on its Yosys netlist (sg13g2_stdcell, typical Liberty) at the record's
+activity. The largest spur at tt is the third harmonic in bin 39 at -55.8 dBc; at ss_1v14_85C it
+is -53.0 dBc. The real-number model, the drawn array and the decoder's flow are not built yet, so
+the model's rows and the logic flow's rows have no figure.
 
 4 Trim
 ======
@@ -68,7 +140,30 @@ reading is a clocked transient from valid latch levels, lengthened until two suc
 averages agree within 0.1 %, and fails unless every switch pair sits at opposite levels. The
 trim bench reads the final code again after 76 periods (152 ns).
 
-TRIM
+The table below gives the code that the search found and the current read again after 76
+periods in the trim bench of the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Current after trim
+   * - tt_1v20_27C
+     - 15
+     - 5.986 mA
+   * - ss_1v14_85C
+     - 24
+     - 6.011 mA
+   * - ss_1v14_m40C
+     - 23
+     - 6.017 mA
+   * - ff_1v26_m40C
+     - 7
+     - 6.024 mA
+
+The trim step at mid-range is 1.28 % at tt and 1.16 % at ss_1v14_85C, and the range runs from
+-20.6 % to +19.0 % of code 16 at tt (bench trim_steps, bias loop alone).
 
 5 Operation
 ===========
@@ -87,4 +182,5 @@ The plot below is the output spectrum of the sfdr bench at tt_1v20_27C.
 
 .. image:: spectrum_tt.png
 
-SPECTRUM_RUN
+The spectrum was drawn by `python3 -m txdac.plots` from the sfdr bench's waveform at tt in the
+CI run (trim code 15), on the schematic.
