@@ -115,3 +115,28 @@ With the 8 um switch the common node dipped 52 mV at ff_1v26_m40C in the latch b
 50 mV row. A weaker clocked device made it worse (61 mV at 1.5 um), since the rising gate then
 crossed lower. The slave's clocked device went from 2 um to 3 um and its data device from 3 um to
 4 um, which gives 37 mV or less at all four corners with the crossing at 1.07 V or more.
+
+2 Failures met in the sign-off configuration
+=============================================
+
+2.1 Pending rows that covered nothing
+-------------------------------------
+
+The first pending list named the stretch rows of the model and items dnl/schematic and
+inl/schematic. In a configuration of kind models a stretch row without a bench gives only a
+note, and no schematic item exists, so those rows covered nothing and would have failed the
+run. They were replaced by rows under keys of the project's own (model, array_layout).
+
+2.2 Deck without avdd refused
+-----------------------------
+
+The CI run refused the row decoder_cosim, because its deck never uses {vdd} while the corners set
+it. The decoder and its bridges run from vdd_digital alone, and the row now says so in its
+reason.
+
+2.3 Planted-fault patch out of date
+-----------------------------------
+
+The patch of the fault lsb2_half_current stopped applying once the array's cascodes were widened,
+since its context lines held the old widths, and the CI run reported the fault as an error. The
+patch was made again from the current array and generator.
