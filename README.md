@@ -92,4 +92,4 @@ The project needs these tools, as installed on the machine:
 
 The one whole CI run of this revision took 56 minutes on this 8-core machine: the first 25 minutes run the function and trim benches at the four corners side by side, and the next 30 the sfdr and glitch benches. That is inside CI's 120-minute limit and over its 30-minute aim; a single sfdr run takes about 27 minutes (doc/simulation_cost.rst). On a machine with 2 cores the same work would take several times as long.
 
-That run ended in `SIGNOFF FAIL` on two items that are mended since: the row decoder_cosim, which needed its reason (above), and the planted fault lsb2_half_current, whose patch no longer applied after the array's cascodes were widened. The patch was made again against the current array and applies; the fault's own rerun inside `signoff run` was not completed after the change, and the whole run was not repeated.
+That run ended in `SIGNOFF FAIL` on two items that are mended since: the row decoder_cosim, which needed its reason (above), and the planted fault lsb2_half_current, whose patch no longer applied after the array's cascodes were widened. The patch was made again against the current array and applies; on a patched clone, `signoff sim ... linearity --samples 3` read a DNL of 1.04 to 1.06 LSB, a miss of the dnl row. The fault's own rerun inside `signoff run` was not completed after the change, and the whole run was not repeated.
