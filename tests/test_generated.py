@@ -35,3 +35,9 @@ def test_select_bits_follow_the_map():
     assert bits.index(1) == cellmap.slots()[0]
     assert sum(bits) == 1
     assert circuit.select_bits(3)[63:] == [1, 1]
+
+
+def test_bias_replicas_use_the_array_devices():
+    text = (ROOT / "spice" / "txdac_casbias.sp").read_text()
+    assert text.count(f"sg13_lv_nmos {arraynet.UNIT}") == 4
+    assert f"xcr vbn vcas sr avss sg13_lv_nmos {arraynet.CASCODE}" in text
