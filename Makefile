@@ -5,12 +5,13 @@
 PYTHON ?= python3
 BUILD  ?= build
 CORNER ?= tt_1v20_27C
+JOBS   ?= 4
 
 include rtl/rules.mk
 
-.PHONY: all tables netlists sim test signoff pending clean
+.PHONY: all tables netlists layout sim test signoff pending crossings clean
 
-all: tables cosim netlists
+all: tables cosim netlists layout
 
 # ---------------------------------------------------------------------------------------------
 # Sizing tables and generated netlists
@@ -29,6 +30,16 @@ spice/txdac_array.sp: txdac/arraynet.py
 spice/txdac_analog.sp: txdac/analognet.py
 	$(PYTHON) -m txdac.analognet --out $@
 
+layout: $(BUILD)/gds/txdac_array.gds $(BUILD)/extracted/txdac_array_reduced.spice
+
+$(BUILD)/gds/txdac_array.gds: txdac/arraylayout.py txdac/arraynet.py
+	$(PYTHON) -m txdac.arraylayout --out $@
+
+# Magic's extraction through signoff, then fingers merged and shorted dummies dropped
+$(BUILD)/extracted/txdac_array_reduced.spice: $(BUILD)/gds/txdac_array.gds txdac/pexreduce.py spice/txdac_array.sp
+	signoff extract signoff/txdac_array.toml txdac_array -D extracted= --to $(BUILD)/extracted/magic --out $(BUILD)/signoff/extract
+	$(PYTHON) -m txdac.pexreduce --input $(BUILD)/extracted/magic/txdac_array.spice --out $@
+
 # ---------------------------------------------------------------------------------------------
 # Main job: SFDR and power at the typical corner, with the spectrum
 # ---------------------------------------------------------------------------------------------
@@ -45,6 +56,10 @@ test: all
 
 signoff: all
 	signoff run signoff/txdac.toml
+
+# block benches at the range crossings, outside CI; writes doc/crossings.rst
+crossings: all
+	$(PYTHON) -m txdac.crossings --jobs $(JOBS) --out $(BUILD)/crossings --doc doc/crossings.rst
 
 pending:
 	cat signoff/pending

@@ -1,4 +1,4 @@
-startup: full-scale bias start-up from supply ramps in both orders
+startup: full-scale bias start-up from supply ramps in both orders, trim codes 0, 16 and 31
 * =============================================================================================
 * startup.sp: bias loop start-up, avdd first and dvdd first
 * =============================================================================================
@@ -6,196 +6,155 @@ startup: full-scale bias start-up from supply ramps in both orders
 .include ../spice/txdac_fsbias.sp
 
 * ---------------------------------------------------------------------------------------------
-* Reference
+* Reference and supplies
 * ---------------------------------------------------------------------------------------------
 
 * bandgap stand-in, settled from t = 0, 1k source resistance to each copy
 vbg      bg     0      0.4
-rbga     bg     vrefa  1k
-rbgb     bg     vrefb  1k
 
-* ---------------------------------------------------------------------------------------------
-* avdd first, dvdd 1 us later
-* ---------------------------------------------------------------------------------------------
-
-* each ramp takes 1 us from 0
+* each ramp takes 1 us from 0; the other supply follows 1 us later
 vavdda   avdda  0      pwl(0 0  1u {vdd})
 vdvdda   dvdda  0      pwl(0 0  1u 0  2u {vdd_digital})
-
-* trim code 16, high bit on dvdd
-xbiasa   vrefa  dvdda  0      0      0      0      irefa0  irefa1  fba  fba  avdda  0  txdac_fsbias
-
-* cascode bias generator and the array's gates; the switches' common nodes are held near
-* their operating level
-vsensea  irefa0 irefa0x 0
-xcasbiasa irefa0x irefa1 vbna vcasa avdda 0 txdac_casbias
-xarraya d0a d1a d2a d3a d4a d5a d6a d7a d8a d9a d10a d11a d12a d13a d14a d15a d16a d17a d18a d19a d20a d21a d22a d23a d24a d25a d26a d27a d28a d29a d30a d31a d32a d33a d34a d35a d36a d37a d38a d39a d40a d41a d42a d43a d44a d45a d46a d47a d48a d49a d50a d51a d52a d53a d54a d55a d56a d57a d58a d59a d60a d61a d62a dl0a dl1a vbna vcasa 0 txdac_array
-rd0a d0a commona 1
-rd1a d1a commona 1
-rd2a d2a commona 1
-rd3a d3a commona 1
-rd4a d4a commona 1
-rd5a d5a commona 1
-rd6a d6a commona 1
-rd7a d7a commona 1
-rd8a d8a commona 1
-rd9a d9a commona 1
-rd10a d10a commona 1
-rd11a d11a commona 1
-rd12a d12a commona 1
-rd13a d13a commona 1
-rd14a d14a commona 1
-rd15a d15a commona 1
-rd16a d16a commona 1
-rd17a d17a commona 1
-rd18a d18a commona 1
-rd19a d19a commona 1
-rd20a d20a commona 1
-rd21a d21a commona 1
-rd22a d22a commona 1
-rd23a d23a commona 1
-rd24a d24a commona 1
-rd25a d25a commona 1
-rd26a d26a commona 1
-rd27a d27a commona 1
-rd28a d28a commona 1
-rd29a d29a commona 1
-rd30a d30a commona 1
-rd31a d31a commona 1
-rd32a d32a commona 1
-rd33a d33a commona 1
-rd34a d34a commona 1
-rd35a d35a commona 1
-rd36a d36a commona 1
-rd37a d37a commona 1
-rd38a d38a commona 1
-rd39a d39a commona 1
-rd40a d40a commona 1
-rd41a d41a commona 1
-rd42a d42a commona 1
-rd43a d43a commona 1
-rd44a d44a commona 1
-rd45a d45a commona 1
-rd46a d46a commona 1
-rd47a d47a commona 1
-rd48a d48a commona 1
-rd49a d49a commona 1
-rd50a d50a commona 1
-rd51a d51a commona 1
-rd52a d52a commona 1
-rd53a d53a commona 1
-rd54a d54a commona 1
-rd55a d55a commona 1
-rd56a d56a commona 1
-rd57a d57a commona 1
-rd58a d58a commona 1
-rd59a d59a commona 1
-rd60a d60a commona 1
-rd61a d61a commona 1
-rd62a d62a commona 1
-rdl0a dl0a commona 1
-rdl1a dl1a commona 1
-vcommona commona 0 0.5
-
-* ---------------------------------------------------------------------------------------------
-* dvdd first, avdd 1 us later
-* ---------------------------------------------------------------------------------------------
-
 vavddb   avddb  0      pwl(0 0  1u 0  2u {vdd})
 vdvddb   dvddb  0      pwl(0 0  1u {vdd_digital})
-
-xbiasb   vrefb  dvddb  0      0      0      0      irefb0  irefb1  fbb  fbb  avddb  0  txdac_fsbias
-
-vsenseb  irefb0 irefb0x 0
-xcasbiasb irefb0x irefb1 vbnb vcasb avddb 0 txdac_casbias
-xarrayb d0b d1b d2b d3b d4b d5b d6b d7b d8b d9b d10b d11b d12b d13b d14b d15b d16b d17b d18b d19b d20b d21b d22b d23b d24b d25b d26b d27b d28b d29b d30b d31b d32b d33b d34b d35b d36b d37b d38b d39b d40b d41b d42b d43b d44b d45b d46b d47b d48b d49b d50b d51b d52b d53b d54b d55b d56b d57b d58b d59b d60b d61b d62b dl0b dl1b vbnb vcasb 0 txdac_array
-rd0b d0b commonb 1
-rd1b d1b commonb 1
-rd2b d2b commonb 1
-rd3b d3b commonb 1
-rd4b d4b commonb 1
-rd5b d5b commonb 1
-rd6b d6b commonb 1
-rd7b d7b commonb 1
-rd8b d8b commonb 1
-rd9b d9b commonb 1
-rd10b d10b commonb 1
-rd11b d11b commonb 1
-rd12b d12b commonb 1
-rd13b d13b commonb 1
-rd14b d14b commonb 1
-rd15b d15b commonb 1
-rd16b d16b commonb 1
-rd17b d17b commonb 1
-rd18b d18b commonb 1
-rd19b d19b commonb 1
-rd20b d20b commonb 1
-rd21b d21b commonb 1
-rd22b d22b commonb 1
-rd23b d23b commonb 1
-rd24b d24b commonb 1
-rd25b d25b commonb 1
-rd26b d26b commonb 1
-rd27b d27b commonb 1
-rd28b d28b commonb 1
-rd29b d29b commonb 1
-rd30b d30b commonb 1
-rd31b d31b commonb 1
-rd32b d32b commonb 1
-rd33b d33b commonb 1
-rd34b d34b commonb 1
-rd35b d35b commonb 1
-rd36b d36b commonb 1
-rd37b d37b commonb 1
-rd38b d38b commonb 1
-rd39b d39b commonb 1
-rd40b d40b commonb 1
-rd41b d41b commonb 1
-rd42b d42b commonb 1
-rd43b d43b commonb 1
-rd44b d44b commonb 1
-rd45b d45b commonb 1
-rd46b d46b commonb 1
-rd47b d47b commonb 1
-rd48b d48b commonb 1
-rd49b d49b commonb 1
-rd50b d50b commonb 1
-rd51b d51b commonb 1
-rd52b d52b commonb 1
-rd53b d53b commonb 1
-rd54b d54b commonb 1
-rd55b d55b commonb 1
-rd56b d56b commonb 1
-rd57b d57b commonb 1
-rd58b d58b commonb 1
-rd59b d59b commonb 1
-rd60b d60b commonb 1
-rd61b d61b commonb 1
-rd62b d62b commonb 1
-rdl0b dl0b commonb 1
-rdl1b dl1b commonb 1
-vcommonb commonb 0 0.5
-
-* ---------------------------------------------------------------------------------------------
-* Target: resistor alone at code 16, top forced at vref, supplies settled
-* ---------------------------------------------------------------------------------------------
-
 vavddt   avddt  0      {vdd}
 vdvddt   dvddt  0      {vdd_digital}
-vtarget  bg     top    0
-xtarget  top    0      dvddt  0      0      0      0      avddt  0      txdac_trimres
+
+* ---------------------------------------------------------------------------------------------
+* Next stage: cascode bias and the array, common nodes held near their operating level
+* ---------------------------------------------------------------------------------------------
+
+.subckt next_stage iref0 iref1 avdd
+xcasbias iref0  iref1  vbn    vcas   avdd   0      txdac_casbias
+xarray   d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39 d40 d41 d42 d43 d44 d45 d46 d47 d48 d49 d50 d51 d52 d53 d54 d55 d56 d57 d58 d59 d60 d61 d62 dl0 dl1 vbn vcas 0 txdac_array
+vcommon  common 0      0.5
+rd0     d0     common 1
+rd1     d1     common 1
+rd2     d2     common 1
+rd3     d3     common 1
+rd4     d4     common 1
+rd5     d5     common 1
+rd6     d6     common 1
+rd7     d7     common 1
+rd8     d8     common 1
+rd9     d9     common 1
+rd10    d10    common 1
+rd11    d11    common 1
+rd12    d12    common 1
+rd13    d13    common 1
+rd14    d14    common 1
+rd15    d15    common 1
+rd16    d16    common 1
+rd17    d17    common 1
+rd18    d18    common 1
+rd19    d19    common 1
+rd20    d20    common 1
+rd21    d21    common 1
+rd22    d22    common 1
+rd23    d23    common 1
+rd24    d24    common 1
+rd25    d25    common 1
+rd26    d26    common 1
+rd27    d27    common 1
+rd28    d28    common 1
+rd29    d29    common 1
+rd30    d30    common 1
+rd31    d31    common 1
+rd32    d32    common 1
+rd33    d33    common 1
+rd34    d34    common 1
+rd35    d35    common 1
+rd36    d36    common 1
+rd37    d37    common 1
+rd38    d38    common 1
+rd39    d39    common 1
+rd40    d40    common 1
+rd41    d41    common 1
+rd42    d42    common 1
+rd43    d43    common 1
+rd44    d44    common 1
+rd45    d45    common 1
+rd46    d46    common 1
+rd47    d47    common 1
+rd48    d48    common 1
+rd49    d49    common 1
+rd50    d50    common 1
+rd51    d51    common 1
+rd52    d52    common 1
+rd53    d53    common 1
+rd54    d54    common 1
+rd55    d55    common 1
+rd56    d56    common 1
+rd57    d57    common 1
+rd58    d58    common 1
+rd59    d59    common 1
+rd60    d60    common 1
+rd61    d61    common 1
+rd62    d62    common 1
+rd63    dl0    common 1
+rd64    dl1    common 1
+.ends
+
+* ---------------------------------------------------------------------------------------------
+* Loops at trim codes 0, 16 and 31, trim pins on dvdd
+* ---------------------------------------------------------------------------------------------
+
+* trim code 0, avdd first
+rbgac0   bg     vrefac0  1k
+xbiasac0 vrefac0  0      0      0      0      0      irefa0c0  irefa1c0  fbac0  fbac0  avdda  0  txdac_fsbias
+vsenseac0 irefa0c0  ia0xc0  0
+xnextac0 ia0xc0  irefa1c0  avdda  next_stage
+
+* trim code 0, dvdd first
+rbgbc0   bg     vrefbc0  1k
+xbiasbc0 vrefbc0  0      0      0      0      0      irefb0c0  irefb1c0  fbbc0  fbbc0  avddb  0  txdac_fsbias
+vsensebc0 irefb0c0  ib0xc0  0
+xnextbc0 ib0xc0  irefb1c0  avddb  next_stage
+
+* trim code 0, resistor alone with settled supplies
+vtargetc0 bg     topc0   0
+xtargetc0 topc0   0      0      0      0      0      0      avddt  0      txdac_trimres
+
+* trim code 16, avdd first
+rbgac16  bg     vrefac16 1k
+xbiasac16 vrefac16 dvdda  0      0      0      0      irefa0c16 irefa1c16 fbac16 fbac16 avdda  0  txdac_fsbias
+vsenseac16 irefa0c16 ia0xc16 0
+xnextac16 ia0xc16 irefa1c16 avdda  next_stage
+
+* trim code 16, dvdd first
+rbgbc16  bg     vrefbc16 1k
+xbiasbc16 vrefbc16 dvddb  0      0      0      0      irefb0c16 irefb1c16 fbbc16 fbbc16 avddb  0  txdac_fsbias
+vsensebc16 irefb0c16 ib0xc16 0
+xnextbc16 ib0xc16 irefb1c16 avddb  next_stage
+
+* trim code 16, resistor alone with settled supplies
+vtargetc16 bg     topc16  0
+xtargetc16 topc16  0      dvddt  0      0      0      0      avddt  0      txdac_trimres
+
+* trim code 31, avdd first
+rbgac31  bg     vrefac31 1k
+xbiasac31 vrefac31 dvdda  dvdda  dvdda  dvdda  dvdda  irefa0c31 irefa1c31 fbac31 fbac31 avdda  0  txdac_fsbias
+vsenseac31 irefa0c31 ia0xc31 0
+xnextac31 ia0xc31 irefa1c31 avdda  next_stage
+
+* trim code 31, dvdd first
+rbgbc31  bg     vrefbc31 1k
+xbiasbc31 vrefbc31 dvddb  dvddb  dvddb  dvddb  dvddb  irefb0c31 irefb1c31 fbbc31 fbbc31 avddb  0  txdac_fsbias
+vsensebc31 irefb0c31 ib0xc31 0
+xnextbc31 ib0xc31 irefb1c31 avddb  next_stage
+
+* trim code 31, resistor alone with settled supplies
+vtargetc31 bg     topc31  0
+xtargetc31 topc31  0      dvddt  dvddt  dvddt  dvddt  dvddt  avddt  0      txdac_trimres
 
 * ---------------------------------------------------------------------------------------------
 * Measurements
 * ---------------------------------------------------------------------------------------------
 
-.control
-save i(vsensea) i(vsenseb) i(vtarget)
-tran 5n 8u 0 10n
-
 * settling is read from these waveforms by txdac/settle.py
-let target_amp = -1
-meas tran target_amp find i(vtarget) at=8u
-wrdata startup.txt i(vsensea) i(vsenseb) i(vtarget)
+.control
+save i(vsenseac0) i(vsensebc0) i(vtargetc0) i(vsenseac16) i(vsensebc16) i(vtargetc16) i(vsenseac31) i(vsensebc31) i(vtargetc31)
+tran 5n 8u 0 10n
+wrdata startup.txt i(vsenseac0) i(vsensebc0) i(vtargetc0) i(vsenseac16) i(vsensebc16) i(vtargetc16) i(vsenseac31) i(vsensebc31) i(vtargetc31)
 .endc
 .end

@@ -110,3 +110,96 @@ reading of the whole circuit at tt_1v20_27C, on the schematic.
        against 5.986 mA, 2.9 % low. The trim reading now forces both pins four-wire, with sense
        at outp and outn, through that unequal path resistance.
      - Bench trim; row ifs_trimmed.
+
+2 Review of the first whole circuit
+===================================
+
+The landed circuit was read as at a design review, and some of its cases were run outside CI
+at tt and at corners that no row names. The table below keeps each case with what the run
+showed, the fix or the reason for none, and the run, row or test that now covers it. Every run
+named here was made on this revision's circuit with `signoff sim` unless the line says
+otherwise. Figures marked schematic come from schematic netlists of every block, and figures
+marked extracted come from the drawn array's reduced extraction (txdac/pexreduce.py).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Id
+     - Case
+     - What the run showed, and the fix
+     - Covered by
+   * - R1
+     - The latch bench clocked its cell with 40 ps edges, faster than the tree's 58 ps, with
+       ideal loads, an ideal vcas and an ideal sink under a 40 um cascode.
+     - The bench now clocks the cell at the far end of tree row 0 through the real
+       txdac_clktree (seven real latches fill the row), with the array's 56 um cascode over
+       four unit sources biased by txdac_casbias from the real txdac_fsbias, and txdac_load
+       with 0.5 pF pads. With the new latch (R7) the common-node dip reads 17.7 to 29.0 mV and
+       the crossing 1.098 to 1.207 V over the four corners (schematic).
+     - Row switch_pair_overlap at every corner; the crossings of doc/crossings.rst.
+   * - R2
+     - Bias stability and start-up were judged at trim code 16 alone, while parts trim to any
+       code from 0 to 31.
+     - bench/bias_loop.sp and bench/startup.sp now hold copies of the loop at codes 0, 16 and
+       31, each with its own reference resistor, next stage and resistor-only target. Every
+       copy prints phase_margin_deg and iref_error_pct, so the rows take the worst code. At tt
+       the margin reads 78.7 to 79.5 degrees and start-up 2.13 us (schematic); at the fast and
+       hot crossing 78.2 degrees.
+     - Rows bias_phase_margin and bias_startup at every corner, over all three codes.
+   * - R3
+     - The stack's headroom depends on a supply split that no locked corner covers.
+     - The function bench prints iref_ratio (iref1 over iref0, 3.994 at tt, 3.877 to 4.095
+       over the run) beside headroom_mv. The function bench was run at the four splits of
+       avdd and dvdd at both slow corners; their figures are in doc/crossings.rst.
+     - doc/crossings.rst (make crossings); row stack_headroom at the locked corners.
+   * - R4
+     - Most of CI's 238 core-minutes were the same trim search run again, and a fixed 20 ps
+       step.
+     - function, sfdr and glitch now find their code from a short reading: an operating
+       point at code 255 with the latches held by initial conditions, released for 200 ps and
+       checked by check_levels (about 20 s a reading). The trim bench keeps the clocked,
+       four-wire production reading and also runs the short search, and fails if the two
+       codes differ. The largest time step is set apart from the print step by a study
+       against reltol 1e-4 and a 10 ps bound (doc/simulation_cost.rst): 100 ps for sfdr and
+       function, 20 ps for glitch. The shorted dummies are out of the array's schematic, and
+       the extraction's 578 dummies and split fingers are reduced to the schematic's 130
+       devices. The estimate is still about 193 core-minutes against the 150 aimed at.
+     - Bench trim (short_code against code); doc/simulation_cost.rst; pending row
+       simulation_cost.
+   * - R5
+     - The unit matches at about 1.6 % against the plan's 1 %, which leaves little of the INL
+       limit at the tail.
+     - The unit stays at 12 um2. A 200-sample run of the linearity bench at tt on the
+       schematic array read INL median 0.209, 90th percentile 0.313, 99th percentile 0.372
+       and largest 0.412 LSB, and DNL 99th percentile 0.155 and largest 0.178 LSB. The worst
+       of each set of 20 ranged from 0.265 to 0.412 LSB INL over the ten sets. The extraction
+       carries capacitance only, so it moves no static figure; the drawn array alone read
+       0.134 LSB DNL over 20 samples (array_dnl, extracted). The 18 % left of the INL limit at
+       the largest of 200 was judged enough against a worst-of-20 row, and a larger unit
+       would have moved the vcas replica and the slow-corner headroom, which hold 5.8 mV of
+       margin.
+     - Rows dnl, inl and array_dnl; the 200-sample run (`signoff sim signoff/txdac.toml
+       linearity --corner tt_1v20_27C --samples 200`, outside CI).
+   * - R6
+     - Minor items.
+     - The clock tree's dummy loads now equal the latch's clock input. The trim bench prints
+       the search's reading of the final code (search_ma) beside the recheck. Each sel line
+       carries 30 fF. Headroom of the binary cascodes uses their own Vdsat. A 100 us supply
+       ramp on the bias blocks settled in 178 us from the ramp start, after both supplies
+       were up (doc/crossings.rst). The tolerance sensitivity was not rerun at 1e-5; the
+       step study compares reltol 1e-3 against a 1e-4 reference with SFDR, code error and
+       glitch energy side by side, on the netlists of the first circuit.
+     - doc/simulation_cost.rst; doc/crossings.rst.
+   * - R7
+     - The clock fed through to the output in proportion to the code: about 4 LSB at code 255
+       and 5.2 pV s at 63 to 64 and 191 to 192, while 127 to 128 cancelled.
+     - The slave now writes two inner nodes, and a driver pulls each switch gate up from the
+       slave and down weakly from the other gate, so the pair still crosses high and the
+       clock's charge reaches the gates only through the driver. One held cell moved the
+       output 977 uV before and 41 uV after (latch bench, tt, schematic); the cell grew from
+       18 to 24 devices and its delay to 170 to 293 ps over the four corners. The glitch
+       bench at tt read 0.64 LSB of feedthrough at codes 0 and 255 and 0.36 pV s at 63 to 64
+       and 191 to 192 (schematic, before the array's extraction). Failure note 1.15.
+     - Rows glitch_63_64, glitch_191_192, clock_feedthrough_0 and clock_feedthrough_255 (at
+       most 2 LSB, which keeps an edge at a held full-scale code near 0.4 pV s).

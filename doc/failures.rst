@@ -116,6 +116,54 @@ With the 8 um switch the common node dipped 52 mV at ff_1v26_m40C in the latch b
 crossed lower. The slave's clocked device went from 2 um to 3 um and its data device from 3 um to
 4 um, which gives 37 mV or less at all four corners with the crossing at 1.07 V or more.
 
+1.15 Clock feedthrough in proportion to the code
+-------------------------------------------------
+
+The whole-circuit runs showed the differential output moving at every clock edge while the code
+held, about -4 LSB at code 255 and little at mid-scale, so the 63-to-64 and 191-to-192 steps
+read 5.2 pV·s. The slave's clocked PMOS devices sat on the switch gates (note 1.6) and kicked
+both gates at each edge, and an on switch passes its gate's kick through the common node into
+its output. The latch bench, clocked from a tree row, read 977 uV of deviation for one held
+cell. The slave now writes two inner nodes, and a driver pulls each switch gate up from the
+slave and down weakly from the other gate, so the pair still crosses high. One held cell now
+reads 41 uV. The cell grew from 18 to 24 devices and its delay from 161 to 222 ps at tt.
+
+1.16 Slow driver behind a PMOS-written slave
+--------------------------------------------
+
+The first slave with a driver was written through clocked PMOS devices on ck. The rising switch
+gate is pulled up by the slave's falling node, which lagged behind a ratioed pull-down, and the
+delay came to 342 ps. The slave is now written low through clocked NMOS devices on a local
+inverted clock, so the falling node leads.
+
+1.17 Master and slave open together
+-----------------------------------
+
+With the master on ck and the slave on the local inverted clock, the master opened at the
+rising edge while the slave stayed transparent for the inverter's delay. A master flip then
+raised the output's deviation at that edge from 43 uV to 51 uV. Both latches now run from the
+inverted clock, with the master written high through clocked PMOS devices, and the flip edges
+read the same as the holds.
+
+1.18 Extracted array three times the schematic's device count
+--------------------------------------------------------------
+
+Magic extracts every finger as a device of its own and brings back the 578 shorted dummies
+that LVS drops, so the array's extraction held 1,598 devices against the schematic's 320
+(130 after the dummies left the schematic). In the whole circuit that would have added about
+1,280 PSP devices to every run. The extraction is now reduced before simulation: fingers that
+share every terminal, width and length become one device with their summed width and
+junctions, and devices with every terminal on one net are dropped, while every capacitor is
+kept (txdac/pexreduce.py). The reduced netlist is the one that both configurations sign off,
+and signoff checks it against the schematic and Magic's capacitance.
+
+1.19 Nodesets alone left the latches undecided
+-----------------------------------------------
+
+The first short trim reading set the latches with nodesets. ngspice fell back to gmin stepping
+and left every latch undecided (gp and gn both at 1.08 V, the current split evenly). The latches
+are now held by initial conditions, released for 200 ps and checked by check_levels.
+
 2 Failures met in the sign-off configuration
 =============================================
 
@@ -140,3 +188,18 @@ reason.
 The patch of the fault lsb2_half_current stopped applying once the array's cascodes were widened,
 since its context lines held the old widths, and the CI run reported the fault as an error. The
 patch was made again from the current array and generator.
+
+2.4 Schematic fault no longer reaching the simulation
+-----------------------------------------------------
+
+Once the array's layout key was set, every bench simulated the extraction of the drawn array,
+so the fault lsb2_half_current, which patched the array's schematic, would no longer have moved
+DNL. It now patches the layout script with the same slip (the 2-LSB cell's second unit left
+unconnected) and rebuilds the layout and its reduced extraction before its row runs.
+
+2.5 Linearity bench lost its drain names
+----------------------------------------
+
+A clean-up of txdac/circuit.py dropped its import of the drain names, which the linearity bench
+still read through it, and the crossing runs failed with an AttributeError at their first
+linearity sample. The bench now takes the names from txdac/analognet.py directly.

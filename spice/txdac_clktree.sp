@@ -90,9 +90,9 @@ cw0c4  ck4    dvss   3f
 cw0c5  ck5    dvss   3f
 cw0c6  ck6    dvss   3f
 cw0c7  ck7    dvss   3f
-* dummy ck load: gates of one latch's clocked devices
-xd0n   dvss   ck3    dvss  dvss  sg13_lv_nmos w=1.6u  l=0.13u ng=1
-xd0p   dvdd   ck3    dvdd  dvdd  sg13_lv_pmos w=4u    l=0.13u ng=1
+* dummy ck load: gates of one latch's ck pin, its local clock inverter
+xd0n   dvss   ck3    dvss  dvss  sg13_lv_nmos w=0.8u  l=0.13u ng=1
+xd0p   dvdd   ck3    dvdd  dvdd  sg13_lv_pmos w=1.6u  l=0.13u ng=1
 
 * row 1
 xr1n   row1   s1     dvss  dvss  sg13_lv_nmos w=8u    l=0.13u ng=4
@@ -113,9 +113,9 @@ cw1c4  ck12   dvss   3f
 cw1c5  ck13   dvss   3f
 cw1c6  ck14   dvss   3f
 cw1c7  ck15   dvss   3f
-* dummy ck load: gates of one latch's clocked devices
-xd1n   dvss   ck11   dvss  dvss  sg13_lv_nmos w=1.6u  l=0.13u ng=1
-xd1p   dvdd   ck11   dvdd  dvdd  sg13_lv_pmos w=4u    l=0.13u ng=1
+* dummy ck load: gates of one latch's ck pin, its local clock inverter
+xd1n   dvss   ck11   dvss  dvss  sg13_lv_nmos w=0.8u  l=0.13u ng=1
+xd1p   dvdd   ck11   dvdd  dvdd  sg13_lv_pmos w=1.6u  l=0.13u ng=1
 
 * row 2
 xr2n   row2   s2     dvss  dvss  sg13_lv_nmos w=8u    l=0.13u ng=4
@@ -136,9 +136,9 @@ cw2c4  ck20   dvss   3f
 cw2c5  ck21   dvss   3f
 cw2c6  ck22   dvss   3f
 cw2c7  ck23   dvss   3f
-* dummy ck load: gates of one latch's clocked devices
-xd2n   dvss   ck19   dvss  dvss  sg13_lv_nmos w=1.6u  l=0.13u ng=1
-xd2p   dvdd   ck19   dvdd  dvdd  sg13_lv_pmos w=4u    l=0.13u ng=1
+* dummy ck load: gates of one latch's ck pin, its local clock inverter
+xd2n   dvss   ck19   dvss  dvss  sg13_lv_nmos w=0.8u  l=0.13u ng=1
+xd2p   dvdd   ck19   dvdd  dvdd  sg13_lv_pmos w=1.6u  l=0.13u ng=1
 
 * row 3
 xr3n   row3   s3     dvss  dvss  sg13_lv_nmos w=8u    l=0.13u ng=4
@@ -181,9 +181,9 @@ cw4c4  ck35   dvss   3f
 cw4c5  ck36   dvss   3f
 cw4c6  ck37   dvss   3f
 cw4c7  ck38   dvss   3f
-* dummy ck load: gates of one latch's clocked devices
-xd4n   dvss   ck34   dvss  dvss  sg13_lv_nmos w=1.6u  l=0.13u ng=1
-xd4p   dvdd   ck34   dvdd  dvdd  sg13_lv_pmos w=4u    l=0.13u ng=1
+* dummy ck load: gates of one latch's ck pin, its local clock inverter
+xd4n   dvss   ck34   dvss  dvss  sg13_lv_nmos w=0.8u  l=0.13u ng=1
+xd4p   dvdd   ck34   dvdd  dvdd  sg13_lv_pmos w=1.6u  l=0.13u ng=1
 
 * row 5
 xr5n   row5   s5     dvss  dvss  sg13_lv_nmos w=8u    l=0.13u ng=4
@@ -204,9 +204,9 @@ cw5c4  ck43   dvss   3f
 cw5c5  ck44   dvss   3f
 cw5c6  ck45   dvss   3f
 cw5c7  ck46   dvss   3f
-* dummy ck load: gates of one latch's clocked devices
-xd5n   dvss   ck42   dvss  dvss  sg13_lv_nmos w=1.6u  l=0.13u ng=1
-xd5p   dvdd   ck42   dvdd  dvdd  sg13_lv_pmos w=4u    l=0.13u ng=1
+* dummy ck load: gates of one latch's ck pin, its local clock inverter
+xd5n   dvss   ck42   dvss  dvss  sg13_lv_nmos w=0.8u  l=0.13u ng=1
+xd5p   dvdd   ck42   dvdd  dvdd  sg13_lv_pmos w=1.6u  l=0.13u ng=1
 
 * row 6
 xr6n   row6   s6     dvss  dvss  sg13_lv_nmos w=8u    l=0.13u ng=4
@@ -227,9 +227,9 @@ cw6c4  ck51   dvss   3f
 cw6c5  ck52   dvss   3f
 cw6c6  ck53   dvss   3f
 cw6c7  ck54   dvss   3f
-* dummy ck load: gates of one latch's clocked devices
-xd6n   dvss   ck50   dvss  dvss  sg13_lv_nmos w=1.6u  l=0.13u ng=1
-xd6p   dvdd   ck50   dvdd  dvdd  sg13_lv_pmos w=4u    l=0.13u ng=1
+* dummy ck load: gates of one latch's ck pin, its local clock inverter
+xd6n   dvss   ck50   dvss  dvss  sg13_lv_nmos w=0.8u  l=0.13u ng=1
+xd6p   dvdd   ck50   dvdd  dvdd  sg13_lv_pmos w=1.6u  l=0.13u ng=1
 
 * row 7
 xr7n   row7   s7     dvss  dvss  sg13_lv_nmos w=8u    l=0.13u ng=4
@@ -250,7 +250,7 @@ cw7c4  ck59   dvss   3f
 cw7c5  ck60   dvss   3f
 cw7c6  ck61   dvss   3f
 cw7c7  ck62   dvss   3f
-* dummy ck load: gates of one latch's clocked devices
-xd7n   dvss   ck58   dvss  dvss  sg13_lv_nmos w=1.6u  l=0.13u ng=1
-xd7p   dvdd   ck58   dvdd  dvdd  sg13_lv_pmos w=4u    l=0.13u ng=1
+* dummy ck load: gates of one latch's ck pin, its local clock inverter
+xd7n   dvss   ck58   dvss  dvss  sg13_lv_nmos w=0.8u  l=0.13u ng=1
+xd7p   dvdd   ck58   dvdd  dvdd  sg13_lv_pmos w=1.6u  l=0.13u ng=1
 .ends

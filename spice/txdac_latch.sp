@@ -5,12 +5,18 @@
 .subckt txdac_latch sel ck gp gn dvdd dvss
 
 * ---------------------------------------------------------------------------------------------
-* Select input
+* Select and clock inputs
 * ---------------------------------------------------------------------------------------------
 
 * minimum inverter, light load on the 1 kOhm sel line
 xmi1 selb sel  dvss dvss sg13_lv_nmos w=0.3u  l=0.13u ng=1
 xmi2 selb sel  dvdd dvdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+
+* Both latches run from ckb alone. A master on ck opened before the slave on ckb had closed.
+* fanout about 1.5 into the four clocked gates, under 33 ps (inv_delay tt table at fanout 2);
+* the ck pin's only load
+xmc1 ckb  ck   dvss dvss sg13_lv_nmos w=0.8u  l=0.13u ng=1
+xmc2 ckb  ck   dvdd dvdd sg13_lv_pmos w=1.6u  l=0.13u ng=1
 
 * ---------------------------------------------------------------------------------------------
 * Master, transparent while ck is high
@@ -18,44 +24,58 @@ xmi2 selb sel  dvdd dvdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
 
 * The clocked device sits next to the latch node, so a sel edge that arrives while ck is
 * still low shares no charge into the held state.
-* ck device 0.8u holds the ck load down; data device 1u, 352 uA/um at Vgs 1.2 V (nmos tt table)
-xmm1 mb   ck   n1   dvss sg13_lv_nmos w=0.8u  l=0.13u ng=1
-xmm2 n1   sel  dvss dvss sg13_lv_nmos w=1u    l=0.13u ng=1
-xmm3 m    ck   n2   dvss sg13_lv_nmos w=0.8u  l=0.13u ng=1
-xmm4 n2   selb dvss dvss sg13_lv_nmos w=1u    l=0.13u ng=1
+* write stack 1u + 1u, about 87 uA (173 uA/um, pmos tt table), twice the cross pull-down;
+* the master has the whole high phase to settle
+xmm1 m    ckb  q1   dvdd sg13_lv_pmos w=1u    l=0.13u ng=1
+xmm2 q1   selb dvdd dvdd sg13_lv_pmos w=1u    l=0.13u ng=1
+xmm3 mb   ckb  q2   dvdd sg13_lv_pmos w=1u    l=0.13u ng=1
+xmm4 q2   sel  dvdd dvdd sg13_lv_pmos w=1u    l=0.13u ng=1
 
-* keeper, 69 uA pull-up (173 uA/um, pmos tt table), under half the write stack
-xmm5 m    mb   dvss dvss sg13_lv_nmos w=0.3u  l=0.13u ng=1
-xmm6 m    mb   dvdd dvdd sg13_lv_pmos w=0.4u  l=0.13u ng=1
-xmm7 mb   m    dvss dvss sg13_lv_nmos w=0.3u  l=0.13u ng=1
-xmm8 mb   m    dvdd dvdd sg13_lv_pmos w=0.4u  l=0.13u ng=1
+* cross pull-down, 42 uA (281 uA/um at L 0.3u, nmos tt table), and keeper; at L 0.13u the
+* written node sat near 0.6 V for 50 ps before the pair regenerated
+xmm5 m    mb   dvss dvss sg13_lv_nmos w=0.15u l=0.3u  ng=1
+xmm6 mb   m    dvss dvss sg13_lv_nmos w=0.15u l=0.3u  ng=1
+xmm7 m    mb   dvdd dvdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+xmm8 mb   m    dvdd dvdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 
 * ---------------------------------------------------------------------------------------------
-* Slave and driver, transparent while ck is low
+* Slave, transparent while ck is low
 * ---------------------------------------------------------------------------------------------
 
-* The slave nodes are the switch gates. A write stack pulls the rising gate up against a
-* weak keeper, and the falling gate lets go only once the rising one is near dvdd, so the
-* pair crosses high and one switch always conducts.
-* The clocked device sits at the gate node. At the rail, a master flip while the slave held
-* shared the data device's charge into the held gate, a code-dependent blip of 16 mV on the
-* output. At the gate node each ck edge couples the same into every cell, so the output
-* moves linearly with the code instead.
-* ck device 3u and data device 4u, about 300 uA at 173 uA/um (pmos tt table) against a 31 uA
-* keeper: with the 8u switch this holds the crossing at 1.07 V or more and the common-node dip
-* under 37 mV at all four corners (latch bench); ck load about 10 fF
-xms1 gp   ck   p1   dvdd sg13_lv_pmos w=3u   l=0.13u ng=1
-xms2 p1   mb   dvdd dvdd sg13_lv_pmos w=4u   l=0.13u ng=1
-xms3 gn   ck   p2   dvdd sg13_lv_pmos w=3u   l=0.13u ng=1
-xms4 p2   m    dvdd dvdd sg13_lv_pmos w=4u   l=0.13u ng=1
+* The slave's nodes t and tb carry only the driver's gates, so the clock's charge stays off
+* the switches. Written low, so the falling node leads and turns on the rising gate's
+* pull-up first. The clocked device sits next to the node: at the rail, a master flip while
+* the slave holds would share charge into the held node.
+* ck device 0.7u: each edge puts its channel charge on t and tb; 0.5u gave 31 uV of
+* feedthrough and 240 ps, 1u 53 uV and 220 ps (latch bench, tt); data device 1.5u
+xms1 tb   ckb  n3   dvss sg13_lv_nmos w=0.7u  l=0.13u ng=1
+xms2 n3   m    dvss dvss sg13_lv_nmos w=1.5u  l=0.13u ng=1
+xms3 t    ckb  n4   dvss sg13_lv_nmos w=0.7u  l=0.13u ng=1
+xms4 n4   mb   dvss dvss sg13_lv_nmos w=1.5u  l=0.13u ng=1
 
-* keeper: strong pull-up holds the on gate at dvdd
-xms5 gp   gn   dvdd dvdd sg13_lv_pmos w=1u    l=0.13u ng=1
-xms7 gn   gp   dvdd dvdd sg13_lv_pmos w=1u    l=0.13u ng=1
+* cross pull-up, 43 uA (173 uA/um, pmos tt table), about a quarter of the write stack
+xms5 t    tb   dvdd dvdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+xms6 tb   t    dvdd dvdd sg13_lv_pmos w=0.25u l=0.13u ng=1
 
-* keeper: weak pull-down, 31 uA (210 uA/um at L 0.5u, nmos tt table), sets the crossing
-xms6 gp   gn   dvss dvss sg13_lv_nmos w=0.15u l=0.5u  ng=1
-xms8 gn   gp   dvss dvss sg13_lv_nmos w=0.15u l=0.5u  ng=1
+* keeper: holds the low node while ck is high; in a trial without it the clock's kick on t
+* and tb reached 135 uV at the output (latch bench)
+xms7 t    tb   dvss dvss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xms8 tb   t    dvss dvss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* ---------------------------------------------------------------------------------------------
+* Switch driver
+* ---------------------------------------------------------------------------------------------
+
+* Each gate is pulled up from the slave and pulled down by the other gate. The falling gate
+* lets go only once t has risen and the rising gate is near dvdd, so the pair crosses high.
+* pull-up 2u, 350 uA (pmos tt table), about 25 ps into the switch gate's 8 fF
+xmd1 gp   tb   dvdd dvdd sg13_lv_pmos w=2u    l=0.13u ng=1
+xmd2 gn   t    dvdd dvdd sg13_lv_pmos w=2u    l=0.13u ng=1
+
+* weak pull-down, 31 uA (210 uA/um at L 0.5u, nmos tt table), sets the crossing; a
+* stronger one fights the rising gate (0.3u at L 0.13u crossed at 1.06 V, 54 mV dip)
+xmd3 gp   gn   dvss dvss sg13_lv_nmos w=0.15u l=0.5u  ng=1
+xmd4 gn   gp   dvss dvss sg13_lv_nmos w=0.15u l=0.5u  ng=1
 
 * strap to the switch pair, estimate
 cwgp gp dvss 1f

@@ -25,7 +25,14 @@ def test_array_has_every_unit_source_as_its_own_instance():
     text = arraynet.netlist()
     assert " m=" not in text
     assert text.count("txdac_array_unary") == 63 + 1
-    assert text.count("txdac_array_dummy") == 36 + 1
+    assert text.count("txdac_array_binary") == 1 + 1
+    assert text.count(f"sg13_lv_nmos {arraynet.UNIT}") == 4 + 3
+
+
+def test_array_schematic_leaves_out_shorted_dummies_and_wire_estimates():
+    text = arraynet.netlist()
+    assert "avss avss avss avss" not in text
+    assert not any(line.lower().startswith("c") for line in text.splitlines())
 
 
 def test_select_bits_follow_the_map():

@@ -168,6 +168,60 @@ def test_glitch_window_past_the_run_fails():
         measure.glitch_energy(time, values, [3.5e-9], [0.0], [LSB])
 
 
+def test_glitch_codes_hold_the_ends_then_pair_each_step_twice():
+    codes = measure.glitch_codes()
+    assert codes[:8] == [0] * 4 + [255] * 4
+    assert codes[8:12] == [127, 128, 127, 128]
+    assert codes[12:] == [63, 64, 63, 64, 191, 192, 191, 192]
+
+
+# ---------------------------------------------------------------------------------------------
+# Clock feedthrough
+# ---------------------------------------------------------------------------------------------
+
+def held(spikes, level=-0.3, width=40e-12):
+    """A level held over 3 ns with triangular spikes, each (time, height)."""
+    time = numpy.linspace(0, 3e-9, 3001)
+    values = numpy.full_like(time, level)
+    for at, height in spikes:
+        values += numpy.clip(1 - numpy.abs(time - at) / (width / 2), 0, None) * height
+    return time, values
+
+
+def test_feedthrough_reads_level_and_peak():
+    time, values = held([(1.0e-9, 0.5 * LSB)])
+    level, peak = measure.feedthrough(time, values, 0.5e-9)
+    assert level == pytest.approx(-0.3, abs=1e-9)
+    assert peak == pytest.approx(0.5 * LSB, rel=0.01)
+    # twice the spike reads twice the peak
+    time, values = held([(1.0e-9, 1.0 * LSB)])
+    assert measure.feedthrough(time, values, 0.5e-9)[1] == pytest.approx(1.0 * LSB, rel=0.01)
+
+
+def test_feedthrough_takes_the_larger_excursion_in_both_orders():
+    time, values = held([(1.0e-9, 0.3 * LSB), (2.0e-9, -0.7 * LSB)])
+    assert measure.feedthrough(time, values, 0.5e-9)[1] == pytest.approx(0.7 * LSB, rel=0.01)
+    time, values = held([(1.0e-9, -0.7 * LSB), (2.0e-9, 0.3 * LSB)])
+    assert measure.feedthrough(time, values, 0.5e-9)[1] == pytest.approx(0.7 * LSB, rel=0.01)
+
+
+def test_feedthrough_sees_only_its_own_period():
+    time, values = held([(0.2e-9, 2.0 * LSB), (1.5e-9, 0.4 * LSB)])
+    assert measure.feedthrough(time, values, 0.5e-9)[1] == pytest.approx(0.4 * LSB, rel=0.01)
+
+
+def test_feedthrough_window_past_the_run_or_garbled_fails():
+    time, values = held([(1.0e-9, 0.5 * LSB)])
+    with pytest.raises(measure.MeasureError):
+        measure.feedthrough(time, values, 1.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.feedthrough(time[::400], values[::400], 0.5e-9)
+    values = values.copy()
+    values[1200] = numpy.nan
+    with pytest.raises(measure.MeasureError):
+        measure.feedthrough(time, values, 0.5e-9)
+
+
 # ---------------------------------------------------------------------------------------------
 # Settling
 # ---------------------------------------------------------------------------------------------

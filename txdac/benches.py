@@ -18,6 +18,13 @@ PERIOD = circuit.PERIOD
 LEAD_IN = 8
 LATENCY_PERIODS = 2
 
+# largest time step of each main transient (doc/simulation_cost.rst)
+BOUND = {
+    "function": 100e-12,
+    "sfdr":     100e-12,
+    "glitch":   20e-12,
+}
+
 
 def _folder(name, corner):
     return Path(os.environ.get("SIGNOFF_DIR") or f"build/bench/{name}/{corner['name']}")
@@ -25,6 +32,10 @@ def _folder(name, corner):
 
 def _differential(columns):
     return numpy.asarray(columns["outn"]) - numpy.asarray(columns["outp"])
+
+
+def _digital(corner):
+    return corner.get("params", {}).get("vdd_digital", corner["vdd"])
 
 
 def falling_edges(time, values, level):
@@ -49,33 +60,54 @@ def captures(run, columns, count, digital):
 
 
 def trimmed(corner, folder):
-    code, readings = trim.find_code(corner, folder / "trim")
+    code, readings = trim.find_code_static(corner, folder / "trim")
     print(f"trim_code = {code}")
     return code
 
 
-def _digital(corner):
-    return corner.get("params", {}).get("vdd_digital", corner["vdd"])
+def show(figures, formats):
+    for name, value in figures.items():
+        print(f"{name} = {value:{formats.get(name, '.4f')}}")
 
 
 # ---------------------------------------------------------------------------------------------
 # Function
 # ---------------------------------------------------------------------------------------------
 
-def function_bench(corner, folder):
-    code = trimmed(corner, folder)
+def function_run(code, bound=BOUND["function"]):
     codes = measure.function_codes()
     held = codes + [codes[-1]] * (LATENCY_PERIODS + 3)
-    run = circuit.Run(codes=held, periods=len(held), trim=code, headroom=True)
-    columns, stop = circuit.simulate(run, corner, folder / "main")
+    return circuit.Run(codes=held, periods=len(held), trim=code, headroom=True, bound=bound)
+
+
+def function_figures(run, columns, corner):
+    codes = measure.function_codes()
     time, values = columns["time"], _differential(columns)
     delay = measure.latency(time, values, codes, run.edge(0))
     capture = captures(run, columns, len(codes), _digital(corner))
     levels = measure.settled_levels_at(time, values, capture + 0.9 * PERIOD)
-    error = measure.code_error(codes, levels)
-    print(f"latency_ns = {delay * 1e9:.4f}")
-    print(f"code_error_lsb = {error:.4f}")
-    print(f"headroom_mv = {circuit.headroom(columns) * 1e3:.2f}")
+    figures = {"latency_ns": delay * 1e9,
+               "code_error_lsb": measure.code_error(codes, levels),
+               "headroom_mv": circuit.headroom(columns) * 1e3}
+    return figures | reference_ratio(columns)
+
+
+def reference_ratio(columns):
+    """iref1 / iref0 of the two copies into txdac_casbias over the run: median, least, most."""
+    copies = [numpy.asarray(columns[name], dtype=float) for name in circuit.IREF]
+    if any(current.size == 0 or not numpy.all(numpy.isfinite(current)) or numpy.min(current) <= 0 for current in copies):
+        raise measure.MeasureError("a reference copy into txdac_casbias is missing or carries no current")
+    ratio = copies[1] / copies[0]
+    return {"iref_ratio": float(numpy.median(ratio)),
+            "iref_ratio_min": float(numpy.min(ratio)),
+            "iref_ratio_max": float(numpy.max(ratio))}
+
+
+def function_bench(corner, folder):
+    code = trimmed(corner, folder)
+    run = function_run(code)
+    columns, stop = circuit.simulate(run, corner, folder / "main")
+    show(function_figures(run, columns, corner), {"headroom_mv": ".2f"})
 
 
 # ---------------------------------------------------------------------------------------------
@@ -92,58 +124,101 @@ def decoder_power(folder):
     return float(found[1])
 
 
-def sfdr_bench(corner, folder, plot=None):
-    code = trimmed(corner, folder)
+def sfdr_run(code, bound=BOUND["sfdr"]):
     record = measure.sine_record()
     periods = LEAD_IN + LATENCY_PERIODS + len(record) + 2
-    run = circuit.Run(codes=record, periods=periods, trim=code, supplies=True)
-    columns, stop = circuit.simulate(run, corner, folder / "main")
+    return circuit.Run(codes=record, periods=periods, trim=code, supplies=True, bound=bound)
+
+
+def sfdr_window(run, columns):
+    """Latency and the start of the last record's window."""
+    record = measure.sine_record()
     time, values = columns["time"], _differential(columns)
     delay = measure.latency(time, values, record, run.edge(0))
-    start = stop - len(record) * PERIOD
+    start = run.stop - len(record) * PERIOD
     if start < run.edge(0) + LEAD_IN * PERIOD + delay:
         raise measure.MeasureError("the window starts inside the lead-in and latency")
-    figure = measure.sfdr(time, values, start)
+    return delay, start
 
-    window = numpy.asarray(time) >= start
+
+def sfdr_figures(run, columns, corner):
+    delay, start = sfdr_window(run, columns)
+    time = numpy.asarray(columns["time"])
+    window = time >= start
     analog = -(numpy.asarray(columns["i(vavdd)"]) * corner["vdd"] + numpy.asarray(columns["i(vdvdd)"]) * _digital(corner))
-    analog_w = float(numpy.trapezoid(analog[window], numpy.asarray(time)[window]) / (stop - start))
-    decoder_w = decoder_power(folder / "decoder") * 1e-3
-    print(f"latency_ns = {delay * 1e9:.4f}")
-    print(f"sfdr_dbc = {figure:.3f}")
-    print(f"analog_mw = {analog_w * 1e3:.3f}")
-    print(f"decoder_mw = {decoder_w * 1e3:.3f}")
-    print(f"power_mw = {(analog_w + decoder_w) * 1e3:.3f}")
+    return {"latency_ns": delay * 1e9,
+            "sfdr_dbc": measure.sfdr(time, _differential(columns), start),
+            "analog_mw": float(numpy.trapezoid(analog[window], time[window]) / (run.stop - start)) * 1e3}
+
+
+def sfdr_bench(corner, folder, plot=None):
+    code = trimmed(corner, folder)
+    run = sfdr_run(code)
+    columns, stop = circuit.simulate(run, corner, folder / "main")
+    figures = sfdr_figures(run, columns, corner)
+    figures["decoder_mw"] = decoder_power(folder / "decoder")
+    figures["power_mw"] = figures["analog_mw"] + figures["decoder_mw"]
+    show(figures, {"sfdr_dbc": ".3f", "analog_mw": ".3f", "decoder_mw": ".3f", "power_mw": ".3f"})
     if plot:
         from txdac import plots
-        plots.spectrum(measure.spectrum_dbc(time, values, start), figure, corner["name"], plot)
+        delay, start = sfdr_window(run, columns)
+        plots.spectrum(measure.spectrum_dbc(columns["time"], _differential(columns), start),
+                       figures["sfdr_dbc"], corner["name"], plot)
 
 
 # ---------------------------------------------------------------------------------------------
-# Glitch
+# Glitch and clock feedthrough
 # ---------------------------------------------------------------------------------------------
 
-def glitch_bench(corner, folder):
-    code = trimmed(corner, folder)
-    lead = [0, 255]
-    codes = lead + measure.glitch_codes()
+def glitch_run(code, bound=BOUND["glitch"]):
+    codes = measure.glitch_codes()
     held = codes + [codes[-1]] * (LATENCY_PERIODS + 2)
-    run = circuit.Run(codes=held, periods=len(held), trim=code, step=5e-12)
-    columns, stop = circuit.simulate(run, corner, folder / "main")
+    return circuit.Run(codes=held, periods=len(held), trim=code, bound=bound)
+
+
+def glitch_figures(run, columns, corner):
+    codes = measure.glitch_codes()
     time, values = columns["time"], _differential(columns)
     delay = measure.latency(time, values, codes, run.edge(0))
     capture = captures(run, columns, len(codes), _digital(corner))
     levels = measure.settled_levels_at(time, values, capture + 0.9 * PERIOD)
-    steps = range(len(lead) + 1, len(codes))
-    rising = [index for index in steps if codes[index] > codes[index - 1]]
-    falling = [index for index in steps if codes[index] < codes[index - 1]]
-    worst = {}
-    for name, chosen in (("up", rising), ("down", falling)):
-        worst[name] = measure.glitch_energy(time, values, capture[chosen], levels[[index - 1 for index in chosen]], levels[chosen])
-    print(f"latency_ns = {delay * 1e9:.4f}")
-    print(f"energy_up_pvs = {worst['up'] * 1e12:.4f}")
-    print(f"energy_down_pvs = {worst['down'] * 1e12:.4f}")
-    print(f"energy_pvs = {max(worst.values()) * 1e12:.4f}")
+    figures = {"latency_ns": delay * 1e9}
+
+    # each pair's three steps inside its own four codes
+    for order, pair in enumerate(measure.GLITCH_PAIRS):
+        first = len(measure.HELD_CODES) * measure.HOLD_PERIODS + 4 * order
+        steps = range(first + 1, first + 4)
+        worst = {}
+        for name, chosen in (("up", [index for index in steps if codes[index] > codes[index - 1]]),
+                             ("down", [index for index in steps if codes[index] < codes[index - 1]])):
+            worst[name] = measure.glitch_energy(time, values, capture[chosen],
+                                                levels[[index - 1 for index in chosen]], levels[chosen]) * 1e12
+        if order == 0:
+            figures["energy_up_pvs"] = worst["up"]
+            figures["energy_down_pvs"] = worst["down"]
+            figures["energy_pvs"] = max(worst.values())
+        else:
+            figures[f"energy_{pair[0]}_{pair[1]}_pvs"] = max(worst.values())
+
+    # Each held code is read in its third period, from a quarter period ahead of its capture
+    # edge, so both tree clock edges fall inside and the code neither changes nor is launched.
+    held = {}
+    for order, code in enumerate(measure.HELD_CODES):
+        index = order * measure.HOLD_PERIODS + 2
+        held[code] = measure.feedthrough(time, values, capture[index] - PERIOD / 4)
+    lsb = (held[255][0] - held[0][0]) / 255
+    if lsb <= 0:
+        raise measure.MeasureError("the output does not rise from code 0 to code 255")
+    for code in measure.HELD_CODES:
+        figures[f"feedthrough_{code}_lsb"] = held[code][1] / lsb
+    return figures
+
+
+def glitch_bench(corner, folder):
+    code = trimmed(corner, folder)
+    run = glitch_run(code)
+    columns, stop = circuit.simulate(run, corner, folder / "main")
+    show(glitch_figures(run, columns, corner), {})
 
 
 # ---------------------------------------------------------------------------------------------
@@ -152,15 +227,27 @@ def glitch_bench(corner, folder):
 
 def trim_bench(corner, folder):
     code, readings = trim.find_code(corner, folder)
+    short, short_readings = trim.find_code_static(corner, folder / "short")
 
     # The final code is read again long after start-up, so a slow gate bias cannot pass.
     current, averages = trim.read_current(corner, folder / "recheck", code, periods=trim.RECHECK_PERIODS, settle=False)
     drift = abs(averages[-1] - averages[-2]) / abs(averages[-1])
     print(f"recheck: code {code}, {current * 1e3:.4f} mA after {len(averages)} periods, last step {drift:.2e}")
+    # code 0 is never read by a search
+    if code in readings:
+        print(f"search: code {code}, {readings[code] * 1e3:.4f} mA clocked, "
+              f"{short_readings[code] * 1e3:.4f} mA short" if code in short_readings else
+              f"search: code {code}, {readings[code] * 1e3:.4f} mA clocked")
     if drift > trim.AGREEMENT:
         raise trim.TrimError(f"the recheck has not settled: {drift:.2e}")
+    if short != code:
+        raise trim.TrimError(f"the short search picks code {short}, the clocked search code {code}")
     print(f"readings = {len(readings)}")
     print(f"code = {code}")
+    print(f"short_code = {short}")
+    if code in readings:
+        print(f"search_ma = {readings[code] * 1e3:.5f}")
+        print(f"short_ma = {short_readings[code] * 1e3:.5f}")
     print(f"ifs_ma = {current * 1e3:.5f}")
 
 

@@ -8,7 +8,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from txdac import cellmap, spice
-from txdac.analognet import drain
 
 CELLS = 65
 PERIOD = 2.0e-9
@@ -19,9 +18,15 @@ FIRST_EDGE = 1.0e-9
 CLOCK_TO_SEL = 280e-12
 # series resistance of the sel buffer's output stage
 SEL_RESISTANCE = 1000
+# sel wire from the decoder's edge to the latch, estimate
+SEL_CAPACITANCE = 30e-15
 VREF = 0.400
 NOMINAL_TRIM = 16
-COSIM = "build/txdac_decoder_cosim.vvp"
+PRINT_STEP = 20e-12
+
+# sources of the decks; a study points these at a frozen copy
+NETLIST_FOLDER = spice.ROOT / "spice"
+COSIM = spice.ROOT / "build" / "txdac_decoder_cosim.vvp"
 
 
 @dataclass
@@ -34,7 +39,8 @@ class Run:
     forced: bool = False
     force_resistance: tuple = (1.0, 2.0)
     saves: list = field(default_factory=list)
-    step: float = 20e-12
+    step: float = PRINT_STEP
+    bound: float = 20e-12
     supplies: bool = False
     headroom: bool = False
     reset_periods: int = 1
@@ -53,9 +59,15 @@ def corner_from_environment():
     """Corner of a command bench: from the sign-off tool's variables, else the typical corner."""
     name = os.environ.get("SIGNOFF_CORNER", "tt_1v20_27C")
     corners = spice.corners()
-    if name not in corners:
+    if name in corners:
+        corner = dict(corners[name])
+    elif os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_PROCESS") and os.environ.get("SIGNOFF_TEMP"):
+        # a corner that the locked file does not name (a crossing run); signoff's header
+        # carries its models, so only its values are needed here
+        corner = {"name": name, "process": os.environ["SIGNOFF_PROCESS"], "temp": float(os.environ["SIGNOFF_TEMP"]),
+                  "vdd": float(os.environ.get("SIGNOFF_VDD", "nan"))}
+    else:
         raise spice.SimulationError(f"unknown corner {name}")
-    corner = dict(corners[name])
     if os.environ.get("SIGNOFF_VDD"):
         corner["vdd"] = float(os.environ["SIGNOFF_VDD"])
     if os.environ.get("SIGNOFF_VDD_DIGITAL"):
@@ -75,14 +87,65 @@ def netlist_text():
     if path:
         cells = Path(path).read_text()
     else:
-        cells = "\n".join((spice.ROOT / "spice" / f"{name}.sp").read_text() for name in LEAF_CELLS)
-    parents = "\n".join((spice.ROOT / "spice" / name).read_text() for name in ("txdac_fsbias.sp", "txdac_analog.sp"))
+        cells = "\n".join((Path(NETLIST_FOLDER) / f"{name}.sp").read_text() for name in LEAF_CELLS)
+    parents = "\n".join((Path(NETLIST_FOLDER) / name).read_text() for name in ("txdac_fsbias.sp", "txdac_analog.sp"))
     return cells + "\n" + parents
 
 
 LEAF_CELLS = ["txdac_opamp", "txdac_trimres", "txdac_casbias", "txdac_array", "txdac_switch",
               "txdac_latch", "txdac_clktree", "txdac_load"]
 
+
+# ---------------------------------------------------------------------------------------------
+# Probes inside the converter
+# ---------------------------------------------------------------------------------------------
+
+# Inner names of the schematic array and bias. An extracted array renames its inner nodes and
+# devices, so every such name is kept here.
+ARRAY = "xdut.xarray"
+BINARY_SITE = "xs33"
+# copies of the reference current into txdac_casbias, through its input straps
+IREF = ["@r.xdut.xcasbias.rw0[i]", "@r.xdut.xcasbias.rw1[i]"]
+
+
+def extracted():
+    """Whether the array in the netlist is the reduced extraction (txdac/pexreduce.py), whose
+    devices are named by their gate, drain and source nets and whose inner nets are flat."""
+    return "xvbn_xs00_s_avss" in netlist_text()
+
+
+def array_probes():
+    """Unit Vdsat, unary cascode Vdsat, binary cascode Vdsat and each cell's source node."""
+    sites = [f"xs{row}{column}" for row in range(8) for column in range(8) if f"xs{row}{column}" != BINARY_SITE]
+    if extracted():
+        unit = f"@n.{ARRAY}.xvbn_xs00_s_avss.nsg13_lv_nmos[vdss]"
+        cascode = f"@n.{ARRAY}.xvcas_d0_xs00_s.nsg13_lv_nmos[vdss]"
+        binary = [f"@n.{ARRAY}.xvcas_dl{bit}_{BINARY_SITE}_s{bit}.nsg13_lv_nmos[vdss]" for bit in range(2)]
+        sources = [f"{ARRAY}.{site}_s" for site in sites] + [f"{ARRAY}.{BINARY_SITE}_s{bit}" for bit in range(2)]
+    else:
+        unit = f"@n.{ARRAY}.xs00.xu0.nsg13_lv_nmos[vdss]"
+        cascode = f"@n.{ARRAY}.xs00.xc.nsg13_lv_nmos[vdss]"
+        binary = [f"@n.{ARRAY}.{BINARY_SITE}.xc{bit}.nsg13_lv_nmos[vdss]" for bit in range(2)]
+        sources = [f"{ARRAY}.{site}.s" for site in sites] + [f"{ARRAY}.{BINARY_SITE}.s{bit}" for bit in range(2)]
+    return unit, cascode, binary, sources
+
+
+def latch_nodes(index):
+    """Master and slave nodes of one latch: m, mb, gp, gn."""
+    return [f"xdut.xlatch{index}.m", f"xdut.xlatch{index}.mb", f"xdut.gp{index}", f"xdut.gn{index}"]
+
+
+def stacks():
+    """Unit-source node, cascode drain and cascode Vdsat vector of every cell, unary then binary."""
+    _, cascode, binary, sources = array_probes()
+    drains = [f"xdut.d{slot}" for slot in range(63)] + [f"xdut.dl{bit}" for bit in range(2)]
+    vdsats = [cascode] * 63 + binary
+    return list(zip(sources, drains, vdsats))
+
+
+# ---------------------------------------------------------------------------------------------
+# Codes and logic levels
+# ---------------------------------------------------------------------------------------------
 
 def select_bits(code):
     """sel0 to sel64 for a code: unary slots through the cell map, then the two binary cells."""
@@ -95,14 +158,14 @@ def select_bits(code):
     return bits
 
 
-def latch_states(code, high):
-    """Initial conditions that put every latch in the state of code, so the operating point
-    starts with valid switch levels instead of undecided latches."""
+def latch_states(code, high, card=".ic"):
+    """Initial conditions (or nodesets) that put every latch in the state of code, so the
+    operating point starts with valid switch levels instead of undecided latches."""
     lines = []
     for index, bit in enumerate(select_bits(code)):
         on, off = (high, 0) if bit else (0, high)
-        lines.append(f".ic v(xdut.xlatch{index}.m)={on:g} v(xdut.xlatch{index}.mb)={off:g} "
-                     f"v(xdut.gp{index})={on:g} v(xdut.gn{index})={off:g}")
+        values = (on, off, on, off)
+        lines.append(card + " " + " ".join(f"v({node})={value:g}" for node, value in zip(latch_nodes(index), values)))
     return lines
 
 
@@ -120,24 +183,72 @@ def _pwl(levels, high, first_change):
     return " ".join(points)
 
 
+def _digital(corner):
+    return corner.get("params", {}).get("vdd_digital", corner["vdd"])
+
+
+# ---------------------------------------------------------------------------------------------
+# Deck pieces
+# ---------------------------------------------------------------------------------------------
+
+def _supplies():
+    return ["* supplies", "vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {vdd_digital}", ""]
+
+
+def _reference(trim, digital):
+    lines = ["* reference from the bandgap through 1 kohm, static trim code",
+             f"vvref vrefsrc 0 {VREF}",
+             "rvref vrefsrc vref 1k"]
+    lines += [f"vtrim{bit} trim{bit} 0 {digital * _bits(trim, bit):g}" for bit in range(5)]
+    return lines + [""]
+
+
+def _converter():
+    ports = " ".join(f"sel{index}" for index in range(CELLS))
+    return ["* converter", f"xdut {ports} clk vref trim4 trim3 trim2 trim1 trim0 outp outn avdd 0 dvdd 0 txdac_analog", ""]
+
+
+def _forced(corner, resistance):
+    low = corner["vdd"] - 0.150
+    # Four-wire forcing: the source drives its pin through the path resistance and senses at
+    # the pin, so the pin sits at exactly avdd - 150 mV whatever the current.
+    return ["* tester force and sense, avdd - 150 mV at each pin",
+            f"bforcep fp 0 v = {low:g} + 1e4 * ({low:g} - v(outp))",
+            "vsensep fp fpx 0",
+            f"rpathp fpx outp {resistance[0]:g}",
+            f"bforcen fn 0 v = {low:g} + 1e4 * ({low:g} - v(outn))",
+            "vsensen fn fnx 0",
+            f"rpathn fnx outn {resistance[1]:g}", ""]
+
+
+def _control(saves, analysis, file):
+    return [".option klu", ".control", "save " + " ".join(saves), analysis,
+            f"wrdata {file} " + " ".join(_vector(name) for name in saves), ".endc", ".end"]
+
+
+def _vector(name):
+    return name if name.startswith(("i(", "@")) else f"v({name})"
+
+
+# ---------------------------------------------------------------------------------------------
+# Clocked transient
+# ---------------------------------------------------------------------------------------------
+
 def deck(run, corner, folder):
-    """The deck text; links the decoder image into folder, since ngspice lowers the case of sim_args."""
+    """The deck text; copies the decoder image into folder, since ngspice lowers the case of sim_args."""
     folder = Path(folder)
-    image = spice.ROOT / COSIM
+    image = Path(COSIM)
     if not image.exists():
         raise spice.SimulationError(f"{image} is missing; run make first")
     link = folder / "decoder.vvp"
     link.unlink(missing_ok=True)
     shutil.copyfile(image, link)
-    digital = corner.get("params", {}).get("vdd_digital", corner["vdd"])
+    digital = _digital(corner)
     codes = [run.codes[0]] * run.reset_periods + [run.codes[index % len(run.codes)] for index in range(run.periods)]
     stop = run.stop
 
     lines = ["* txdac whole circuit", header_text(corner), netlist_text(), ""]
-    lines += ["* supplies",
-              "vavdd avdd 0 {vdd}",
-              "vdvdd dvdd 0 {vdd_digital}",
-              ""]
+    lines += _supplies()
     lines += ["* clock and reset through 50 ohm",
               f"vclk clksrc 0 pulse(0 {{vdd_digital}} {FIRST_EDGE - EDGE / 2:.6e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6e} {PERIOD})",
               "rclk clksrc clk 50",
@@ -149,12 +260,7 @@ def deck(run, corner, folder):
         levels = [_bits(code, bit) for code in codes]
         lines.append(f"vdin{bit} din{bit} 0 pwl({_pwl(levels, digital, FIRST_EDGE - PERIOD / 2 + PERIOD)})")
     lines.append("")
-    lines += ["* reference from the bandgap through 1 kohm, static trim code",
-              f"vvref vrefsrc 0 {VREF}",
-              "rvref vrefsrc vref 1k"]
-    for bit in range(5):
-        lines.append(f"vtrim{bit} trim{bit} 0 {digital * _bits(run.trim, bit):g}")
-    lines.append("")
+    lines += _reference(run.trim, digital)
 
     lines += ["* decoder in Icarus",
               ".model decoder d_cosim simulation=\"ivlng\" sim_args=[\"./decoder.vvp\"]",
@@ -167,24 +273,14 @@ def deck(run, corner, folder):
               " ".join(f"dsel{index}" for index in reversed(range(CELLS))) + "] decoder",
               "abridgeout [" + " ".join(f"dsel{index}" for index in reversed(range(CELLS))) + "] [" +
               " ".join(f"selsrc{index}" for index in reversed(range(CELLS))) + "] bridgeout"]
-    lines.append(f"* sel buffer output resistance, {SEL_RESISTANCE} ohm")
+    lines.append(f"* sel buffer output resistance {SEL_RESISTANCE} ohm, sel wire {SEL_CAPACITANCE * 1e15:g} fF")
     lines += [f"rsel{index} selsrc{index} sel{index} {SEL_RESISTANCE}" for index in range(CELLS)]
+    lines += [f"csel{index} sel{index} 0 {SEL_CAPACITANCE:g}" for index in range(CELLS)]
     lines.append("")
 
-    ports = " ".join(f"sel{index}" for index in range(CELLS))
-    lines += ["* converter",
-              f"xdut {ports} clk vref trim4 trim3 trim2 trim1 trim0 outp outn avdd 0 dvdd 0 txdac_analog", ""]
+    lines += _converter()
     if run.forced:
-        low = corner["vdd"] - 0.150
-        # Four-wire forcing: the source drives its pin through the path resistance and senses at
-        # the pin, so the pin sits at exactly avdd - 150 mV whatever the current.
-        lines += ["* tester force and sense, avdd - 150 mV at each pin",
-                  f"bforcep fp 0 v = {low:g} + 1e4 * ({low:g} - v(outp))",
-                  f"vsensep fp fpx 0",
-                  f"rpathp fpx outp {run.force_resistance[0]:g}",
-                  f"bforcen fn 0 v = {low:g} + 1e4 * ({low:g} - v(outn))",
-                  f"vsensen fn fnx 0",
-                  f"rpathn fnx outn {run.force_resistance[1]:g}", ""]
+        lines += _forced(corner, run.force_resistance)
     else:
         lines += ["* pad capacitance", "cpadp outp 0 0.5p", "cpadn outn 0 0.5p", ""]
 
@@ -199,49 +295,33 @@ def deck(run, corner, folder):
         saves += ["i(vsensep)", "i(vsensen)"]
     if run.supplies:
         saves += ["i(vavdd)", "i(vdvdd)"]
-    lines += [".option klu",
-              ".control",
-              "save " + " ".join(saves),
-              f"tran {run.step:.4g} {stop:.6e}",
-              "wrdata wave.txt " + " ".join(_vector(name) for name in saves),
-              ".endc",
-              ".end"]
+    lines += _control(saves, f"tran {run.step:.4g} {stop:.6e} 0 {run.bound:.4g}", "wave.txt")
     return "\n".join(lines) + "\n", saves, stop
-
-
-def _vector(name):
-    return name if name.startswith(("i(", "@")) else f"v({name})"
-
-
-UNIT = "@n.xdut.xarray.xs00.xu0.nsg13_lv_nmos[vdss]"
-CASCODE = "@n.xdut.xarray.xs00.xc.nsg13_lv_nmos[vdss]"
 
 
 def headroom_saves():
     """Nodes and device values from which the smallest Vds - Vdsat of the stack is read."""
-    sources = [f"xdut.xarray.xs{row}{column}.s" for row in range(8) for column in range(8) if (row, column) != (3, 3)]
-    return [UNIT, CASCODE, *sources, "xdut.xarray.xs33.s0", "xdut.xarray.xs33.s1",
-            *[f"xdut.d{index}" for index in range(63)], "xdut.dl0", "xdut.dl1"]
+    unit, cascode, binary, _ = array_probes()
+    saves = [unit, cascode, *binary, *IREF]
+    for source, drain, _ in stacks():
+        saves += [source, drain]
+    return saves
 
 
 def headroom(columns):
     """Smallest Vds - Vdsat over the run of every unit source and cascode, in volts.
 
-    Every unit source has the same gate and so, mismatch aside, the same Vdsat; the unary
-    cascodes likewise. One device of each gives Vdsat over time.
+    Every unit source has the same gate and size and so, mismatch aside, the same Vdsat, and
+    one device gives it over time. Each cascode size (unary, 1-LSB, 2-LSB) gets its own device.
     """
     import numpy
 
-    unit = numpy.asarray(columns[UNIT])
-    cascode = numpy.asarray(columns[CASCODE])
+    unit = numpy.asarray(columns[array_probes()[0]])
     worst = float("inf")
-    pairs = [(f"xdut.xarray.xs{row}{column}.s", f"xdut.d{slot}") for slot, (row, column) in
-             enumerate((row, column) for row in range(8) for column in range(8) if (row, column) != (3, 3))]
-    pairs += [("xdut.xarray.xs33.s0", "xdut.dl0"), ("xdut.xarray.xs33.s1", "xdut.dl1")]
-    for source, drain in pairs:
+    for source, drain, vdsat in stacks():
         vs = numpy.asarray(columns[source])
         vd = numpy.asarray(columns[drain])
-        worst = min(worst, float(numpy.min(vs - unit)), float(numpy.min(vd - vs - cascode)))
+        worst = min(worst, float(numpy.min(vs - unit)), float(numpy.min(vd - vs - numpy.asarray(columns[vdsat]))))
     return worst
 
 
@@ -256,3 +336,46 @@ def simulate(run, corner, folder, minutes=60):
     if columns["time"][-1] < stop * (1 - 1e-6):
         raise spice.SimulationError(f"the transient stopped at {columns['time'][-1]:.4g} s, before {stop:.4g} s")
     return columns, stop
+
+
+# ---------------------------------------------------------------------------------------------
+# Static reading
+# ---------------------------------------------------------------------------------------------
+
+# An operating point from nodesets alone fell back to gmin stepping and left every latch
+# undecided, so the latch nodes are held by initial conditions at the operating point and
+# released for a short transient with the clock and sel static.
+STATIC_STOP = 200e-12
+
+
+def static_deck(code, trim, corner):
+    """Operating point at a code with sel driven directly and the clock held low, every latch
+    held in the code's state; pins forced four-wire as in the clocked reading."""
+    digital = _digital(corner)
+    lines = ["* txdac whole circuit, operating point", header_text(corner), netlist_text(), ""]
+    lines += _supplies()
+    lines += ["* clock held low through 50 ohm", "vclk clksrc 0 0", "rclk clksrc clk 50", ""]
+    lines.append(f"* sel at code {code}")
+    lines += [f"vsel{index} sel{index} 0 {digital * bit:g}" for index, bit in enumerate(select_bits(code))]
+    lines.append("")
+    lines += _reference(trim, digital)
+    lines += _converter()
+    lines += _forced(corner, (1.0, 2.0))
+    lines.append(f"* latches in the state of code {code}")
+    lines += latch_states(code, digital)
+    lines.append("")
+    saves = ["i(vsensep)", "i(vsensen)", "xdut.ck0"] + [f"xdut.{side}{index}" for side in ("gp", "gn") for index in range(CELLS)]
+    lines += _control(saves, f"tran {PRINT_STEP:.4g} {STATIC_STOP:.4g} 0 {PRINT_STEP:.4g}", "static.txt")
+    return "\n".join(lines) + "\n", saves
+
+
+def operating_point(code, trim, corner, folder, minutes=20):
+    """Waveforms of the static reading by saved name, from the operating point to its end."""
+    folder = Path(folder)
+    text, saves = static_deck(code, trim, corner)
+    spice.run(text, folder, "static", minutes=minutes)
+    columns = spice.read_columns(folder / "static.txt", saves)
+    columns["time"] = columns.pop("scale")
+    if columns["time"][-1] < STATIC_STOP * (1 - 1e-6):
+        raise spice.SimulationError(f"{folder}: the static reading stopped at {columns['time'][-1]:.4g} s")
+    return columns

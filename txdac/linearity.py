@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy
 
 from txdac import circuit, spice
+from txdac.analognet import drain
 
 CELLS = circuit.CELLS
 LOAD = 50.0
@@ -80,10 +81,10 @@ def deck(corner):
              "vtrim4 trim4 0 {vdd_digital}",
              "xfsbias vref trim4 0 0 0 0 iref0 iref1 fb fb avdd 0 txdac_fsbias",
              "xcasbias iref0 iref1 vbn vcas avdd 0 txdac_casbias",
-             "xarray " + " ".join(circuit.drain(index) for index in range(CELLS)) + " vbn vcas 0 txdac_array",
+             "xarray " + " ".join(drain(index) for index in range(CELLS)) + " vbn vcas 0 txdac_array",
              "vbus bus 0 {vdd}"]
     for index in range(CELLS):
-        lines.append(f"xswitch{index} {circuit.drain(index)} dvdd 0 out{index} spare{index} 0 txdac_switch")
+        lines.append(f"xswitch{index} {drain(index)} dvdd 0 out{index} spare{index} 0 txdac_switch")
         lines.append(f"vcell{index} bus out{index} 0")
         lines.append(f"rspare{index} spare{index} avdd 50")
     low = corner["vdd"] - SWING

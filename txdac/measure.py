@@ -30,8 +30,18 @@ def function_codes():
     return [0, 255, 1, 2, 3] + list(range(4, 253, 4)) + [127, 128, 127]
 
 
+# code pairs of the glitch run, 127 to 128 first; codes held for the clock feedthrough
+GLITCH_PAIRS = [(127, 128), (63, 64), (191, 192)]
+HELD_CODES = [0, 255]
+HOLD_PERIODS = 4
+
+
 def glitch_codes():
-    return [127, 128, 127, 128]
+    """Codes 0 and 255 held, then each pair twice: 0 0 0 0 255 255 255 255 127 128 127 128 ..."""
+    codes = [code for code in HELD_CODES for _ in range(HOLD_PERIODS)]
+    for low, high in GLITCH_PAIRS:
+        codes += [low, high, low, high]
+    return codes
 
 
 def _waveform(time, values):
@@ -183,6 +193,26 @@ def glitch_energy(time, values, captures, before, after, period=PERIOD):
         step = numpy.where(t < jump, low, high)
         worst = max(worst, float(numpy.trapezoid(numpy.abs(v - step), t)))
     return worst
+
+
+# ---------------------------------------------------------------------------------------------
+# Clock feedthrough
+# ---------------------------------------------------------------------------------------------
+
+def feedthrough(time, values, start, period=PERIOD, least_points=20):
+    """Settled level and peak deviation from it over one period from start, in volts.
+
+    The settled level is the median of the window, so a short excursion does not move it.
+    """
+    time, values = _waveform(time, values)
+    if start < time[0] or start + period > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"the feedthrough window at {start * 1e9:.3f} ns lies outside the run")
+    mask = (time >= start) & (time <= start + period)
+    if mask.sum() < least_points:
+        raise MeasureError(f"the feedthrough window holds {mask.sum()} points, fewer than {least_points}")
+    window = values[mask]
+    level = float(numpy.median(window))
+    return level, float(numpy.max(numpy.abs(window - level)))
 
 
 # ---------------------------------------------------------------------------------------------

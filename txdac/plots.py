@@ -19,7 +19,7 @@ def spectrum(dbc, sfdr, corner, path):
     axes.set_ylim(-100, 5)
     axes.set_xlabel("bin (3.906 MHz)")
     axes.set_ylabel("dBc")
-    axes.set_title(f"Output spectrum, bin-13 tone, {corner}: SFDR {sfdr:.1f} dBc", fontsize=10)
+    axes.set_title(f"Output spectrum, bin-13 tone, {corner}, schematic: SFDR {sfdr:.1f} dBc", fontsize=10)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path)

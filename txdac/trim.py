@@ -103,3 +103,26 @@ def find_code(corner, folder):
         return current
 
     return search(read)
+
+
+# ---------------------------------------------------------------------------------------------
+# Short reading from an operating point
+# ---------------------------------------------------------------------------------------------
+
+def static_current(corner, folder, code):
+    """Differential current at code 255 with both pins forced to avdd - 150 mV, from an
+    operating point with every latch held in its state; fails unless every latch holds."""
+    digital = corner.get("params", {}).get("vdd_digital", corner["vdd"])
+    columns = circuit.operating_point(255, code, corner, folder)
+    check_levels(columns, digital)
+    return columns["i(vsensep)"][-1] - columns["i(vsensen)"][-1]
+
+
+def find_code_static(corner, folder):
+    """The search on short readings, for benches that need only the code at their corner."""
+    def read(code):
+        current = static_current(corner, Path(folder) / f"static{code}", code)
+        print(f"short reading: code {code:2d}, {current * 1e3:.4f} mA", flush=True)
+        return current
+
+    return search(read)
