@@ -195,7 +195,11 @@ patch was made again from the current array and generator.
 Once the array's layout key was set, every bench simulated the extraction of the drawn array,
 so the fault lsb2_half_current, which patched the array's schematic, would no longer have moved
 DNL. It now patches the layout script with the same slip (the 2-LSB cell's second unit left
-unconnected) and rebuilds the layout and its reduced extraction before its row runs.
+unconnected). A try that rebuilt the reduced extraction under the fault and aimed it at the dnl
+row failed, because signoff writes no extraction of a layout that does not match its
+schematic, so the fault sits in the array's configuration and is caught by LVS. The circuit
+fault of the converter's configuration is now trim1_branch_length, a trim branch drawn at the
+next branch's length, which moves trim_step to 2.3 to 2.6 % at the four corners.
 
 2.5 Linearity bench lost its drain names
 ----------------------------------------
