@@ -12,9 +12,11 @@ five-step search on the differential output current at code 255. The six MSBs dr
 cells and the two LSBs two binary cells, placed in an 8 × 8 array of cascoded NMOS sources
 inside a dummy ring. Unary cells turn on in mirrored pairs (centro-symmetric switching).
 
-Every figure in this document comes from the schematic: transistor-level ngspice runs of every
-analog block with estimated wire loads and the kit's junction areas, with the decoder in Icarus
-through d_cosim. No block is drawn or extracted yet. Each table names the run that made it.
+Every figure in this document comes from transistor-level ngspice runs with the decoder in
+Icarus through d_cosim. The source and cascode array is drawn (txdac/arraylayout.py) and every
+bench that holds it simulates its capacitance-only extraction, reduced to the schematic's
+devices (txdac/pexreduce.py); the other analog blocks are schematics with estimated wire loads
+and the kit's junction areas. Each table names the run that made it and its view.
 
 2 Pins
 ======
@@ -55,8 +57,11 @@ The macro has the pins below. Both supplies run from 1.14 to 1.26 V over -40 to 
 3 Performance
 =============
 
-The table below gives the specification's rows with the worst figure of the CI run of this
-revision (`signoff run signoff/txdac.toml`), all on the schematic. The whole-circuit benches run
+The table below gives the specification's rows with the worst figure of the CI run of the
+previous revision (`signoff run signoff/txdac.toml`), all on the schematic, before the array was
+drawn and the latch's driver was added. The figures of this revision, with the extracted array,
+are in the README's table of results (CI run of commit 1dd4276); this table has not been
+redone from that run. The whole-circuit benches run
 at the trim code found at their corner.
 
 .. list-table::
@@ -184,3 +189,19 @@ The plot below is the output spectrum of the sfdr bench at tt_1v20_27C.
 
 The spectrum was drawn by `python3 -m txdac.plots` from the sfdr bench's waveform at tt in the
 CI run (trim code 15), on the schematic.
+
+7 Array layout
+==============
+
+The plot below is the drawn source and cascode array, 173.4 µm by 175.0 µm (30,350 µm² from
+LVS). It holds the 8 × 8 sites inside a ring of dummy sites tied to avss and a substrate tap
+ring. Every unit device has the same orientation, vbn and vcas run along the rows and are
+strapped from both sides, and each cell's drain runs on Metal3 to the switch edge with the
+same length (156.8 µm) between equal neighbours, so each drain carries 20.9 to 21.9 fF
+(17.0 and 17.4 fF for the binary cells). The array passes the kit's KLayout DRC deck with no
+error and matches its schematic in LVS (Magic and netgen), in `signoff run
+signoff/txdac_array.toml`.
+
+.. image:: array_layout.png
+
+The plot was drawn by `python3 -m txdac.layoutplot` from build/gds/txdac_array.gds.

@@ -16,29 +16,28 @@ vref, trim[4:0] ► txdac_fsbias ── iref ──► txdac_casbias ── vbn,
 
 ## 1 Results
 
-Every figure is from the schematic: transistor-level ngspice runs of every analog block with estimated wire loads and the kit's junction areas, with the decoder in Icarus through d_cosim. No block is drawn or extracted yet. The whole-circuit benches run at the trim code that the search finds at their own corner (15 at tt, 24 at ss_1v14_85C, 23 at ss_1v14_m40C, 7 at ff_1v26_m40C).
+Every figure comes from transistor-level ngspice runs with the decoder in Icarus through d_cosim. The source and cascode array is drawn by txdac/arraylayout.py (30,350 µm², DRC clean, LVS matched) and every bench that holds it simulates its capacitance-only extraction, reduced to the schematic's devices; the other analog blocks are schematics with estimated wire loads. The whole-circuit benches run at the trim code that the search finds at their own corner (15 at tt, 24 at ss_1v14_85C, 23 at ss_1v14_m40C, 7 at ff_1v26_m40C).
 
-The figures below come from the one whole CI run of this revision's circuit (`bash .ci/run` on a clean clone, `signoff run signoff/txdac.toml`, 56 minutes on 8 cores), each the worst over the corners or samples that its row names.
+The figures below come from the one whole CI run of commit 1dd4276 (`bash .ci/run` on a clean clone, 49 minutes on 8 cores, with crossing runs sharing the machine for its first 25 minutes), each the worst over the corners or samples that its row names.
 
 | Row | Specification | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_tt | code error at most 0.5 LSB, tt | 0.144 LSB | tt_1v20_27C | met |
-| function_corners | code error at most 0.5 LSB | 0.315 LSB | ss_1v14_85C | met |
-| ifs_trimmed | 5.88 to 6.12 mA after trim | 5.986 to 6.024 mA | tt, ff_1v26_m40C | met |
-| dnl | at most 0.25 LSB, worst of 20 samples | 0.137 LSB | tt, sample 13 | met on the schematic array; the extracted array is not drawn yet |
-| inl | at most 0.5 LSB, worst of 20 samples | 0.358 LSB | tt, sample 11 | met on the schematic array; the extracted array is not drawn yet |
-| sfdr_tt | at least 50 dBc, bin 13, tt | 55.8 dBc | tt_1v20_27C | met |
-| sfdr_corners | at least 46 dBc, bin 13 | 53.0 dBc | ss_1v14_85C | met |
-| glitch | at most 1 pV·s at 127 to 128 | 0.380 pV·s | ss_1v14_85C | met on the schematic array |
-| power_tt | at most 25 mW, tt | 12.3 mW (9.6 analog, 2.76 decoder) | tt_1v20_27C | met |
-| bias_phase_margin | at least 60° | 79.1° | ff_1v26_m40C | met |
-| bias_startup | at most 5 µs | 2.15 µs | ss_1v14_85C | met |
-| logic_bench | 0 failures | 0 of 4,749 checks | RTL in Icarus | met; the bench checks against a map reference, not yet the model |
-| logic_reset | 0 unknown outputs | 0 | RTL in Icarus | met |
+| function_tt, function_corners | code error at most 0.5 LSB | 0.173 LSB | tt_1v20_27C | met, extracted array |
+| ifs_trimmed | 5.88 to 6.12 mA after trim | 5.986 to 6.024 mA | tt, ff_1v26_m40C | met, extracted array |
+| dnl | at most 0.25 LSB, worst of 20 samples | 0.128 LSB | tt, sample 10 | met, extracted array |
+| inl | at most 0.5 LSB, worst of 20 samples | 0.374 LSB | tt, sample 17 | met, extracted array |
+| array_dnl | at most 0.25 LSB, the array alone | 0.134 LSB | tt | met, extracted array (txdac_array.toml) |
+| sfdr_tt | at least 50 dBc, bin 13, tt | 57.1 dBc | tt_1v20_27C | met, extracted array |
+| sfdr_corners | at least 46 dBc, bin 13 | 54.6 dBc | ss_1v14_85C | met, extracted array |
+| glitch | at most 1 pV·s at 127 to 128 | 0.379 pV·s | ss_1v14_85C | met, extracted array |
+| power_tt | at most 25 mW, tt | 12.35 mW (9.59 analog, 2.76 decoder) | tt_1v20_27C | met |
+| bias_phase_margin | at least 60°, trim codes 0, 16, 31 | 77.1° | ff_1v26_m40C | met |
+| bias_startup | at most 5 µs, trim codes 0, 16, 31 | 2.15 µs | ss_1v14_85C | met |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | RTL in Icarus | met; the bench checks against a map reference, not yet the model |
 | logic_route, logic_setup, logic_hold | flow clean, no negative slack | none | | not built: the decoder's OpenROAD flow is pending |
-| model_sfdr_tt, model_sfdr_bin409, model_inl_gradient, model_sfdr_gap_db | stretch rows and the model's agreement | none | | not built: the real-number model is pending |
+| model rows and model_sfdr_gap_db | stretch rows and the model's agreement | none | | not built: the real-number model is pending |
 
-The design's own rows were met in the same run: smallest Vds - Vdsat of the stack 55.8 mV (at least 50, ss_1v14_85C), common-node dip 36.9 mV (at most 50, ff_1v26_m40C), trim step 1.16 to 1.29 % (1.1 to 1.5), loads 45.2 to 55.0 Ω (45.0 to 55.5). The row decoder_cosim was refused by signoff in that run because its deck has no avdd; it now gives the reason, and was met at tt and ss_1v14_m40C in `signoff sim` runs.
+The design's own rows were met in the same run: stack headroom 65.3 mV (at least 50, ss_1v14_85C), common-node dip 29.0 mV (at most 50, ff_1v26_m40C), trim step 1.16 to 1.29 % (1.1 to 1.5), loads 45.2 to 55.0 Ω, glitch at 63 to 64 0.434 pV·s and at 191 to 192 0.636 pV·s (at most 1, ss_1v14_85C), clock feedthrough at codes 0 and 255 at most 0.77 LSB (at most 2, ff_1v26_m40C). The block benches were also run at the range crossings (doc/crossings.rst); trim_step missed there at one crossing through its bench's stand-in load, and stands in signoff/pending.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows stand in signoff/pending the verdict is `SIGNOFF OPEN`; that list is printed at the end of every CI run.
 
@@ -46,21 +45,23 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows 
 
 Two commands set up a fresh machine of this project's kind (the EDA tools and the kit come with it) and run the main job, which simulates the sfdr bench at the typical corner, prints SFDR and power and writes the spectrum to build/sfdr_tt_1v20_27C.png:
 
-    python3 -m pip install numpy matplotlib pytest && make sim
+    python3 -m pip install numpy matplotlib pytest gdstk && make sim
 
 and pass the tests:
 
-    python3 -m pip install numpy matplotlib pytest && make test
+    python3 -m pip install numpy matplotlib pytest gdstk && make test
 
 `bash .ci/run` does what CI does: it installs the packages, builds everything, runs the tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
 
 | Target | What it does |
 |---|---|
-| `make` | Sizing tables, decoder image for d_cosim, generated netlists |
+| `make` | Sizing tables, decoder image for d_cosim, generated netlists, the array's GDS and its reduced extraction |
+| `make layout` | build/gds/txdac_array.gds from txdac/arraylayout.py, Magic's extraction through `signoff extract`, reduced by txdac/pexreduce.py |
 | `make tables` | gm/ID, Vdsat, gds and fT tables of sg13_lv_nmos and sg13_lv_pmos at the four corners, inverter and latch delay against fanout, in build/tables |
 | `make sim` | sfdr bench at tt with spectrum plot |
 | `make test` | pytest |
 | `make signoff` | `signoff run signoff/txdac.toml` |
+| `make crossings` | Block benches at the range crossings and the function bench at the supply splits, outside CI; writes doc/crossings.rst |
 
 ## 3 Tools
 
@@ -73,7 +74,8 @@ The project needs these tools, as installed on the machine:
 | Icarus Verilog 13 | Decoder in d_cosim, logic bench, reset test |
 | Yosys with read_slang, OpenSTA | Decoder synthesis and its power at the run's activity |
 | IHP SG13G2 0.3.0 under $PDK_ROOT | Device models and standard cells |
-| Python 3.11 with numpy, matplotlib, pytest | Tables, benches, measurements, plots, tests |
+| Python 3.11 with numpy, matplotlib, pytest, gdstk | Tables, benches, measurements, plots, tests, the array's layout |
+| KLayout, Magic, netgen | DRC, extraction and LVS of the drawn array, through signoff |
 
 ## 4 Repository
 
@@ -82,14 +84,12 @@ The project needs these tools, as installed on the machine:
 | spice/ | One analog block a file; txdac_array.sp and txdac_analog.sp are generated by txdac/arraynet.py and txdac/analognet.py |
 | rtl/ | Decoder, its d_cosim wrapper, its bench and the generated cell map |
 | bench/ | ngspice decks of the block benches |
-| txdac/ | Tables, cell map, whole-circuit decks, trim search, measurements, command benches |
+| txdac/ | Tables, cell map, whole-circuit decks, trim search, measurements, command benches, the array's layout script and extraction reduction, the crossing runs |
 | flow/ | Decoder synthesis and power estimate |
-| signoff/ | Configuration, the copied locked limits, the pending list |
+| signoff/ | Configurations of the converter (txdac.toml) and of the drawn array (txdac_array.toml), the copied locked limits, the pending list |
 | tests/ | pytest; faults/ holds the planted-fault patches |
-| doc/ | Datasheet, design review, design failures, simulation cost |
+| doc/ | Datasheet, design review, design failures, simulation cost, crossings, layout plot |
 
 ## 5 CI time
 
-The one whole CI run of this revision took 56 minutes on this 8-core machine: the first 25 minutes run the function and trim benches at the four corners side by side, and the next 30 the sfdr and glitch benches. That is inside CI's 120-minute limit and over its 30-minute aim; a single sfdr run takes about 27 minutes (doc/simulation_cost.rst). On a machine with 2 cores the same work would take several times as long.
-
-That run ended in `SIGNOFF FAIL` on two items that are mended since: the row decoder_cosim, which needed its reason (above), and the planted fault lsb2_half_current, whose patch no longer applied after the array's cascodes were widened. The patch was made again against the current array and applies; on a patched clone, `signoff sim ... linearity --samples 3` read a DNL of 1.04 to 1.06 LSB, a miss of the dnl row. The fault's own rerun inside `signoff run` was not completed after the change, and the whole run was not repeated.
+The one whole CI run of commit 1dd4276 took 49 minutes on this 8-core machine and ended `SIGNOFF OPEN` for signoff/txdac.toml and `SIGNOFF PASS` for signoff/txdac_array.toml. For its first 25 minutes the crossing runs (`make crossings`) shared the machine, so the time is high. The whole-circuit benches are estimated at about 193 core-minutes (doc/simulation_cost.rst), over the 150 aimed at and about 97 minutes on a machine with 2 cores; that stands in signoff/pending.
