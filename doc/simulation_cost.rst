@@ -341,3 +341,45 @@ estimates are on the frozen netlists, which still hold the dummy ring (about a t
 devices). Further cost can come from the netlist, from one ngspice session for the five short
 readings (each reading spends about 6 s of its 20 s reading the netlist), and from a studied bound
 on the trim bench's recheck, which was left at 20 ps.
+
+6 Whole CI run of commit 1dd4276
+================================
+
+The table below gives the wall-clock time of each whole-circuit run in the one CI run of commit
+1dd4276 (`bash .ci/run` on a clean clone, extracted array, new latch), read from the run
+folders' file times. For its first 25 minutes the crossing runs shared the machine, so up to
+twelve ngspice processes ran on eight cores, and these times are high by an unknown factor of
+up to about 1.5; they are not a measure of the benches alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt_1v20_27C
+     - ss_1v14_85C
+     - ss_1v14_m40C
+     - ff_1v26_m40C
+   * - trim
+     - 27 min 40 s
+     - 26 min 54 s
+     - 28 min 14 s
+     - 29 min 21 s
+   * - function
+     - 21 min 40 s
+     - 22 min 33 s
+     - 22 min 36 s
+     - 23 min 27 s
+   * - sfdr
+     - 23 min 32 s
+     - 23 min 42 s
+     - 24 min 55 s
+     - 24 min 55 s
+   * - glitch
+     - 5 min 57 s
+     - 5 min 17 s
+     - 5 min 54 s
+     - 5 min 48 s
+
+They sum to about 322 core-minutes under that load. The estimate from runs on a quieter machine
+is about 193 core-minutes, so the 150 core-minutes aimed at are not reached, and the item stays
+in signoff/pending. The whole run took 49 minutes, over the 30 minutes aimed at on this machine.
