@@ -342,7 +342,7 @@ devices). Further cost can come from the netlist, from one ngspice session for t
 readings (each reading spends about 6 s of its 20 s reading the netlist), and from a studied bound
 on the trim bench's recheck, which was left at 20 ps.
 
-6 Whole CI run of commit 1dd4276
+7 Whole CI run of commit 1dd4276
 ================================
 
 The table below gives the wall-clock time of each whole-circuit run in the one CI run of commit
