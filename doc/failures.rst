@@ -164,6 +164,17 @@ The first short trim reading set the latches with nodesets. ngspice fell back to
 and left every latch undecided (gp and gn both at 1.08 V, the current split evenly). The latches
 are now held by initial conditions, released for 200 ps and checked by check_levels.
 
+1.20 Trim step under its limit at one crossing
+----------------------------------------------
+
+At the crossing of ss transistors with res and cap bcs, 1.14 V and 85 C, the trim_steps deck
+read a step of 0.94 % from code 15 to 16, under the 1.1 % of its row (make crossings). There the
+deck's copy at code 16 delivered 97.5 uA against the resistor's 103.4 uA, because each copy
+feeds a 4u by 2u diode stand-in in place of its real load, while bias_loop, which carries the
+real cascode bias and array, read within 0.3 % at code 16 and 0.5 % at code 31 at the same
+crossing. Not fixed yet: the deck is to take the real next stage, and the case stands in
+signoff/pending until it is judged again.
+
 2 Failures met in the sign-off configuration
 =============================================
 

@@ -34,10 +34,6 @@ def _differential(columns):
     return numpy.asarray(columns["outn"]) - numpy.asarray(columns["outp"])
 
 
-def _digital(corner):
-    return corner.get("params", {}).get("vdd_digital", corner["vdd"])
-
-
 def falling_edges(time, values, level):
     """Times at which values falls through level."""
     time, values = numpy.asarray(time), numpy.asarray(values)
@@ -84,7 +80,7 @@ def function_figures(run, columns, corner):
     codes = measure.function_codes()
     time, values = columns["time"], _differential(columns)
     delay = measure.latency(time, values, codes, run.edge(0))
-    capture = captures(run, columns, len(codes), _digital(corner))
+    capture = captures(run, columns, len(codes), circuit.digital_supply(corner))
     levels = measure.settled_levels_at(time, values, capture + 0.9 * PERIOD)
     figures = {"latency_ns": delay * 1e9,
                "code_error_lsb": measure.code_error(codes, levels),
@@ -145,7 +141,7 @@ def sfdr_figures(run, columns, corner):
     delay, start = sfdr_window(run, columns)
     time = numpy.asarray(columns["time"])
     window = time >= start
-    analog = -(numpy.asarray(columns["i(vavdd)"]) * corner["vdd"] + numpy.asarray(columns["i(vdvdd)"]) * _digital(corner))
+    analog = -(numpy.asarray(columns["i(vavdd)"]) * corner["vdd"] + numpy.asarray(columns["i(vdvdd)"]) * circuit.digital_supply(corner))
     return {"latency_ns": delay * 1e9,
             "sfdr_dbc": measure.sfdr(time, _differential(columns), start),
             "analog_mw": float(numpy.trapezoid(analog[window], time[window]) / (run.stop - start)) * 1e3}
@@ -180,7 +176,7 @@ def glitch_figures(run, columns, corner):
     codes = measure.glitch_codes()
     time, values = columns["time"], _differential(columns)
     delay = measure.latency(time, values, codes, run.edge(0))
-    capture = captures(run, columns, len(codes), _digital(corner))
+    capture = captures(run, columns, len(codes), circuit.digital_supply(corner))
     levels = measure.settled_levels_at(time, values, capture + 0.9 * PERIOD)
     figures = {"latency_ns": delay * 1e9}
 

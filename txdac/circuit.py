@@ -61,11 +61,10 @@ def corner_from_environment():
     corners = spice.corners()
     if name in corners:
         corner = dict(corners[name])
-    elif os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_PROCESS") and os.environ.get("SIGNOFF_TEMP"):
+    elif all(os.environ.get(f"SIGNOFF_{key}") for key in ("HEADER", "PROCESS", "TEMP", "VDD")):
         # a corner that the locked file does not name (a crossing run); signoff's header
         # carries its models, so only its values are needed here
-        corner = {"name": name, "process": os.environ["SIGNOFF_PROCESS"], "temp": float(os.environ["SIGNOFF_TEMP"]),
-                  "vdd": float(os.environ.get("SIGNOFF_VDD", "nan"))}
+        corner = {"name": name, "process": os.environ["SIGNOFF_PROCESS"], "temp": float(os.environ["SIGNOFF_TEMP"])}
     else:
         raise spice.SimulationError(f"unknown corner {name}")
     if os.environ.get("SIGNOFF_VDD"):
@@ -131,7 +130,8 @@ def array_probes():
 
 
 def latch_nodes(index):
-    """Master and slave nodes of one latch: m, mb, gp, gn."""
+    """Nodes that the initial conditions set in one latch: the master's m and mb and the
+    driver's gp and gn; the slave follows the master while the clock is low."""
     return [f"xdut.xlatch{index}.m", f"xdut.xlatch{index}.mb", f"xdut.gp{index}", f"xdut.gn{index}"]
 
 
@@ -183,7 +183,8 @@ def _pwl(levels, high, first_change):
     return " ".join(points)
 
 
-def _digital(corner):
+def digital_supply(corner):
+    """dvdd of a corner: its vdd_digital where it sets one, else its vdd."""
     return corner.get("params", {}).get("vdd_digital", corner["vdd"])
 
 
@@ -243,7 +244,7 @@ def deck(run, corner, folder):
     link = folder / "decoder.vvp"
     link.unlink(missing_ok=True)
     shutil.copyfile(image, link)
-    digital = _digital(corner)
+    digital = digital_supply(corner)
     codes = [run.codes[0]] * run.reset_periods + [run.codes[index % len(run.codes)] for index in range(run.periods)]
     stop = run.stop
 
@@ -351,7 +352,7 @@ STATIC_STOP = 200e-12
 def static_deck(code, trim, corner):
     """Operating point at a code with sel driven directly and the clock held low, every latch
     held in the code's state; pins forced four-wire as in the clocked reading."""
-    digital = _digital(corner)
+    digital = digital_supply(corner)
     lines = ["* txdac whole circuit, operating point", header_text(corner), netlist_text(), ""]
     lines += _supplies()
     lines += ["* clock held low through 50 ohm", "vclk clksrc 0 0", "rclk clksrc clk 50", ""]

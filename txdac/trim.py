@@ -80,7 +80,7 @@ def check_levels(columns, digital):
 def read_current(corner, folder, code, periods=FIRST_PERIODS, settle=True):
     """Differential current at code 255 with both pins forced to avdd - 150 mV, averaged over
     the last period. With settle, the run is lengthened until two period averages agree."""
-    digital = corner.get("params", {}).get("vdd_digital", corner["vdd"])
+    digital = circuit.digital_supply(corner)
     saves = [f"xdut.gp{index}" for index in range(circuit.CELLS)] + [f"xdut.gn{index}" for index in range(circuit.CELLS)]
     while True:
         run = circuit.Run(codes=[255], periods=periods, trim=code, forced=True, saves=saves)
@@ -112,7 +112,7 @@ def find_code(corner, folder):
 def static_current(corner, folder, code):
     """Differential current at code 255 with both pins forced to avdd - 150 mV, from an
     operating point with every latch held in its state; fails unless every latch holds."""
-    digital = corner.get("params", {}).get("vdd_digital", corner["vdd"])
+    digital = circuit.digital_supply(corner)
     columns = circuit.operating_point(255, code, corner, folder)
     check_levels(columns, digital)
     return columns["i(vsensep)"][-1] - columns["i(vsensen)"][-1]
