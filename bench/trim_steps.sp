@@ -4,6 +4,7 @@ trim_steps: delivered bias current at trim codes 0, 15, 16, 17 and 31
 * =============================================================================================
 
 .include ../spice/txdac_fsbias.sp
+.include next_stage.sp
 
 * ---------------------------------------------------------------------------------------------
 * Supplies and reference
@@ -15,34 +16,29 @@ vbg      bg     0      0.4
 rbg      bg     vref   1k
 
 * ---------------------------------------------------------------------------------------------
-* One loop per code, trim4 first
+* One loop per code, trim4 first, each driving its own cascode bias and array
 * ---------------------------------------------------------------------------------------------
 
-xcode0   vref   0      0      0      0      0      i0a   i0b   fb0   fb0   avdd  0  txdac_fsbias
-xcode15  vref   0      dvdd   dvdd   dvdd   dvdd   i15a  i15b  fb15  fb15  avdd  0  txdac_fsbias
-xcode16  vref   dvdd   0      0      0      0      i16a  i16b  fb16  fb16  avdd  0  txdac_fsbias
-xcode17  vref   dvdd   0      0      0      dvdd   i17a  i17b  fb17  fb17  avdd  0  txdac_fsbias
-xcode31  vref   dvdd   dvdd   dvdd   dvdd   dvdd   i31a  i31b  fb31  fb31  avdd  0  txdac_fsbias
+* A diode stand-in for the next stage read 97.5 uA at code 16 against the resistor's 103.4 uA
+* at ss, res and cap bcs, 85 C, 1.14 V, and moved the step; the real load does not.
 
-* ---------------------------------------------------------------------------------------------
-* Next stage, diode-connected stand-ins
-* ---------------------------------------------------------------------------------------------
+xcode0   vref   0      0      0      0      0     i0a   i0b   fb0   fb0   avdd  0  txdac_fsbias
+xcode15  vref   0      dvdd   dvdd   dvdd   dvdd  i15a  i15b  fb15  fb15  avdd  0  txdac_fsbias
+xcode16  vref   dvdd   0      0      0      0     i16a  i16b  fb16  fb16  avdd  0  txdac_fsbias
+xcode17  vref   dvdd   0      0      0      dvdd  i17a  i17b  fb17  fb17  avdd  0  txdac_fsbias
+xcode31  vref   dvdd   dvdd   dvdd   dvdd   dvdd  i31a  i31b  fb31  fb31  avdd  0  txdac_fsbias
 
-vsense0  i0a    l0     0
-vsense15 i15a   l15    0
-vsense16 i16a   l16    0
-vsense17 i17a   l17    0
-vsense31 i31a   l31    0
-xl0a     l0     l0     0      0      sg13_lv_nmos  w=4u  l=2u  ng=1
-xl15a    l15    l15    0      0      sg13_lv_nmos  w=4u  l=2u  ng=1
-xl16a    l16    l16    0      0      sg13_lv_nmos  w=4u  l=2u  ng=1
-xl17a    l17    l17    0      0      sg13_lv_nmos  w=4u  l=2u  ng=1
-xl31a    l31    l31    0      0      sg13_lv_nmos  w=4u  l=2u  ng=1
-xl0b     i0b    i0b    0      0      sg13_lv_nmos  w=4u  l=2u  ng=1
-xl15b    i15b   i15b   0      0      sg13_lv_nmos  w=4u  l=2u  ng=1
-xl16b    i16b   i16b   0      0      sg13_lv_nmos  w=4u  l=2u  ng=1
-xl17b    i17b   i17b   0      0      sg13_lv_nmos  w=4u  l=2u  ng=1
-xl31b    i31b   i31b   0      0      sg13_lv_nmos  w=4u  l=2u  ng=1
+vsense0   i0a   l0    0
+vsense15  i15a  l15   0
+vsense16  i16a  l16   0
+vsense17  i17a  l17   0
+vsense31  i31a  l31   0
+
+xnext0    l0    i0b   avdd   next_stage
+xnext15   l15   i15b  avdd   next_stage
+xnext16   l16   i16b  avdd   next_stage
+xnext17   l17   i17b  avdd   next_stage
+xnext31   l31   i31b  avdd   next_stage
 
 * ---------------------------------------------------------------------------------------------
 * Measurements

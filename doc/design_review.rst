@@ -164,9 +164,15 @@ marked extracted come from the drawn array's reduced extraction (txdac/pexreduce
        against reltol 1e-4 and a 10 ps bound (doc/simulation_cost.rst): 100 ps for sfdr and
        function, 20 ps for glitch. The shorted dummies are out of the array's schematic, and
        the extraction's 578 dummies and split fingers are reduced to the schematic's 130
-       devices. The estimate is still about 193 core-minutes against the 150 aimed at.
-     - Bench trim (short_code against code); doc/simulation_cost.rst; pending row
-       simulation_cost.
+       devices. That left about 193 core-minutes. Two more causes were then found in
+       ngspice's own statistics. The decoder's XSPICE devices make ngspice lower trtol from 7
+       to 1 for the whole circuit; setting it back halved the sfdr, function and trim runs
+       and moved their figures by at most 0.05 dB, 0.0003 LSB and 0.0001 mA, while glitch
+       keeps trtol 1 because trtol 7 moved its 63-to-64 energy by 0.057 pV·s. And every
+       operating point spent about 300 iterations in gmin stepping; source stepping alone
+       takes about 90 and reads the same current to 0.04 uA. The trim readings' bound went
+       from 20 to 100 ps by the same study. CI_COST
+     - Bench trim (short_code against code); doc/simulation_cost.rst, Sections 4 and 5.
    * - R5
      - The unit matches at about 1.6 % against the plan's 1 %, which leaves little of the INL
        limit at the tail.
@@ -187,10 +193,11 @@ marked extracted come from the drawn array's reduced extraction (txdac/pexreduce
        the search's reading of the final code (search_ma) beside the recheck. Each sel line
        carries 30 fF. Headroom of the binary cascodes uses their own Vdsat. A 100 us supply
        ramp on the bias blocks settled in 178 us from the ramp start, after both supplies
-       were up (doc/crossings.rst). The tolerance sensitivity was not rerun at 1e-5; the
-       step study compares reltol 1e-3 against a 1e-4 reference with SFDR, code error and
-       glitch energy side by side, on the netlists of the first circuit.
-     - doc/simulation_cost.rst; doc/crossings.rst.
+       were up (doc/crossings.rst). The tolerance sensitivity was rerun on this revision's
+       netlists with the extracted array, at reltol 1e-3, 1e-4 and 1e-5 for sfdr, function
+       and glitch: SFDR 57.074, 56.987 and 57.084 dBc, code error 0.1729, 0.1727 and 0.1726
+       LSB, and the three glitch energies within 0.004 pV·s of one another.
+     - doc/simulation_cost.rst, Section 2; doc/crossings.rst.
    * - R7
      - The clock fed through to the output in proportion to the code: about 4 LSB at code 255
        and 5.2 pV s at 63 to 64 and 191 to 192, while 127 to 128 cancelled.

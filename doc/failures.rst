@@ -172,8 +172,13 @@ read a step of 0.94 % from code 15 to 16, under the 1.1 % of its row (make cross
 deck's copy at code 16 delivered 97.5 uA against the resistor's 103.4 uA, because each copy
 feeds a 4u by 2u diode stand-in in place of its real load, while bias_loop, which carries the
 real cascode bias and array, read within 0.3 % at code 16 and 0.5 % at code 31 at the same
-crossing. Not fixed yet: the deck is to take the real next stage, and the case stands in
-signoff/pending until it is judged again.
+crossing. The cause is the stand-in load; why it moves the current that much at this crossing
+was not analysed further. Fixed:
+every bias bench now loads its copies with the same next stage, txdac_casbias and the array with
+its drains held at 0.5 V (bench/next_stage.sp, included by bias_loop, startup and trim_steps).
+At the crossing the step now reads 1.288 %, and 1.288 to 1.300 % over all eight crossings
+(make crossings, doc/crossings.rst); bias_loop and trim_steps now read the same I_ref at codes
+0, 16 and 31.
 
 2 Failures met in the sign-off configuration
 =============================================

@@ -5,64 +5,81 @@ TX DAC simulation cost and accuracy
 1 Whole-circuit decks
 =====================
 
-Every whole-circuit bench simulates txdac_analog as transistors (about 2,100 PSP devices: the
+Every whole-circuit bench simulates txdac_analog as transistors (1,898 PSP devices: the
 extracted array reduced to 130 devices, 130 switches, 65 latches of 24 transistors, a
-48-transistor clock tree and the bias) with the decoder in Icarus through
-d_cosim. Each select bit leaves the decoder through a dac_bridge with 40 ps edges and 1 kΩ of
-series resistance in place of the kit's buffer, and each sel line carries 30 fF of estimated
-wire capacitance, the load that the power estimate assumes. The KLU solver is used, and only the
-nodes that a figure needs are saved. A run is one ngspice thread.
+48-transistor clock tree and the bias) with the decoder in Icarus through d_cosim. Each select
+bit leaves the decoder through a dac_bridge with 40 ps edges and 1 kΩ of series resistance in
+place of the kit's buffer, and each sel line carries 30 fF of estimated wire capacitance, the
+load that the power estimate assumes. The KLU solver is used, and only the nodes that a figure
+needs are saved. A run is one ngspice thread. The latches hold 1,560 of the 1,898 devices, and
+device evaluation takes over 90 % of a run (ngspice's `rusage`: 150 of 161 s of analysis in a
+ten-period run at tt).
 
-The transient prints every 20 ps, and its largest time step is set apart for each bench from the
-study of Section 4.
+The transient prints every 20 ps. Its largest time step and its trtol are set for each bench
+from the study of Section 4, and its operating point is found by source stepping (Section 5).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Largest time step
+     - trtol
    * - function
      - 100 ps
+     - 7
    * - sfdr
      - 100 ps
+     - 7
    * - glitch
      - 20 ps
-   * - trim (clocked readings)
-     - 20 ps, not studied
+     - 1
+   * - trim (clocked readings and recheck)
+     - 100 ps
+     - 7
+
+ngspice lowers trtol from its default of 7 to 1 for the whole circuit as soon as one XSPICE
+device is in it (its log says "Reducing trtol to 1 for xspice 'A' devices"), and the decoder
+and its bridges are such devices. trtol scales the local truncation error that the step control
+allows, so at 1 every analog node is held seven times tighter than in a deck without the
+decoder. The control variable xtrtol sets it back ("Override trtol to 7"). The decks set it per
+bench, from the study.
 
 2 Tolerance sensitivity
 =======================
 
-The main transient of the sfdr bench (141 periods, the bin-13 record repeated from t = 0) was
-run at tt_1v20_27C with trim code 15 and gear integration at three relative tolerances, by
-`python3 -m txdac.sensitivity reltol`, on the schematic. The three runs shared the machine with
-other simulations, so the times below are wall-clock under load.
+The main transients of sfdr, function and glitch were run at tt_1v20_27C with trim code 15 and
+gear integration at three relative tolerances, each at its bench's own step and trtol, by
+`python3 -m txdac.sensitivity reltol`, on a frozen copy of this revision's netlists with the
+array's reduced extraction (build/frozen, the extracted view). Up to eight runs shared the
+machine's eight cores, so the times are wall-clock under load.
 
 .. list-table::
    :header-rows: 1
 
    * - reltol
      - SFDR (dBc)
-     - Time points
-     - Cost per period (s)
+     - Code error (LSB)
+     - Glitch 127 to 128, 63 to 64, 191 to 192 (pV·s)
+     - Run time, sfdr (s)
    * - 1e-3
-     - 58.146
-     - 25,445
-     - 9.6
+     - 57.074
+     - 0.1729
+     - 0.3184, 0.4028, 0.4638
+     - 762
    * - 1e-4
-     - 58.144
-     - 47,606
-     - 17.0
+     - 56.987
+     - 0.1727
+     - 0.3202, 0.4065, 0.4662
+     - 1,623
    * - 1e-5
-     - 58.148
-     - 95,968
-     - 33.5
+     - 57.084
+     - 0.1726
+     - 0.3211, 0.4052, 0.4659
+     - 3,422
 
-The three settings agree within 0.005 dB, far inside the 0.5 dB allowed, so the sign-off
-configuration uses reltol 1e-3, the loosest setting, at less than a third of the cost of 1e-5.
-The largest spurs sit in bins 33, 5 and 39 at -58.1 to -59.4 dBc, the pattern of the record's
-own quantisation (58.2 dBc for a perfect zero-order hold). These runs predate the wider switch
-and cascode and the stiffer vcas replica of doc/failures.rst, notes 1.12 to 1.14.
+The three settings agree within 0.10 dB of SFDR, 0.0003 LSB of code error and 0.004 pV·s
+of glitch energy, inside the allowances of Section 4, so the sign-off configuration keeps
+reltol 1e-3 at less than a quarter of the cost of 1e-5.
 
 3 Trim readings
 ===============
@@ -79,307 +96,197 @@ evenly between the pins. The trim bench runs both searches at its corner, fails 
 different codes, and prints the clocked and the short reading of the final code beside the
 recheck.
 
-The table below gives the short search at each corner, run by `find_code_static` on the frozen
-netlists of Section 4 outside sign-off, against the code of the clocked search in the CI run of
-this revision. A short reading took about 20 s, a short search 83 to 110 s.
+The short search at each corner, run by `find_code_static` on the frozen netlists outside
+sign-off, found the same code as the clocked search in the CI run of commit 1dd4276: 15 at
+tt_1v20_27C (5.9855 mA), 24 at ss_1v14_85C (6.0107 mA), 23 at ss_1v14_m40C (6.0171 mA) and 7 at
+ff_1v26_m40C (6.0238 mA). The closest call is code 7 at ff_1v26_m40C, 0.25 % under the threshold
+of 6.039 mA.
 
-.. list-table::
-   :header-rows: 1
+4 Time step and trtol
+=====================
 
-   * - Corner
-     - Short search
-     - Reading of that code (mA)
-     - Clocked search in CI
-   * - tt_1v20_27C
-     - 15
-     - 5.9855
-     - 15
-   * - ss_1v14_85C
-     - 24
-     - 6.0107
-     - 24
-   * - ss_1v14_m40C
-     - 23
-     - 6.0171
-     - 23
-   * - ff_1v26_m40C
-     - 7
-     - 6.0238
-     - 7
-
-At tt the clocked readings of codes 16 and 8 (6.0643 and 5.4380 mA after 5 periods) lie within
-0.01 % of the short ones. The closest call is code 7 at ff_1v26_m40C, 0.25 % under the
-threshold of 6.039 mA.
-
-4 Time step
-===========
-
-The largest time step of each main transient was chosen by `python3 -m txdac.sensitivity bound
---netlists build/work/bench/frozen`, at tt_1v20_27C with trim code 15 and no search, against a
-reference at reltol 1e-4 with a 10 ps bound. A bound passes when SFDR stays within 0.2 dB, the
-code error within 0.02 LSB, and each of the three glitch energies within 0.03 pV·s of the
-reference. The runs used a frozen copy of spice/ at commit c903709 (latch, clock tree and array
-as of that commit, with the dummy ring), so later netlist changes do not enter the table; the
-decks already held the 30 fF sel lines and the glitch bench's longer code list. All figures are
-from the schematic. Up to three runs went at a time, beside other simulations on the machine, so
-run times are wall-clock under load.
+Each bench's setting was chosen by `python3 -m txdac.sensitivity step --netlists build/frozen`,
+at tt_1v20_27C with trim code 15 and no search, against a reference at reltol 1e-4 with a 10 ps
+bound and ngspice's own trtol of 1. A setting passes when SFDR stays within 0.2 dB, the code
+error within 0.02 LSB, each of the three glitch energies within 0.03 pV·s, and the trim recheck's
+current within 0.0006 mA (a tenth of the 0.1 % to which a reading settles) of the reference.
+The trim case is the recheck's run: 76 periods at code 255, forced four-wire. The netlists are
+this revision's, with the array's reduced extraction. Up to eight runs went at a time, so run
+times are wall-clock under load; these runs used the operating-point method of that time, dynamic
+gmin stepping, which Section 5 replaced.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - reltol, bound
+     - reltol, bound, trtol
      - Figure
      - Time points
      - Run time (s)
      - Verdict
    * - sfdr
-     - 1e-4, 10 ps
-     - 55.680 dBc
-     - 53,605
-     - 2,421
+     - 1e-4, 10 ps, 1
+     - 57.118 dBc
+     - 55,639
+     - 3,326
      - reference
    * - sfdr
-     - 1e-3, 20 ps
-     - 55.779 dBc
-     - 25,325
-     - 1,156
+     - 1e-3, 100 ps, 1
+     - 57.079 dBc
+     - 22,336
+     - 1,590
+     - pass, the previous setting
+   * - sfdr
+     - 1e-3, 50 ps, 7
+     - 57.128 dBc
+     - 13,229
+     - 800
      - pass
    * - sfdr
-     - 1e-3, 50 ps
-     - 55.627 dBc
-     - 21,919
-     - 1,140
-     - pass
-   * - sfdr
-     - 1e-3, 100 ps
-     - 55.550 dBc
-     - 21,486
-     - 1,109
-     - pass
+     - 1e-3, 100 ps, 7
+     - 57.074 dBc
+     - 12,113
+     - 762
+     - pass, chosen
    * - function
-     - 1e-4, 10 ps
-     - 0.1442 LSB
-     - 29,209
-     - 1,300
+     - 1e-4, 10 ps, 1
+     - 0.1726 LSB
+     - 30,192
+     - 1,930
      - reference
    * - function
-     - 1e-3, 20 ps
-     - 0.1443 LSB
-     - 13,837
-     - 649
+     - 1e-3, 100 ps, 1
+     - 0.1727 LSB
+     - 12,084
+     - 781
+     - pass, the previous setting
+   * - function
+     - 1e-3, 50 ps, 7
+     - 0.1727 LSB
+     - 7,152
+     - 445
      - pass
    * - function
-     - 1e-3, 50 ps
-     - 0.1449 LSB
-     - 11,849
-     - 578
-     - pass
-   * - function
-     - 1e-3, 100 ps
-     - 0.1452 LSB
-     - 11,590
-     - 561
-     - pass
+     - 1e-3, 100 ps, 7
+     - 0.1729 LSB
+     - 6,554
+     - 432
+     - pass, chosen
    * - glitch
-     - 1e-4, 10 ps
-     - 0.2186, 5.248, 5.257 pV·s
-     - 9,457
-     - 494
+     - 1e-4, 10 ps, 1
+     - 0.3197, 0.4039, 0.4646 pV·s
+     - 9,735
+     - 573
      - reference
    * - glitch
-     - 1e-3, 5 ps
-     - 0.2191, 5.215, 5.223 pV·s
-     - 10,645
-     - 392
-     - 63 to 64 off by 0.034
+     - 1e-3, 20 ps, 1
+     - 0.3184, 0.4028, 0.4638 pV·s
+     - 4,525
+     - 271
+     - pass, chosen
    * - glitch
-     - 1e-3, 20 ps
-     - 0.2131, 5.267, 5.260 pV·s
-     - 4,449
-     - 229
+     - 1e-3, 10 ps, 7
+     - 0.3183, 0.3937, 0.4574 pV·s
+     - 5,547
+     - 248
      - pass
    * - glitch
-     - 1e-3, 50 ps
-     - 0.2090, 5.293, 5.361 pV·s
-     - 3,763
-     - 193
-     - 191 to 192 off by 0.105
+     - 1e-3, 20 ps, 3
+     - 0.3166, 0.3603, 0.4558 pV·s
+     - 3,532
+     - 196
+     - 63 to 64 off by 0.044
    * - glitch
-     - 1e-3, 100 ps
-     - 0.2112, 5.318, 5.482 pV·s
-     - 3,651
-     - 191
-     - 191 to 192 off by 0.225
+     - 1e-3, 20 ps, 7
+     - 0.3187, 0.3474, 0.4435 pV·s
+     - 3,130
+     - 161
+     - 63 to 64 off by 0.057
+   * - glitch
+     - 1e-3, 50 ps, 7
+     - 0.3173, 0.3675, 0.4576 pV·s
+     - 2,219
+     - 153
+     - 63 to 64 off by 0.036
+   * - trim
+     - 1e-4, 10 ps, 1
+     - 5.9855 mA
+     - 28,741
+     - 1,718
+     - reference
+   * - trim
+     - 1e-3, 20 ps, 1
+     - 5.9855 mA
+     - 13,112
+     - 702
+     - pass, the previous setting
+   * - trim
+     - 1e-3, 20 ps, 7
+     - 5.9855 mA
+     - 9,019
+     - 438
+     - pass
+   * - trim
+     - 1e-3, 100 ps, 7
+     - 5.9855 mA
+     - 5,372
+     - 362
+     - pass, chosen
 
-The glitch energies are given at 127 to 128, 63 to 64 and 191 to 192. The 127-to-128 figure
-alone stays within 0.01 pV·s at every bound. The other two are about 5.2 pV·s because each
-window holds the clock feedthrough of Section 5, whose sharp edges need the finer step. The
-feedthrough figures move by 0.28 to 0.37 LSB of about 19 LSB from 20 ps up. The 5 ps run misses
-the 63-to-64 figure by 0.004 pV·s more than allowed, which is within the reference's own step
-error, and costs 1.7 times the 20 ps run.
+trtol 7 halves the cost of sfdr, function and the trim recheck, and moves their figures by at
+most 0.05 dB, 0.0003 LSB and 0.0001 mA. The glitch energies are another matter: the held codes'
+clock feedthrough and the 63-to-64 step need the tighter step control, and trtol 7 moved the
+63-to-64 energy by 0.057 pV·s and the feedthrough at codes 0 and 255 by 0.19 and 0.20 LSB (0.73
+in the reference). A 10 ps bound with trtol 7 passed, with more time points and about the same
+run time, and moved the 63-to-64 energy by 0.010 pV·s against 0.001 at 20 ps and trtol 1. The
+glitch bench therefore keeps ngspice's trtol of 1 and its 20 ps bound. The bound gains less
+than the step count suggests, because the clock and data edges of every period force short
+steps whatever the bound.
 
-The bounds gain less than the step count suggests. Going from 20 ps to 100 ps cuts the time
-points by 15 to 18 % but the run time by only 4 % (sfdr) and 14 % (function), because the clock
-and data edges of every period force short steps whatever the bound.
+5 Operating point
+=================
 
-5 Clock feedthrough
+Every whole-circuit deck starts from an operating point with every latch node held by initial
+conditions. With ngspice's defaults, direct Newton iteration gives up after 100 iterations and
+dynamic gmin stepping then converges in about 300 more; at about 45 ms an iteration that was 18
+of the 24 s of a short reading, and about as much at the start of every clocked run. The decks
+now skip both (`.option noopiter gminsteps=0`) and go straight to source stepping, which
+converged in 87 iterations in a two-period clocked run and 92 in a short reading at tt.
+
+The short reading at the trim code that each corner's search finds read the same current
+either way, to 0.04 µA at tt and 0.01 µA at the other corners, in 8 to 17 s against 23 to 28 s
+(`trim.static_current` outside sign-off, two runs at a time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, trim code
+     - Source stepping (mA)
+     - Gmin stepping (mA)
+   * - tt_1v20_27C, 15
+     - 5.98556
+     - 5.98552
+   * - ss_1v14_85C, 24
+     - 6.01065
+     - 6.01065
+   * - ss_1v14_m40C, 23
+     - 6.01713
+     - 6.01713
+   * - ff_1v26_m40C, 7
+     - 6.02383
+     - 6.02382
+
+A two-period clocked run at tt gave the same differential output to 0.5 µV at every printed
+point. Where source stepping fails, ngspice falls back to a transient operating point; its
+errors void the run, and check_levels still fails any reading whose latches are not set.
+
+6 Clock feedthrough
 ===================
 
 The glitch run holds codes 0 and 255 for four periods each and reads the third period of each
 from a quarter period ahead of its capture edge, so both edges of the tree clock fall inside and
-the code is neither changed nor launched. At tt on the frozen netlists the differential output
-moved by 18.9 LSB (44 mV) from its settled level at both ends of the range, in spikes of 0.2 to
-0.4 ns after each edge of ck, and by about 9 LSB around codes 63 and 191. Around mid-scale the
-spikes appear alike at outp and outn and cancel in the difference, so neither the 127-to-128
-energy nor SFDR, whose bins end at half the clock frequency, shows them.
-
-The latch that now clocks both of its stages from ckb alone removes most of it. A `signoff sim`
-run of the glitch bench at tt_1v20_27C on that latch and on the array without its dummy ring
-read 0.64 and 0.65 LSB of feedthrough at codes 0 and 255, 0.200 pV·s at 127 to 128 and
-0.360 pV·s at 63 to 64 and at 191 to 192, in 7 min 10 s. The time-step study of Section 4 was
-not repeated on those netlists, and its glitch bound was set by the two energies that the old
-latch's feedthrough dominated.
-
-6 Cost of each bench
-====================
-
-The table below gives the wall-clock time of each whole-circuit bench in the CI run of this
-revision, at reltol 1e-3, with eight runs sharing the machine's eight cores. Every such bench
-then ran the five-reading clocked trim search (each reading about 6 periods); the trim bench then
-read the final code again over 76 periods.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Periods after the search
-     - tt_1v20_27C
-     - ss_1v14_85C
-   * - trim
-     - 77 (recheck)
-     - 22 min 48 s
-     - 19 min 42 s
-   * - function
-     - 79
-     - 23 min 50 s
-     - 20 min 24 s
-   * - sfdr
-     - 141
-     - 30 min 49 s
-     - 27 min 29 s
-   * - glitch
-     - 11, at most 5 ps a step
-     - 11 min 33 s
-     - 10 min 37 s
-
-The table below gives each bench as it stands now, run once at tt_1v20_27C on the frozen
-netlists of Section 4 (`python3 -m txdac.benches BENCH` with the netlist folder pointed at the
-copy), beside other simulations on the machine.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Search
-     - Main transient
-     - Total
-     - Figures
-   * - trim
-     - 5 min 20 s clocked, 1 min 29 s short
-     - 11 min 16 s (recheck, 77 periods at 20 ps)
-     - 18 min 9 s
-     - code 15 from both searches, 5.9856 mA (clocked reading 5.9860, short 5.9855)
-   * - function
-     - 1 min 27 s
-     - 10 min 47 s (77 periods at 100 ps)
-     - 12 min 17 s
-     - 0.1452 LSB, 87.64 mV, iref_ratio 3.994
-   * - sfdr
-     - 1 min 45 s
-     - 18 min 56 s (141 periods at 100 ps)
-     - 20 min 42 s
-     - 55.550 dBc, 12.33 mW
-   * - glitch
-     - 1 min 19 s
-     - 4 min 32 s (25 periods at 20 ps)
-     - 5 min 48 s
-     - 0.2131 pV·s; 5.267 and 5.260 pV·s; 18.67 and 18.65 LSB
-
-The four benches at four corners are estimated from CI's own times per corner (trim 11.5 to
-13.2 min, function 12.3 to 14.4, sfdr 23.0 to 26.7 and glitch 8.3 to 9.3, about 238 core-minutes
-in all, with 5.5 min of clocked search in each) and the ratios measured on this machine: a short
-search takes 0.28 of a clocked one, the function and sfdr main transients 0.86 and 0.96 of their
-20 ps runs, and the longer glitch run at 20 ps 1.33 of the old 11-period run at 5 ps (taken at
-the 5 ps run's cost per period). The
-estimate below adds the short search to the trim bench.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Per corner (min)
-     - Four corners (core-min)
-   * - trim
-     - 13.9
-     - 56
-   * - function
-     - 8.3
-     - 33
-   * - sfdr
-     - 20.1
-     - 80
-   * - glitch
-     - 6.0
-     - 24
-   * - Total
-     -
-     - 193
-
-On a 2-core machine these four benches alone would take about 97 minutes of CI's 120. These
-estimates are on the frozen netlists, which still hold the dummy ring (about a tenth of the
-devices). Further cost can come from the netlist, from one ngspice session for the five short
-readings (each reading spends about 6 s of its 20 s reading the netlist), and from a studied bound
-on the trim bench's recheck, which was left at 20 ps.
-
-7 Whole CI run of commit 1dd4276
-================================
-
-The table below gives the wall-clock time of each whole-circuit run in the one CI run of commit
-1dd4276 (`bash .ci/run` on a clean clone, extracted array, new latch), read from the run
-folders' file times. For its first 25 minutes the crossing runs shared the machine, so up to
-twelve ngspice processes ran on eight cores, and these times are high by an unknown factor of
-up to about 1.5; they are not a measure of the benches alone.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - tt_1v20_27C
-     - ss_1v14_85C
-     - ss_1v14_m40C
-     - ff_1v26_m40C
-   * - trim
-     - 27 min 40 s
-     - 26 min 54 s
-     - 28 min 14 s
-     - 29 min 21 s
-   * - function
-     - 21 min 40 s
-     - 22 min 33 s
-     - 22 min 36 s
-     - 23 min 27 s
-   * - sfdr
-     - 23 min 32 s
-     - 23 min 42 s
-     - 24 min 55 s
-     - 24 min 55 s
-   * - glitch
-     - 5 min 57 s
-     - 5 min 17 s
-     - 5 min 54 s
-     - 5 min 48 s
-
-They sum to about 322 core-minutes under that load. The estimate from runs on a quieter machine
-is about 193 core-minutes, so the 150 core-minutes aimed at are not reached, and the item stays
-in signoff/pending. The whole run took 49 minutes, over the 30 minutes aimed at on this machine.
+the code is neither changed nor launched. Around mid-scale the feedthrough appears alike at
+outp and outn and cancels in the difference, so neither the 127-to-128 energy nor SFDR, whose
+bins end at half the clock frequency, shows it; rows clock_feedthrough_0 and
+clock_feedthrough_255 hold it at both ends. With the latch's driver stage the reference run of
+Section 4 read 0.73 LSB at both ends (extracted array, tt).

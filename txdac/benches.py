@@ -18,11 +18,17 @@ PERIOD = circuit.PERIOD
 LEAD_IN = 8
 LATENCY_PERIODS = 2
 
-# largest time step of each main transient (doc/simulation_cost.rst)
+# largest time step and trtol of each main transient (TX DAC simulation cost and accuracy,
+# Section 4)
 BOUND = {
     "function": 100e-12,
     "sfdr":     100e-12,
     "glitch":   20e-12,
+}
+XTRTOL = {
+    "function": 7,
+    "sfdr":     7,
+    "glitch":   1,
 }
 
 
@@ -73,7 +79,7 @@ def show(figures, formats):
 def function_run(code, bound=BOUND["function"]):
     codes = measure.function_codes()
     held = codes + [codes[-1]] * (LATENCY_PERIODS + 3)
-    return circuit.Run(codes=held, periods=len(held), trim=code, headroom=True, bound=bound)
+    return circuit.Run(codes=held, periods=len(held), trim=code, headroom=True, bound=bound, xtrtol=XTRTOL["function"])
 
 
 def function_figures(run, columns, corner):
@@ -123,7 +129,7 @@ def decoder_power(folder):
 def sfdr_run(code, bound=BOUND["sfdr"]):
     record = measure.sine_record()
     periods = LEAD_IN + LATENCY_PERIODS + len(record) + 2
-    return circuit.Run(codes=record, periods=periods, trim=code, supplies=True, bound=bound)
+    return circuit.Run(codes=record, periods=periods, trim=code, supplies=True, bound=bound, xtrtol=XTRTOL["sfdr"])
 
 
 def sfdr_window(run, columns):
@@ -169,7 +175,7 @@ def sfdr_bench(corner, folder, plot=None):
 def glitch_run(code, bound=BOUND["glitch"]):
     codes = measure.glitch_codes()
     held = codes + [codes[-1]] * (LATENCY_PERIODS + 2)
-    return circuit.Run(codes=held, periods=len(held), trim=code, bound=bound)
+    return circuit.Run(codes=held, periods=len(held), trim=code, bound=bound, xtrtol=XTRTOL["glitch"])
 
 
 def glitch_figures(run, columns, corner):

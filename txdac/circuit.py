@@ -23,6 +23,14 @@ SEL_CAPACITANCE = 30e-15
 VREF = 0.400
 NOMINAL_TRIM = 16
 PRINT_STEP = 20e-12
+# ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device (the decoder
+# and its bridges) is in it; a run's xtrtol sets it (TX DAC simulation cost and accuracy,
+# Section 4)
+XTRTOL = 7
+# Direct Newton fails on the whole circuit after 100 iterations and dynamic gmin stepping then
+# takes about 300 more; source stepping alone takes about 90 (TX DAC simulation cost and
+# accuracy, Section 5)
+OP_OPTIONS = "noopiter gminsteps=0"
 
 # sources of the decks; a study points these at a frozen copy
 NETLIST_FOLDER = spice.ROOT / "spice"
@@ -41,6 +49,7 @@ class Run:
     saves: list = field(default_factory=list)
     step: float = PRINT_STEP
     bound: float = 20e-12
+    xtrtol: float = XTRTOL
     supplies: bool = False
     headroom: bool = False
     reset_periods: int = 1
@@ -222,8 +231,8 @@ def _forced(corner, resistance):
             f"rpathn fnx outn {resistance[1]:g}", ""]
 
 
-def _control(saves, analysis, file):
-    return [".option klu", ".control", "save " + " ".join(saves), analysis,
+def _control(saves, analysis, file, settings=()):
+    return [f".option klu {OP_OPTIONS}", ".control", *settings, "save " + " ".join(saves), analysis,
             f"wrdata {file} " + " ".join(_vector(name) for name in saves), ".endc", ".end"]
 
 
@@ -296,7 +305,7 @@ def deck(run, corner, folder):
         saves += ["i(vsensep)", "i(vsensen)"]
     if run.supplies:
         saves += ["i(vavdd)", "i(vdvdd)"]
-    lines += _control(saves, f"tran {run.step:.4g} {stop:.6e} 0 {run.bound:.4g}", "wave.txt")
+    lines += _control(saves, f"tran {run.step:.4g} {stop:.6e} 0 {run.bound:.4g}", "wave.txt", [f"set xtrtol={run.xtrtol:g}"])
     return "\n".join(lines) + "\n", saves, stop
 
 

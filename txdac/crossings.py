@@ -83,7 +83,8 @@ def slow_ramp(out, jobs):
     deck = (spice.ROOT / "bench" / "startup.sp").read_text()
     for fast, slow in (("1u {vdd}", "100u {vdd}"), ("1u {vdd_digital}", "100u {vdd_digital}"),
                        ("1u 0  2u", "100u 0  200u"), ("tran 5n 8u 0 10n", "tran 50n 210u 0 50n"),
-                       (".include ../spice/", f".include {spice.ROOT}/spice/")):
+                       (".include ../spice/", f".include {spice.ROOT}/spice/"),
+                       (".include next_stage.sp", f".include {spice.ROOT}/bench/next_stage.sp")):
         if fast not in deck:
             raise RuntimeError(f"the startup deck has no '{fast}' to slow down")
         deck = deck.replace(fast, slow)

@@ -19,6 +19,10 @@ FIRST_PERIODS = 5
 MOST_PERIODS = 64
 # the final code is read again after this long
 RECHECK_PERIODS = 76
+# largest time step and trtol of the clocked readings (TX DAC simulation cost and accuracy,
+# Section 4)
+BOUND = 100e-12
+XTRTOL = 7
 
 
 class TrimError(RuntimeError):
@@ -77,17 +81,26 @@ def check_levels(columns, digital):
         raise TrimError(f"gp and gn are not at opposite levels in cells {wrong[:8]}{' ...' if len(wrong) > 8 else ''}")
 
 
+def reading_run(code, periods, bound=BOUND):
+    """Clocked run at code 255, trim code code, both pins forced four-wire."""
+    saves = [f"xdut.gp{index}" for index in range(circuit.CELLS)] + [f"xdut.gn{index}" for index in range(circuit.CELLS)]
+    return circuit.Run(codes=[255], periods=periods, trim=code, forced=True, saves=saves, bound=bound, xtrtol=XTRTOL)
+
+
+def reading_averages(run, columns, corner):
+    """Period averages of the differential pin current; fails unless every latch holds."""
+    check_levels(columns, circuit.digital_supply(corner))
+    difference = numpy.asarray(columns["i(vsensep)"]) - numpy.asarray(columns["i(vsensen)"])
+    return period_averages(columns["time"], difference, run.edge(0), run.periods)
+
+
 def read_current(corner, folder, code, periods=FIRST_PERIODS, settle=True):
     """Differential current at code 255 with both pins forced to avdd - 150 mV, averaged over
     the last period. With settle, the run is lengthened until two period averages agree."""
-    digital = circuit.digital_supply(corner)
-    saves = [f"xdut.gp{index}" for index in range(circuit.CELLS)] + [f"xdut.gn{index}" for index in range(circuit.CELLS)]
     while True:
-        run = circuit.Run(codes=[255], periods=periods, trim=code, forced=True, saves=saves)
+        run = reading_run(code, periods)
         columns, _ = circuit.simulate(run, corner, folder)
-        check_levels(columns, digital)
-        difference = numpy.asarray(columns["i(vsensep)"]) - numpy.asarray(columns["i(vsensen)"])
-        averages = period_averages(columns["time"], difference, run.edge(0), periods)
+        averages = reading_averages(run, columns, corner)
         if not settle or abs(averages[-1] - averages[-2]) <= AGREEMENT * abs(averages[-1]):
             return averages[-1], averages
         if periods >= MOST_PERIODS:
