@@ -165,7 +165,8 @@ def sfdr_bench(corner, folder, plot=None):
         from txdac import plots
         delay, start = sfdr_window(run, columns)
         plots.spectrum(measure.spectrum_dbc(columns["time"], _differential(columns), start),
-                       figures["sfdr_dbc"], corner["name"], plot)
+                       figures["sfdr_dbc"], corner["name"], plot,
+                       "extracted array" if circuit.extracted() else "schematic")
 
 
 # ---------------------------------------------------------------------------------------------

@@ -28,9 +28,10 @@ PRINT_STEP = 20e-12
 # Section 4)
 XTRTOL = 7
 # Direct Newton fails on the whole circuit after 100 iterations and dynamic gmin stepping then
-# takes about 300 more; source stepping alone takes about 90 (TX DAC simulation cost and
-# accuracy, Section 5)
+# takes about 300 more; source stepping alone takes about 90. Where source stepping fails, the
+# deck runs again with ngspice's own order (TX DAC simulation cost and accuracy, Section 5).
 OP_OPTIONS = "noopiter gminsteps=0"
+OP_FAILED = "source stepping failed"
 
 # sources of the decks; a study points these at a frozen copy
 NETLIST_FOLDER = spice.ROOT / "spice"
@@ -231,6 +232,23 @@ def _forced(corner, resistance):
             f"rpathn fnx outn {resistance[1]:g}", ""]
 
 
+def run_deck(text, folder, name, minutes):
+    """Run a deck whose operating point is found by source stepping alone; where that fails,
+    run it again with ngspice's own order (direct Newton, gmin stepping, source stepping). The
+    first run's log is kept beside the second's."""
+    try:
+        return spice.run(text, folder, name, minutes=minutes)
+    except spice.SimulationError:
+        log = Path(folder) / f"{name}.log"
+        if OP_FAILED not in log.read_text():
+            raise
+        log.rename(Path(folder) / f"{name}_source_stepping.log")
+        line = f".option klu {OP_OPTIONS}\n"
+        if line not in text:
+            raise
+        return spice.run(text.replace(line, ".option klu\n"), folder, name, minutes=minutes)
+
+
 def _control(saves, analysis, file, settings=()):
     return [f".option klu {OP_OPTIONS}", ".control", *settings, "save " + " ".join(saves), analysis,
             f"wrdata {file} " + " ".join(_vector(name) for name in saves), ".endc", ".end"]
@@ -340,7 +358,7 @@ def simulate(run, corner, folder, minutes=60):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text, saves, stop = deck(run, corner, folder)
-    spice.run(text, folder, "whole", minutes=minutes)
+    run_deck(text, folder, "whole", minutes)
     columns = spice.read_columns(folder / "wave.txt", saves)
     columns["time"] = columns.pop("scale")
     if columns["time"][-1] < stop * (1 - 1e-6):
@@ -383,7 +401,7 @@ def operating_point(code, trim, corner, folder, minutes=20):
     """Waveforms of the static reading by saved name, from the operating point to its end."""
     folder = Path(folder)
     text, saves = static_deck(code, trim, corner)
-    spice.run(text, folder, "static", minutes=minutes)
+    run_deck(text, folder, "static", minutes)
     columns = spice.read_columns(folder / "static.txt", saves)
     columns["time"] = columns.pop("scale")
     if columns["time"][-1] < STATIC_STOP * (1 - 1e-6):

@@ -5,7 +5,7 @@
 import numpy
 
 
-def spectrum(dbc, sfdr, corner, path):
+def spectrum(dbc, sfdr, corner, path, view):
     """Bar plot of bins 1 to 64 against the carrier."""
     import matplotlib
 
@@ -19,7 +19,7 @@ def spectrum(dbc, sfdr, corner, path):
     axes.set_ylim(-100, 5)
     axes.set_xlabel("bin (3.906 MHz)")
     axes.set_ylabel("dBc")
-    axes.set_title(f"Output spectrum, bin-13 tone, {corner}, schematic: SFDR {sfdr:.1f} dBc", fontsize=10)
+    axes.set_title(f"Output spectrum, bin-13 tone, {corner}, {view}: SFDR {sfdr:.1f} dBc", fontsize=10)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path)
@@ -27,17 +27,18 @@ def spectrum(dbc, sfdr, corner, path):
 
 
 def main():
-    """Spectrum plot from the main transient of an sfdr bench run: WAVE CORNER OUT."""
+    """Spectrum plot from the main transient of an sfdr bench run: WAVE CORNER OUT VIEW, where
+    VIEW names the array's view in that run (schematic or extracted array)."""
     import sys
 
     from txdac import circuit, measure, spice
 
-    wave, corner, out = sys.argv[1:4]
+    wave, corner, out, view = sys.argv[1:5]
     columns = spice.read_columns(wave, ["outp", "outn", "clk", "xdut.ck0", "i(vavdd)", "i(vdvdd)"])
     time = numpy.asarray(columns["scale"])
     values = numpy.asarray(columns["outn"]) - numpy.asarray(columns["outp"])
     start = time[-1] - len(measure.sine_record()) * circuit.PERIOD
-    spectrum(measure.spectrum_dbc(time, values, start), measure.sfdr(time, values, start), corner, out)
+    spectrum(measure.spectrum_dbc(time, values, start), measure.sfdr(time, values, start), corner, out, view)
 
 
 if __name__ == "__main__":
