@@ -57,12 +57,12 @@ The macro has the pins below. Both supplies run from 1.14 to 1.26 V over -40 to 
 3 Performance
 =============
 
-The table below gives the specification's rows with the worst figure of the CI run of the
-previous revision (`signoff run signoff/txdac.toml`), all on the schematic, before the array was
-drawn and the latch's driver was added. The figures of this revision, with the extracted array,
-are in the README's table of results (CI run of commit 1dd4276); this table has not been
-redone from that run. The whole-circuit benches run
-at the trim code found at their corner.
+The table below gives the specification's rows with the figure at tt and the worst figure over
+the corners, from the whole CI run of commit 3ad3c55 (`signoff run signoff/txdac.toml` in
+`bash .ci/run`). Every whole-circuit and linearity figure simulates the drawn array's reduced
+extraction (extracted array) with the other blocks as schematics; the bias rows simulate the
+bias blocks with the extracted array as their load. The whole-circuit benches run at the trim
+code found at their corner.
 
 .. list-table::
    :header-rows: 1
@@ -75,64 +75,73 @@ at the trim code found at their corner.
    * - Code error against the endpoint line
      - 500 MS/s, sampled at 90 % of the period
      - at most 0.5 LSB
-     - 0.144 LSB
-     - 0.315 LSB, ss_1v14_85C
+     - 0.173 LSB
+     - 0.173 LSB, tt_1v20_27C
    * - Full-scale current after trim
      - five-step search, code 255
      - 5.88 to 6.12 mA
-     - 5.986 mA
+     - 5.985 mA
      - 6.024 mA, ff_1v26_m40C
    * - DNL
-     - worst of 20 mismatch samples, schematic array
+     - worst of 20 mismatch samples
      - at most 0.25 LSB
-     - 0.137 LSB
+     - 0.128 LSB
      -
    * - INL
-     - worst of 20 mismatch samples, schematic array
+     - worst of 20 mismatch samples
      - at most 0.5 LSB
-     - 0.358 LSB
+     - 0.374 LSB
      -
    * - SFDR
      - bin 13 (50.78 MHz), 128-sample record
      - at least 50 dBc (tt), 46 dBc
-     - 55.8 dBc
-     - 53.0 dBc, ss_1v14_85C
+     - 57.1 dBc
+     - 54.9 dBc, ss_1v14_85C
    * - Glitch energy
      - 127 to 128, worse direction
      - at most 1 pV·s
-     - 0.217 pV·s
-     - 0.380 pV·s, ss_1v14_85C
+     - 0.318 pV·s
+     - 0.379 pV·s, ss_1v14_85C
    * - Power
      - full-scale bin-13 tone, 500 MS/s
      - at most 25 mW
-     - 12.3 mW
+     - 12.35 mW
      -
    * - Bias loop phase margin
-     -
+     - trim codes 0, 16 and 31
      - at least 60°
-     - 79.5°
-     - 79.1°, ff_1v26_m40C
+     - 78.7°
+     - 77.1°, ff_1v26_m40C
    * - Bias start-up to 1 %
-     - supplies ramped in 1 µs, both orders
+     - supplies ramped in 1 µs, both orders, trim codes 0, 16 and 31
      - at most 5 µs
-     - 2.10 µs
+     - 2.13 µs
      - 2.15 µs, ss_1v14_85C
    * - Stack headroom (Vds - Vdsat)
      - over the function run
      - at least 50 mV (design)
-     - 87.6 mV
-     - 55.8 mV, ss_1v14_85C
+     - 88.2 mV
+     - 65.7 mV, ss_1v14_85C
+   * - Glitch energy at 63 to 64 and 191 to 192
+     - worse direction
+     - at most 1 pV·s (design)
+     - 0.403, 0.464 pV·s
+     - 0.434, 0.636 pV·s, ss_1v14_85C
+   * - Clock feedthrough, code held
+     - codes 0 and 255
+     - at most 2 LSB (design)
+     - 0.68 LSB
+     - 0.77 LSB, ff_1v26_m40C
    * - Latency
      - registering edge to output midpoint
      -
-     - 3.57 ns
-     - 3.79 ns, ss_1v14_85C
+     - 3.64 ns
+     - 3.88 ns, ss_1v14_85C
 
-Power at tt is 9.57 mW from avdd and dvdd in the transistor run and 2.76 mW for the decoder from
+Power at tt is 9.59 mW from avdd and dvdd in the transistor run and 2.76 mW for the decoder from
 OpenSTA's report_power on its Yosys netlist (sg13g2_stdcell, typical Liberty) at the record's
-activity. The largest spur at tt is the third harmonic in bin 39 at -55.8 dBc; at ss_1v14_85C it
-is -53.0 dBc. The real-number model, the drawn array and the decoder's flow are not built yet, so
-the model's rows and the logic flow's rows have no figure.
+activity. The real-number model and the decoder's flow are not built yet, so the model's rows
+and the logic flow's rows have no figure.
 
 4 Trim
 ======
@@ -146,7 +155,7 @@ averages agree within 0.1 %, and fails unless every switch pair sits at opposite
 trim bench reads the final code again after 76 periods (152 ns).
 
 The table below gives the code that the search found and the current read again after 76
-periods in the trim bench of the CI run.
+periods in the trim bench of the CI run of commit 3ad3c55 (extracted array).
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +165,7 @@ periods in the trim bench of the CI run.
      - Current after trim
    * - tt_1v20_27C
      - 15
-     - 5.986 mA
+     - 5.985 mA
    * - ss_1v14_85C
      - 24
      - 6.011 mA
@@ -167,8 +176,9 @@ periods in the trim bench of the CI run.
      - 7
      - 6.024 mA
 
-The trim step at mid-range is 1.28 % at tt and 1.16 % at ss_1v14_85C, and the range runs from
--20.6 % to +19.0 % of code 16 at tt (bench trim_steps, bias loop alone).
+The trim step at mid-range is 1.296 to 1.300 % at the four corners, and the range runs from
+-20.8 % to +19.5 % of code 16 at tt (bench trim_steps, each bias loop copy loading its own
+cascode bias and extracted array, CI run of commit 3ad3c55).
 
 5 Operation
 ===========
@@ -187,8 +197,10 @@ The plot below is the output spectrum of the sfdr bench at tt_1v20_27C.
 
 .. image:: spectrum_tt.png
 
-The spectrum was drawn by `python3 -m txdac.plots` from the sfdr bench's waveform at tt in the
-CI run (trim code 15), on the schematic.
+The spectrum was drawn by the main job (`make sim`, the sfdr bench at tt with trim code 15 on
+commit 3ad3c55), which simulates the schematic array: it reads 56.7 dBc there, against 57.1 dBc
+with the extracted array in the CI run of the same commit. The largest spur is the third
+harmonic in bin 39. That run took 14 minutes on an otherwise idle machine.
 
 7 Array layout
 ==============

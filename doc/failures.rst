@@ -223,3 +223,17 @@ next branch's length, which moves trim_step to 2.3 to 2.6 % at the four corners.
 A clean-up of txdac/circuit.py dropped its import of the drain names, which the linearity bench
 still read through it, and the crossing runs failed with an AttributeError at their first
 linearity sample. The bench now takes the names from txdac/analognet.py directly.
+
+2.6 Operating point by source stepping alone failed at one reading
+------------------------------------------------------------------
+
+The CI run of commit cfc3e8b, the first with source stepping as the whole circuit's
+operating-point method, ended SIGNOFF FAIL: at ff_1v26_m40C the trim search's clocked reading
+of code 16 stopped with "source stepping failed", a singular matrix at the trim resistor's
+node xdut.xfsbias.xres.n0, and a failed transient operating point, so ifs_trimmed had no value
+there. The other 105 whole-circuit decks of that CI (30 clocked runs and 75 short readings)
+had converged by source stepping. The same deck converged with ngspice's own order (direct Newton, then dynamic
+gmin stepping) and with gmin stepping alone, but not with direct Newton followed by source
+stepping. A whole-circuit deck now runs once more with ngspice's own order where its log says
+that source stepping failed, and keeps the first log beside the second (circuit.run_deck,
+tests/test_circuit.py).

@@ -97,8 +97,8 @@ different codes, and prints the clocked and the short reading of the final code 
 recheck.
 
 The short search at each corner, run by `find_code_static` on the frozen netlists outside
-sign-off, found the same code as the clocked search in the CI run of commit 1dd4276: 15 at
-tt_1v20_27C (5.9855 mA), 24 at ss_1v14_85C (6.0107 mA), 23 at ss_1v14_m40C (6.0171 mA) and 7 at
+sign-off, found the same code as the clocked search in the CI run of commit 3ad3c55: 15 at
+tt_1v20_27C (5.9856 mA), 24 at ss_1v14_85C (6.0107 mA), 23 at ss_1v14_m40C (6.0171 mA) and 7 at
 ff_1v26_m40C (6.0238 mA). The closest call is code 7 at ff_1v26_m40C, 0.25 % under the threshold
 of 6.039 mA.
 
@@ -277,8 +277,12 @@ either way, to 0.04 µA at tt and 0.01 µA at the other corners, in 8 to 17 s ag
      - 6.02382
 
 A two-period clocked run at tt gave the same differential output to 0.5 µV at every printed
-point. Where source stepping fails, ngspice falls back to a transient operating point; its
-errors void the run, and check_levels still fails any reading whose latches are not set.
+point. Source stepping is not always enough: in one CI run it failed in one of 106 whole-circuit
+decks (trim code 16 at ff_1v26_m40C, design failures, note 2.6). Where a log says that
+source stepping failed, the deck runs once more with ngspice's own order, which converged on
+that deck, so the saving holds for the runs that converge at the first try and a failure costs
+one more run. A failed operating point in the second run voids it, and check_levels still fails
+any reading whose latches are not set.
 
 6 Clock feedthrough
 ===================
@@ -290,3 +294,67 @@ outp and outn and cancels in the difference, so neither the 127-to-128 energy no
 bins end at half the clock frequency, shows it; rows clock_feedthrough_0 and
 clock_feedthrough_255 hold it at both ends. With the latch's driver stage the reference run of
 Section 4 read 0.73 LSB at both ends (extracted array, tt).
+
+7 Whole CI runs of this revision
+================================
+
+Two whole CI runs (`bash .ci/run` on a clean clone, empty HOME, nothing else on the 8-core
+machine) were made with these settings. The run of commit cfc3e8b ended SIGNOFF FAIL on the
+operating point of design failures, note 2.6, which stopped the trim bench at ff_1v26_m40C
+after 61 s; the run of commit 3ad3c55, with the fallback, ended SIGNOFF OPEN for
+signoff/txdac.toml (every open item a pending row) and SIGNOFF PASS for
+signoff/txdac_array.toml. The table gives each whole-circuit bench's wall-clock time in the
+second run, from its run folder's file times, with up to eight runs on the eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt_1v20_27C
+     - ss_1v14_85C
+     - ss_1v14_m40C
+     - ff_1v26_m40C
+     - Sum (min)
+   * - trim
+     - 9 min 4 s
+     - 8 min 59 s
+     - 10 min 20 s
+     - 11 min 13 s
+     - 39.6
+   * - function
+     - 7 min 10 s
+     - 7 min 9 s
+     - 8 min 10 s
+     - 8 min 9 s
+     - 30.6
+   * - sfdr
+     - 14 min 13 s
+     - 14 min 24 s
+     - 15 min 18 s
+     - 15 min 12 s
+     - 59.1
+   * - glitch
+     - 5 min 5 s
+     - 5 min 2 s
+     - 6 min 9 s
+     - 6 min 10 s
+     - 22.4
+   * - Total
+     -
+     -
+     -
+     -
+     - 151.8
+
+The same benches summed 130.8 core-minutes in the first run, where the trim bench at
+ff_1v26_m40C stopped early and its sfdr runs took 12 min 25 s to 13 min 3 s; with that trim bench
+at its second run's 11.2 minutes the first run comes to about 141. The same work thus measured
+141 and 152 core-minutes in two runs on the same machine, against about 193 estimated for the
+previous revision and 322 measured in its loaded CI run. The aim of 150 core-minutes is met in
+one run and missed by 1 % in the other, so the item stays in signoff/pending with both figures.
+
+The whole second run took 24 minutes (22 for the first), inside the 30 minutes aimed at on this
+machine, with 159 minutes of user CPU time in all (136 in the first). The sfdr bench alone at
+tt (`make sim`, schematic array) took 14 minutes on an otherwise idle machine, against 14 min
+13 s in CI with the extracted array, so sharing the cores did not lengthen the runs much. On a
+machine with 2 cores the whole-circuit benches alone would take about 76 minutes of CI's 120.
