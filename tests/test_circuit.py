@@ -46,3 +46,17 @@ def test_second_failure_fails(tmp_path, monkeypatch):
     with pytest.raises(spice.SimulationError):
         circuit.run_deck(DECK, tmp_path, "whole", 1)
     assert len(calls) == 2
+
+
+def test_timeout_reads_no_earlier_log(tmp_path, monkeypatch):
+    # an earlier run's log in the folder names the source-stepping failure
+    (tmp_path / "whole.log").write_text("Warning: source stepping failed\n")
+    calls = []
+
+    def timed_out(text, folder, name, minutes=30):
+        calls.append(text)
+        raise spice.SimulationError(f"{name}: ngspice ran past {minutes} minutes")
+    monkeypatch.setattr(spice, "run", timed_out)
+    with pytest.raises(spice.SimulationError):
+        circuit.run_deck(DECK, tmp_path, "whole", 1)
+    assert len(calls) == 1

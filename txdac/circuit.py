@@ -236,16 +236,16 @@ def run_deck(text, folder, name, minutes):
     """Run a deck whose operating point is found by source stepping alone; where that fails,
     run it again with ngspice's own order (direct Newton, gmin stepping, source stepping). The
     first run's log is kept beside the second's."""
+    log = Path(folder) / f"{name}.log"
+    # a run that times out writes no log, so an earlier run's log must not be read for it
+    log.unlink(missing_ok=True)
+    line = f".option klu {OP_OPTIONS}\n"
     try:
         return spice.run(text, folder, name, minutes=minutes)
     except spice.SimulationError:
-        log = Path(folder) / f"{name}.log"
-        if OP_FAILED not in log.read_text():
+        if line not in text or not log.exists() or OP_FAILED not in log.read_text():
             raise
         log.rename(Path(folder) / f"{name}_source_stepping.log")
-        line = f".option klu {OP_OPTIONS}\n"
-        if line not in text:
-            raise
         return spice.run(text.replace(line, ".option klu\n"), folder, name, minutes=minutes)
 
 

@@ -48,11 +48,11 @@ BENCHES = list(ALLOWED)
 
 def own_setting(bench):
     """The setting that the bench runs at in CI."""
-    run = RUNS[bench](0, trim.BOUND if bench == "trim" else benches.BOUND[bench])
+    run = RUNS[bench](0)
     return ("1e-3", run.bound, run.xtrtol)
 
 
-def trim_run(code, bound):
+def trim_run(code, bound=trim.BOUND):
     return trim.reading_run(code, trim.RECHECK_PERIODS, bound)
 
 
