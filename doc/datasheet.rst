@@ -185,10 +185,12 @@ cascode bias and extracted array, CI run of commit 3ad3c55).
 
 The decoder registers din on the rising edge of clk and its output register launches the 65
 select bits one period later. Each cell's latch captures its bit on the falling edge of the
-tree clock, which arrives 0.38 ns after clk at tt, and its driver crosses the switch gates high
-(1.07 V or more at every corner) so that one switch of each pair always conducts. The latency
-from the registering edge to the output's midpoint is about 3.6 ns (1.5 periods, the tree and
-the cell).
+tree clock, which arrives 0.37 ns after clk at tt (clktree bench, schematic, a run outside CI
+whose figures stand in signoff/pending until the tree has a row), and its driver crosses the
+switch gates high (1.098 V at ss_1v14_m40C to 1.207 V at ff_1v26_m40C, latch bench in the CI
+run of commit 3ad3c55) so that one switch of each pair always conducts. The latency from the
+registering edge to the output's midpoint is 3.64 ns at tt and 3.48 to 3.88 ns over the corners
+(function bench, same CI run, extracted array): 1.5 periods, the tree and the cell.
 
 6 Spectrum
 ==========

@@ -172,8 +172,8 @@ marked extracted come from the drawn array's reduced extraction (txdac/pexreduce
        operating point spent about 300 iterations in gmin stepping; source stepping alone
        takes about 90 and reads the same current to 0.04 uA. The trim readings' bound went
        from 20 to 100 ps by the same study. In the CI run of commit 3ad3c55 the whole-circuit
-       benches took 152 core-minutes (about 141 in the run before it) and the whole CI 24
-       minutes on 8 cores.
+       benches took 152 core-minutes (about 141 in the run before it, 157 in the run of
+       df97339 after it) and the whole CI 24 minutes on 8 cores.
      - Bench trim (short_code against code); doc/simulation_cost.rst, Sections 4, 5 and 7;
        pending row simulation_cost.
    * - R5

@@ -351,7 +351,13 @@ ff_1v26_m40C stopped early and its sfdr runs took 12 min 25 s to 13 min 3 s; wit
 at its second run's 11.2 minutes the first run comes to about 141. The same work thus measured
 141 and 152 core-minutes in two runs on the same machine, against about 193 estimated for the
 previous revision and 322 measured in its loaded CI run. The aim of 150 core-minutes is met in
-one run and missed by 1 % in the other, so the item stays in signoff/pending with both figures.
+one run and missed by 1 % in the other, so the item stays in signoff/pending with the figures.
+
+A third run, of commit df97339 (the fallback's handling of a stale log mended, nothing else
+changed), gave the same figures for every row, with the same fallback at the same reading, and
+its whole-circuit benches took 156.7 core-minutes (trim 42.3, function 34.1, sfdr 57.4, glitch
+23.0) in a whole run of 25 minutes. Over the three runs the same work thus measured 141 to 157
+core-minutes.
 
 The whole second run took 24 minutes (22 for the first), inside the 30 minutes aimed at on this
 machine, with 159 minutes of user CPU time in all (136 in the first). The sfdr bench alone at

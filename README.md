@@ -92,4 +92,4 @@ The project needs these tools, as installed on the machine:
 
 ## 5 CI time
 
-The whole CI run of commit 3ad3c55 took 24 minutes on this 8-core machine and ended `SIGNOFF OPEN` for signoff/txdac.toml and `SIGNOFF PASS` for signoff/txdac_array.toml. Its whole-circuit benches took 152 core-minutes (about 141 in the run before it, of the same work), against the 150 aimed at, and would take about 76 minutes on a machine with 2 cores (doc/simulation_cost.rst, Section 7); that stands in signoff/pending.
+The whole CI run of commit 3ad3c55 took 24 minutes on this 8-core machine and ended `SIGNOFF OPEN` for signoff/txdac.toml and `SIGNOFF PASS` for signoff/txdac_array.toml. Its whole-circuit benches took 152 core-minutes (about 141 in the run before it and 157 in the run of commit df97339 after it, of the same work and with the same figures), against the 150 aimed at, and would take about 76 minutes on a machine with 2 cores (doc/simulation_cost.rst, Section 7); that stands in signoff/pending.
