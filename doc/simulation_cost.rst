@@ -26,23 +26,24 @@ from the study of Section 4, and its operating point is found by source stepping
      - trtol
    * - function
      - 100 ps
-     - 7
+     - 20
    * - sfdr
      - 100 ps
-     - 7
+     - 20
    * - glitch
-     - 20 ps
+     - 100 ps
      - 1
    * - trim (clocked readings and recheck)
      - 100 ps
-     - 7
+     - 20
 
 ngspice lowers trtol from its default of 7 to 1 for the whole circuit as soon as one XSPICE
 device is in it (its log says "Reducing trtol to 1 for xspice 'A' devices"), and the decoder
 and its bridges are such devices. trtol scales the local truncation error that the step control
 allows, so at 1 every analog node is held seven times tighter than in a deck without the
-decoder. The control variable xtrtol sets it back ("Override trtol to 7"). The decks set it per
-bench, from the study.
+decoder. The control variable xtrtol sets it ("Override trtol to 7" in the log for 7). The decks
+set it per bench, from the study: 20 for sfdr, function and the trim readings, which is looser
+than ngspice's default of 7, and 1 for glitch.
 
 2 Tolerance sensitivity
 =======================
@@ -147,6 +148,18 @@ gmin stepping, which Section 5 replaced.
      - 57.074 dBc
      - 12,113
      - 762
+     - pass, the previous setting
+   * - sfdr
+     - 1e-3, 100 ps, 14
+     - 57.303 dBc
+     - 9,997
+     - 644
+     - pass (0.186 dB off)
+   * - sfdr
+     - 1e-3, 100 ps, 20
+     - 57.153 dBc
+     - 8,990
+     - 602
      - pass, chosen
    * - function
      - 1e-4, 10 ps, 1
@@ -171,6 +184,18 @@ gmin stepping, which Section 5 replaced.
      - 0.1729 LSB
      - 6,554
      - 432
+     - pass, the previous setting
+   * - function
+     - 1e-3, 100 ps, 14
+     - 0.1731 LSB
+     - 5,396
+     - 372
+     - pass
+   * - function
+     - 1e-3, 100 ps, 20
+     - 0.1732 LSB
+     - 4,860
+     - 336
      - pass, chosen
    * - glitch
      - 1e-4, 10 ps, 1
@@ -183,7 +208,7 @@ gmin stepping, which Section 5 replaced.
      - 0.3184, 0.4028, 0.4638 pV·s
      - 4,525
      - 271
-     - pass, chosen
+     - pass, the previous setting
    * - glitch
      - 1e-3, 10 ps, 7
      - 0.3183, 0.3937, 0.4574 pV·s
@@ -208,6 +233,18 @@ gmin stepping, which Section 5 replaced.
      - 2,219
      - 153
      - 63 to 64 off by 0.036
+   * - glitch
+     - 1e-3, 50 ps, 1
+     - 0.3209, 0.4111, 0.4716 pV·s
+     - 3,833
+     - 254
+     - pass
+   * - glitch
+     - 1e-3, 100 ps, 1
+     - 0.3234, 0.4147, 0.4772 pV·s
+     - 3,712
+     - 250
+     - pass, chosen
    * - trim
      - 1e-4, 10 ps, 1
      - 5.9855 mA
@@ -231,17 +268,40 @@ gmin stepping, which Section 5 replaced.
      - 5.9855 mA
      - 5,372
      - 362
+     - pass, the previous setting
+   * - trim
+     - 1e-3, 100 ps, 14
+     - 5.9855 mA
+     - 4,214
+     - 292
+     - pass
+   * - trim
+     - 1e-3, 100 ps, 20
+     - 5.9856 mA
+     - 3,809
+     - 265
      - pass, chosen
 
-trtol 7 halves the cost of sfdr, function and the trim recheck, and moves their figures by at
-most 0.05 dB, 0.0003 LSB and 0.0001 mA. The glitch energies are another matter: the held codes'
-clock feedthrough and the 63-to-64 step need the tighter step control, and trtol 7 moved the
-63-to-64 energy by 0.057 pV·s and the feedthrough at codes 0 and 255 by 0.19 and 0.20 LSB (0.73
-in the reference). A 10 ps bound with trtol 7 passed, with more time points and about the same
-run time, and moved the 63-to-64 energy by 0.010 pV·s against 0.001 at 20 ps and trtol 1. The
-glitch bench therefore keeps ngspice's trtol of 1 and its 20 ps bound. The bound gains less
-than the step count suggests, because the clock and data edges of every period force short
-steps whatever the bound.
+trtol 7 halves the cost of sfdr, function and the trim recheck against trtol 1, and moves their
+figures by at most 0.05 dB, 0.0003 LSB and 0.0001 mA. A second round (the rows at trtol 14 and
+20, and glitch at 50 and 100 ps with trtol 1) ran later on the same frozen netlists, with the
+operating point by source stepping (Section 5), up to eight runs at a time. trtol 20 took 21 %
+less time than trtol 7 for sfdr, 22 % for function and 27 % for the trim recheck, and passed
+every allowance: SFDR 0.035 dB, code error 0.0006 LSB and the trim current 0.0001 mA from the
+reference. It is taken for these three. SFDR does not move in step with trtol: at trtol 14 it
+read 0.186 dB above the reference, near the 0.2 dB allowance, and at 20 only 0.035. It scatters
+by about 0.2 dB with the placement of the time points, so the SFDR row is read to that
+precision. The latency moved from 3.627 ns in the reference to 3.674 ns at trtol 20; no row
+judges it. Headroom moved 0.33 mV (88.15 against 88.48 mV).
+
+The glitch energies are another matter: the held codes' clock feedthrough and the 63-to-64 step
+need the tighter step control, and trtol 7 moved the 63-to-64 energy by 0.057 pV·s and the
+feedthrough at codes 0 and 255 by 0.19 and 0.20 LSB (0.73 in the reference). The glitch bench
+therefore keeps ngspice's trtol of 1. With trtol 1 its bound matters little, because the step
+control holds the steps short around every edge: 100 ps passed (the 191-to-192 energy 0.013
+pV·s from the reference, the feedthrough 0.05 LSB) and took 8 % less time than 20 ps, so it
+is taken. The bounds gain less than the step count suggests, because the clock and data edges
+of every period force short steps whatever the bound.
 
 5 Operating point
 =================

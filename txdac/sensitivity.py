@@ -21,10 +21,14 @@ from txdac import benches, circuit, measure, spice, trim
 # reference of the step study: tight tolerance, small step, ngspice's own trtol with XSPICE
 REFERENCE = ("1e-4", 10e-12, 1)
 STEP_CANDIDATES = {
-    "sfdr":     [("1e-3", 100e-12, 1), ("1e-3", 50e-12, 7), ("1e-3", 100e-12, 7)],
-    "function": [("1e-3", 100e-12, 1), ("1e-3", 50e-12, 7), ("1e-3", 100e-12, 7)],
-    "glitch":   [("1e-3", 20e-12, 1), ("1e-3", 20e-12, 7), ("1e-3", 50e-12, 7)],
-    "trim":     [("1e-3", 20e-12, 1), ("1e-3", 20e-12, 7), ("1e-3", 100e-12, 7)],
+    "sfdr":     [("1e-3", 100e-12, 1), ("1e-3", 50e-12, 7), ("1e-3", 100e-12, 7), ("1e-3", 100e-12, 14),
+                 ("1e-3", 100e-12, 20)],
+    "function": [("1e-3", 100e-12, 1), ("1e-3", 50e-12, 7), ("1e-3", 100e-12, 7), ("1e-3", 100e-12, 14),
+                 ("1e-3", 100e-12, 20)],
+    "glitch":   [("1e-3", 20e-12, 1), ("1e-3", 20e-12, 7), ("1e-3", 50e-12, 7), ("1e-3", 50e-12, 1),
+                 ("1e-3", 100e-12, 1)],
+    "trim":     [("1e-3", 20e-12, 1), ("1e-3", 20e-12, 7), ("1e-3", 100e-12, 7), ("1e-3", 100e-12, 14),
+                 ("1e-3", 100e-12, 20)],
 }
 # the tolerance study runs at each bench's own step and xtrtol
 TOLERANCES = ["1e-3", "1e-4", "1e-5"]

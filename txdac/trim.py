@@ -22,7 +22,7 @@ RECHECK_PERIODS = 76
 # largest time step and trtol of the clocked readings (TX DAC simulation cost and accuracy,
 # Section 4)
 BOUND = 100e-12
-XTRTOL = 7
+XTRTOL = 20
 
 
 class TrimError(RuntimeError):
