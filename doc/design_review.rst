@@ -197,9 +197,10 @@ marked extracted come from the drawn array's reduced extraction (txdac/pexreduce
        carries 30 fF. Headroom of the binary cascodes uses their own Vdsat. A 100 us supply
        ramp on the bias blocks settled in 178 us from the ramp start, after both supplies
        were up (doc/crossings.rst). The tolerance sensitivity was rerun on this revision's
-       netlists with the extracted array, at reltol 1e-3, 1e-4 and 1e-5 for sfdr, function
-       and glitch: SFDR 57.074, 56.987 and 57.084 dBc, code error 0.1729, 0.1727 and 0.1726
-       LSB, and the three glitch energies within 0.004 pV·s of one another.
+       netlists with the extracted array, at reltol 1e-3, 1e-4 and 1e-5 for sfdr, function,
+       glitch and the trim recheck, each at its CI step and trtol: SFDR 57.074, 56.987 and
+       57.084 dBc, code error 0.1732, 0.1727 and 0.1726 LSB, the three glitch energies within
+       0.004 pV·s of one another and the trim current within 0.0001 mA.
      - doc/simulation_cost.rst, Section 2; doc/crossings.rst.
    * - R7
      - The clock fed through to the output in proportion to the code: about 4 LSB at code 255

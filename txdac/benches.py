@@ -23,11 +23,11 @@ LATENCY_PERIODS = 2
 BOUND = {
     "function": 100e-12,
     "sfdr":     100e-12,
-    "glitch":   100e-12,
+    "glitch":   20e-12,
 }
 XTRTOL = {
     "function": 20,
-    "sfdr":     20,
+    "sfdr":     7,
     "glitch":   1,
 }
 
