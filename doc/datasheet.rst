@@ -58,7 +58,7 @@ The macro has the pins below. Both supplies run from 1.14 to 1.26 V over -40 to 
 =============
 
 The table below gives the specification's rows with the figure at tt and the worst figure over
-the corners, from the whole CI run of commit 3ad3c55 (`signoff run signoff/txdac.toml` in
+the corners, from the whole CI run of commit 91071a2 (`signoff run signoff/txdac.toml` in
 `bash .ci/run`). Every whole-circuit and linearity figure simulates the drawn array's reduced
 extraction (extracted array) with the other blocks as schematics; the bias rows simulate the
 bias blocks with the extracted array as their load. The whole-circuit benches run at the trim
@@ -80,7 +80,7 @@ code found at their corner.
    * - Full-scale current after trim
      - five-step search, code 255
      - 5.88 to 6.12 mA
-     - 5.985 mA
+     - 5.986 mA
      - 6.024 mA, ff_1v26_m40C
    * - DNL
      - worst of 20 mismatch samples
@@ -120,8 +120,8 @@ code found at their corner.
    * - Stack headroom (Vds - Vdsat)
      - over the function run
      - at least 50 mV (design)
-     - 88.2 mV
-     - 65.7 mV, ss_1v14_85C
+     - 88.5 mV
+     - 65.5 mV, ss_1v14_85C
    * - Glitch energy at 63 to 64 and 191 to 192
      - worse direction
      - at most 1 pV·s (design)
@@ -135,8 +135,8 @@ code found at their corner.
    * - Latency
      - registering edge to output midpoint
      -
-     - 3.64 ns
-     - 3.88 ns, ss_1v14_85C
+     - 3.63 ns
+     - 3.85 ns, ss_1v14_85C
 
 Power at tt is 9.59 mW from avdd and dvdd in the transistor run and 2.76 mW for the decoder from
 OpenSTA's report_power on its Yosys netlist (sg13g2_stdcell, typical Liberty) at the record's
@@ -155,7 +155,7 @@ averages agree within 0.1 %, and fails unless every switch pair sits at opposite
 trim bench reads the final code again after 76 periods (152 ns).
 
 The table below gives the code that the search found and the current read again after 76
-periods in the trim bench of the CI run of commit 3ad3c55 (extracted array).
+periods in the trim bench of the CI run of commit 91071a2 (extracted array).
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +165,7 @@ periods in the trim bench of the CI run of commit 3ad3c55 (extracted array).
      - Current after trim
    * - tt_1v20_27C
      - 15
-     - 5.985 mA
+     - 5.986 mA
    * - ss_1v14_85C
      - 24
      - 6.011 mA
@@ -178,7 +178,7 @@ periods in the trim bench of the CI run of commit 3ad3c55 (extracted array).
 
 The trim step at mid-range is 1.296 to 1.300 % at the four corners, and the range runs from
 -20.8 % to +19.5 % of code 16 at tt (bench trim_steps, each bias loop copy loading its own
-cascode bias and extracted array, CI run of commit 3ad3c55).
+cascode bias and extracted array, CI run of commit 91071a2).
 
 5 Operation
 ===========
@@ -188,9 +188,11 @@ select bits one period later. Each cell's latch captures its bit on the falling 
 tree clock, which arrives 0.37 ns after clk at tt (clktree bench, schematic, a run outside CI
 whose figures stand in signoff/pending until the tree has a row), and its driver crosses the
 switch gates high (1.098 V at ss_1v14_m40C to 1.207 V at ff_1v26_m40C, latch bench in the CI
-run of commit 3ad3c55) so that one switch of each pair always conducts. The latency from the
-registering edge to the output's midpoint is 3.64 ns at tt and 3.48 to 3.88 ns over the corners
-(function bench, same CI run, extracted array): 1.5 periods, the tree and the cell.
+run of commit 91071a2) so that one switch of each pair always conducts. The latency from the
+registering edge to the output's midpoint is 3.63 ns at tt and 3.47 to 3.85 ns over the corners
+(glitch bench, same CI run, extracted array): 1.5 periods, the tree and the cell. The function
+bench, whose looser step control (TX DAC simulation cost and accuracy, Section 4) reads it about
+0.05 ns later, gives 3.50 to 3.92 ns.
 
 6 Spectrum
 ==========

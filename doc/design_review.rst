@@ -171,11 +171,15 @@ marked extracted come from the drawn array's reduced extraction (txdac/pexreduce
        keeps trtol 1 because trtol 7 moved its 63-to-64 energy by 0.057 pV·s. And every
        operating point spent about 300 iterations in gmin stepping; source stepping alone
        takes about 90 and reads the same current to 0.04 uA. The trim readings' bound went
-       from 20 to 100 ps by the same study. In the CI run of commit 3ad3c55 the whole-circuit
-       benches took 152 core-minutes (about 141 in the run before it, 157 in the run of
-       df97339 after it) and the whole CI 24 minutes on 8 cores.
-     - Bench trim (short_code against code); doc/simulation_cost.rst, Sections 4, 5 and 7;
-       pending row simulation_cost.
+       from 20 to 100 ps by the same study. Those settings took 141 to 157 core-minutes in
+       three CI runs. A second round of the study then took trtol 20 for function and the
+       trim readings, which moved code error by 0.0011 LSB and the trim current by 0.0001 mA
+       from a reference at ss_1v14_85C. It failed trtol 14 and 20 for sfdr there, where they
+       read SFDR 0.59 and 0.54 dB above the reference (trtol 7 read 0.15 dB above it), so sfdr
+       keeps trtol 7 and glitch its 20 ps bound. In the CI run of commit 91071a2 the
+       whole-circuit benches took 115 core-minutes and the whole CI 19 minutes on 8 cores.
+     - Bench trim (short_code against code); doc/simulation_cost.rst, Sections 4, 4.1, 5
+       and 7.
    * - R5
      - The unit matches at about 1.6 % against the plan's 1 %, which leaves little of the INL
        limit at the tail.

@@ -318,9 +318,9 @@ because the clock and data edges of every period force short steps whatever the 
 `python3 -m txdac.sensitivity corner --corner NAME --code CODE` runs the reference, the setting
 before the second round and the one that it proposed at another corner, with the trim code that
 the search finds there in CI. It was run at ss_1v14_85C (code 24), the worst corner of sfdr,
-glitch, headroom and code error in the CI runs, for sfdr, function, glitch and the trim recheck,
-and at ss_1v14_m40C (code 23), where glitch at 191 to 192 moved most between CI runs, for glitch;
-sfdr at trtol 14 was run at ss_1v14_85C beside them. The allowances are those above, against each
+glitch and headroom in the CI runs, for sfdr, function, glitch and the trim recheck, and at
+ss_1v14_m40C (code 23), where the 191-to-192 energy moved most between the CI runs at 20 and
+100 ps, for glitch; sfdr at trtol 14 was run at ss_1v14_85C beside them. The allowances are those above, against each
 corner's own reference. Up to eight runs went at a time.
 
 .. list-table::
@@ -473,7 +473,7 @@ Section 4 read 0.73 LSB at both ends (extracted array, tt).
 7 Whole CI runs
 ===============
 
-The settings of Section 1 were run in one whole CI run, of commit d9c843d (`bash .ci/run` on a
+The settings of Section 1 were run in one whole CI run, of commit 91071a2 (`bash .ci/run` on a
 clean clone, empty HOME, nothing else on the 8-core machine). It ended SIGNOFF OPEN for
 signoff/txdac.toml, every open item a pending row, and SIGNOFF PASS for
 signoff/txdac_array.toml, with every row that is built met. The table gives each whole-circuit
@@ -490,46 +490,74 @@ up to eight runs on the eight cores.
      - ff_1v26_m40C
      - Sum (min)
    * - trim
-     - 6 min 30 s
-     - 6 min 47 s
-     - 7 min 40 s
-     - 8 min 51 s
-     - 29.8
+     - 6 min 21 s
+     - 6 min 36 s
+     - 7 min 19 s
+     - 8 min 18 s
+     - 28.5
    * - function
-     - 5 min 12 s
-     - 5 min 4 s
-     - 5 min 37 s
-     - 6 min 17 s
+     - 5 min 11 s
+     - 5 min 13 s
+     - 5 min 45 s
+     - 6 min 5 s
      - 22.2
    * - sfdr
-     - 9 min 15 s
-     - 8 min 51 s
-     - 9 min 54 s
-     - 10 min 49 s
-     - 38.8
+     - 11 min 4 s
+     - 11 min 14 s
+     - 12 min 0 s
+     - 12 min 10 s
+     - 46.5
    * - glitch
-     - 4 min 3 s
-     - 3 min 59 s
-     - 4 min 48 s
-     - 4 min 41 s
-     - 17.5
+     - 4 min 15 s
+     - 4 min 1 s
+     - 4 min 50 s
+     - 4 min 56 s
+     - 18.0
    * - Total
      -
      -
      -
      -
-     - 108.3
+     - 115.3
 
-The whole-circuit benches took 108.3 core-minutes, against the 150 aimed at. The whole run took
-18 minutes (30 aimed at), with 114 minutes of user CPU time in all, from Python, Yosys, Magic and
+The whole-circuit benches took 115.3 core-minutes, against the 150 aimed at. The whole run took
+19 minutes (30 aimed at), with 120 minutes of user CPU time in all, from Python, Yosys, Magic and
 KLayout as well as ngspice; on a machine with 2 cores the whole-circuit benches alone would take
-about 54 minutes of CI's 120. The trim reading of code 16 at ff_1v26_m40C again needed the second
-run of Section 5. Every row figure moved by no more than the study of Section 4 allows against
-the run before: SFDR 57.153 dBc at tt (57.074) and 55.335 dBc at ss_1v14_85C (54.937), code error
-0.1732 LSB (0.1729), glitch 0.392 pV·s (0.379), the same trim codes and currents to 0.1 µA.
+about 58 minutes of CI's 120. The trim reading of code 16 at ff_1v26_m40C again needed the second
+run of Section 5. Against the CI run of commit 3ad3c55, which ran sfdr and glitch at these same
+settings and function and the trim readings at trtol 7, sfdr, glitch, dnl, inl, power, phase
+margin, start-up, dip and feedthrough read the same figures; code error moved by at most 0.0007
+LSB (0.1732 at tt), the trim currents by at most 0.25 µA with the same codes, and headroom by at
+most 0.35 mV (65.48 mV at ss_1v14_85C).
 
-The same work at the settings before (trtol 7 for sfdr, function and the trim readings, a 20 ps
-bound for glitch) took 141, 152 and 157 core-minutes in three whole CI runs (commits cfc3e8b,
-3ad3c55 and df97339), and the whole CI 22 to 25 minutes with 136 to 163 minutes of user CPU time.
-Those runs and this one each ran once, so a rerun may land a few per cent either side: the
-three earlier runs of the same work spread by 11 %.
+The sfdr and glitch benches, at the same settings and figures as in the run of commit 3ad3c55,
+took 46.5 and 18.0 core-minutes here against 59.1 and 22.4 there: the time of a bench moves by a
+fifth with what else shares the machine, so the totals below are each one run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Settings
+     - Whole-circuit benches (core-minutes)
+     - Whole CI (minutes, user CPU minutes)
+   * - cfc3e8b
+     - trtol 7 for sfdr, function, trim; glitch 20 ps, trtol 1
+     - about 141 (its trim bench at ff_1v26_m40C stopped early on the operating point of design failures, note 2.6, and is counted at the next run's time)
+     - 22, 136
+   * - 3ad3c55
+     - the same
+     - 151.8
+     - 24, 159
+   * - df97339
+     - the same
+     - 156.7
+     - 25, 163
+   * - d9c843d
+     - trtol 20 for sfdr, function, trim; glitch 100 ps, trtol 1 (Section 4 set sfdr and glitch back)
+     - 108.3
+     - 18, 114
+   * - 91071a2
+     - Section 1
+     - 115.3
+     - 19, 120

@@ -18,12 +18,12 @@ vref, trim[4:0] ► txdac_fsbias ── iref ──► txdac_casbias ── vbn,
 
 Every figure comes from transistor-level ngspice runs with the decoder in Icarus through d_cosim. The source and cascode array is drawn by txdac/arraylayout.py (30,350 µm², DRC clean, LVS matched) and every bench that holds it simulates its capacitance-only extraction, reduced to the schematic's devices; the other analog blocks are schematics with estimated wire loads. The whole-circuit benches run at the trim code that the search finds at their own corner (15 at tt, 24 at ss_1v14_85C, 23 at ss_1v14_m40C, 7 at ff_1v26_m40C).
 
-The figures below come from the whole CI run of commit 3ad3c55 (`bash .ci/run` on a clean clone, 24 minutes on 8 cores), each the worst over the corners or samples that its row names.
+The figures below come from the whole CI run of commit 91071a2 (`bash .ci/run` on a clean clone, 19 minutes on 8 cores), each the worst over the corners or samples that its row names.
 
 | Row | Specification | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_tt, function_corners | code error at most 0.5 LSB | 0.173 LSB | tt_1v20_27C | met, extracted array |
-| ifs_trimmed | 5.88 to 6.12 mA after trim | 5.985 to 6.024 mA | tt, ff_1v26_m40C | met, extracted array |
+| ifs_trimmed | 5.88 to 6.12 mA after trim | 5.986 to 6.024 mA | tt, ff_1v26_m40C | met, extracted array |
 | dnl | at most 0.25 LSB, worst of 20 samples | 0.128 LSB | tt, sample 10 | met, extracted array |
 | inl | at most 0.5 LSB, worst of 20 samples | 0.374 LSB | tt, sample 17 | met, extracted array |
 | array_dnl | at most 0.25 LSB, the array alone | 0.134 LSB | tt | met, extracted array (txdac_array.toml) |
@@ -37,7 +37,7 @@ The figures below come from the whole CI run of commit 3ad3c55 (`bash .ci/run` o
 | logic_route, logic_setup, logic_hold | flow clean, no negative slack | none | | not built: the decoder's OpenROAD flow is pending |
 | model rows and model_sfdr_gap_db | stretch rows and the model's agreement | none | | not built: the real-number model is pending |
 
-The design's own rows were met in the same run: stack headroom 65.7 mV (at least 50, ss_1v14_85C), common-node dip 29.0 mV (at most 50, ff_1v26_m40C), trim step 1.296 to 1.300 % (1.1 to 1.5), loads 45.2 to 55.0 Ω, glitch at 63 to 64 0.434 pV·s and at 191 to 192 0.636 pV·s (at most 1, ss_1v14_85C), clock feedthrough at codes 0 and 255 at most 0.77 LSB (at most 2, ff_1v26_m40C). The block benches were also run at the eight range crossings and the function bench at the four supply splits (`make crossings`, doc/crossings.rst), with every row met there; the trim step reads 1.288 to 1.300 % over the crossings.
+The design's own rows were met in the same run: stack headroom 65.5 mV (at least 50, ss_1v14_85C), common-node dip 29.0 mV (at most 50, ff_1v26_m40C), trim step 1.296 to 1.300 % (1.1 to 1.5), loads 45.2 to 55.0 Ω, glitch at 63 to 64 0.434 pV·s and at 191 to 192 0.636 pV·s (at most 1, ss_1v14_85C), clock feedthrough at codes 0 and 255 at most 0.77 LSB (at most 2, ff_1v26_m40C). The block benches were also run at the eight range crossings and the function bench at the four supply splits (`make crossings`, doc/crossings.rst), with every row met there; the trim step reads 1.288 to 1.300 % over the crossings.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows stand in signoff/pending the verdict is `SIGNOFF OPEN`; that list is printed at the end of every CI run.
 
@@ -92,4 +92,4 @@ The project needs these tools, as installed on the machine:
 
 ## 5 CI time
 
-The whole CI run of commit 3ad3c55 took 24 minutes on this 8-core machine and ended `SIGNOFF OPEN` for signoff/txdac.toml and `SIGNOFF PASS` for signoff/txdac_array.toml. Its whole-circuit benches took 152 core-minutes (about 141 in the run before it and 157 in the run of commit df97339 after it, of the same work and with the same figures), against the 150 aimed at, and would take about 76 minutes on a machine with 2 cores (doc/simulation_cost.rst, Section 7); that stands in signoff/pending.
+The whole CI run of commit 91071a2 took 19 minutes on this 8-core machine and ended `SIGNOFF OPEN` for signoff/txdac.toml and `SIGNOFF PASS` for signoff/txdac_array.toml. Its whole-circuit benches took 115 core-minutes, against the 150 aimed at, and would take about 58 minutes on a machine with 2 cores; the whole run used 120 minutes of user CPU time. The same benches at the earlier settings took 141 to 157 core-minutes in three runs (doc/simulation_cost.rst, Section 7).
