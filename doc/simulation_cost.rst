@@ -53,7 +53,7 @@ trim code 15 and gear integration at three relative tolerances, each at its benc
 trtol (Section 1), by `python3 -m txdac.sensitivity reltol`, on a frozen copy of this revision's
 netlists with the array's reduced extraction (build/frozen, the extracted view). Up to eight runs
 shared the machine's eight cores, so the times are wall-clock under load. The rows of sfdr and
-glitch were run before the second round of Section 4, at the same settings as now; function and
+glitch were run before the second round of Section 4, at the same settings as now. Function and
 the trim recheck were run again at trtol 20.
 
 .. list-table::
@@ -161,13 +161,13 @@ gmin stepping, which Section 5 replaced.
      - 57.303 dBc
      - 9,997
      - 644
-     - pass (0.186 dB off); fails at ss_1v14_85C
+     - pass at 0.186 dB, fails at ss_1v14_85C
    * - sfdr
      - 1e-3, 100 ps, 20
      - 57.153 dBc
      - 8,990
      - 602
-     - pass; fails at ss_1v14_85C
+     - pass, fails at ss_1v14_85C
    * - function
      - 1e-4, 10 ps, 1
      - 0.1726 LSB
@@ -251,7 +251,7 @@ gmin stepping, which Section 5 replaced.
      - 0.3234, 0.4147, 0.4772 pV·s
      - 3,712
      - 250
-     - pass; 0.028 off at ss_1v14_m40C
+     - pass, 0.028 off at ss_1v14_m40C
    * - trim
      - 1e-4, 10 ps, 1
      - 5.9855 mA
@@ -299,7 +299,7 @@ reference. SFDR did not move in step with trtol: at trtol 14 it read 0.186 dB ab
 reference, near the 0.2 dB allowance, and at 20 only 0.035. A check at the worst SFDR corner
 (Section 4.1) then failed trtol 14 and 20 for sfdr by more than half a dB, so sfdr keeps trtol
 7, and function and the trim readings take trtol 20. At tt the latency read 3.671 ns at trtol
-20 against 3.623 ns in the reference, and no row judges it; headroom moved 0.33 mV (88.15
+20 against 3.623 ns in the reference, and no row judges it. Headroom moved 0.33 mV (88.15
 against 88.48 mV).
 
 The glitch energies are another matter: the held codes' clock feedthrough and the 63-to-64 step
@@ -320,8 +320,8 @@ before the second round and the one that it proposed at another corner, with the
 the search finds there in CI. It was run at ss_1v14_85C (code 24), the worst corner of sfdr,
 glitch and headroom in the CI runs, for sfdr, function, glitch and the trim recheck, and at
 ss_1v14_m40C (code 23), where the 191-to-192 energy moved most between the CI runs at 20 and
-100 ps, for glitch; sfdr at trtol 14 was run at ss_1v14_85C beside them. The allowances are those above, against each
-corner's own reference. Up to eight runs went at a time.
+100 ps, for glitch. sfdr at trtol 14 was run at ss_1v14_85C beside them. The allowances are those
+above, against each corner's own reference. Up to eight runs went at a time.
 
 .. list-table::
    :header-rows: 1
@@ -416,7 +416,7 @@ At ss_1v14_85C the reference reads SFDR 54.792 dBc. trtol 7 reads 0.146 dB above
 allowance, and trtol 14 and 20 read 0.59 and 0.54 dB above it, so both fail, on the side that
 flatters the row. sfdr therefore keeps trtol 7 at every corner. Function and the trim recheck
 pass at trtol 20 there (0.0011 LSB and 0.0001 mA from the reference) and take it. Glitch passes
-at both bounds at both corners; its 20 ps bound stays for the reason given above.
+at both bounds at both corners, and its 20 ps bound stays for the reason given above.
 
 5 Operating point
 =================
@@ -522,11 +522,11 @@ up to eight runs on the eight cores.
 
 The whole-circuit benches took 115.3 core-minutes, against the 150 aimed at. The whole run took
 19 minutes (30 aimed at), with 120 minutes of user CPU time in all, from Python, Yosys, Magic and
-KLayout as well as ngspice; on a machine with 2 cores the whole-circuit benches alone would take
+KLayout as well as ngspice. On a machine with 2 cores the whole-circuit benches alone would take
 about 58 minutes of CI's 120. The trim reading of code 16 at ff_1v26_m40C again needed the second
 run of Section 5. Against the CI run of commit 3ad3c55, which ran sfdr and glitch at these same
 settings and function and the trim readings at trtol 7, sfdr, glitch, dnl, inl, power, phase
-margin, start-up, dip and feedthrough read the same figures; code error moved by at most 0.0007
+margin, start-up, dip and feedthrough read the same figures. Code error moved by at most 0.0007
 LSB (0.1732 at tt), the trim currents by at most 0.25 µA with the same codes, and headroom by at
 most 0.35 mV (65.48 mV at ss_1v14_85C).
 
@@ -542,7 +542,7 @@ fifth with what else shares the machine, so the totals below are each one run.
      - Whole-circuit benches (core-minutes)
      - Whole CI (minutes, user CPU minutes)
    * - cfc3e8b
-     - trtol 7 for sfdr, function, trim; glitch 20 ps, trtol 1
+     - trtol 7 for sfdr, function and trim, glitch at 20 ps and trtol 1
      - about 141 (its trim bench at ff_1v26_m40C stopped early on the operating point of design failures, note 2.6, and is counted at the next run's time)
      - 22, 136
    * - 3ad3c55
@@ -554,7 +554,7 @@ fifth with what else shares the machine, so the totals below are each one run.
      - 156.7
      - 25, 163
    * - d9c843d
-     - trtol 20 for sfdr, function, trim; glitch 100 ps, trtol 1 (Section 4 set sfdr and glitch back)
+     - trtol 20 for sfdr, function and trim, glitch at 100 ps and trtol 1 (Section 4 set sfdr and glitch back)
      - 108.3
      - 18, 114
    * - 91071a2

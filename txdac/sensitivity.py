@@ -99,7 +99,8 @@ def one_case(bench, reltol, bound, xtrtol, code, out, netlists, corner_name=TYPI
     started = time.time()
     columns, stop = circuit.simulate(run, corner, folder, minutes=600)
     seconds = time.time() - started
-    result = {"bench": bench, "corner": corner_name, "code": code, "reltol": reltol, "bound_ps": bound * 1e12, "xtrtol": xtrtol, "seconds": seconds,
+    result = {"bench": bench, "corner": corner_name, "code": code, "reltol": reltol, "bound_ps": bound * 1e12,
+              "xtrtol": xtrtol, "seconds": seconds,
               "periods": run.periods + run.reset_periods, "points": len(columns["time"]),
               "netlists": str(circuit.NETLIST_FOLDER), "extracted": circuit.extracted()}
     result["figures"] = FIGURES[bench](run, columns, corner)
@@ -172,7 +173,7 @@ def study(arguments):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("study", choices=["step", "reltol", "corner"])
-    parser.add_argument("--corner", default=TYPICAL, help="a locked corner; the step and reltol studies run at tt")
+    parser.add_argument("--corner", default=TYPICAL, help="the locked corner of the runs")
     parser.add_argument("--code", type=int, default=15, help="trim code, the one that the search finds at the corner")
     parser.add_argument("--out", default="build/sensitivity")
     parser.add_argument("--netlists", help="folder of frozen spice/*.sp and the decoder image")
