@@ -176,8 +176,9 @@ marked extracted come from the drawn array's reduced extraction (txdac/pexreduce
        trim readings, which moved code error by 0.0011 LSB and the trim current by 0.0001 mA
        from a reference at ss_1v14_85C. It failed trtol 14 and 20 for sfdr there, where they
        read SFDR 0.59 and 0.54 dB above the reference (trtol 7 read 0.15 dB above it), so sfdr
-       keeps trtol 7 and glitch its 20 ps bound. In the CI run of commit 91071a2 the
-       whole-circuit benches took 115 core-minutes and the whole CI 19 minutes on 8 cores.
+       keeps trtol 7 and glitch its 20 ps bound. In the CI runs of commits 91071a2 and 4bf74c9
+       the whole-circuit benches took 115 and 131 core-minutes and the whole CI 19 and 22
+       minutes on 8 cores.
      - Bench trim (short_code against code); doc/simulation_cost.rst, Sections 4, 4.1, 5
        and 7.
    * - R5

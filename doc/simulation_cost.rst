@@ -530,9 +530,13 @@ margin, start-up, dip and feedthrough read the same figures. Code error moved by
 LSB (0.1732 at tt), the trim currents by at most 0.25 µA with the same codes, and headroom by at
 most 0.35 mV (65.48 mV at ss_1v14_85C).
 
-The sfdr and glitch benches, at the same settings and figures as in the run of commit 3ad3c55,
-took 46.5 and 18.0 core-minutes here against 59.1 and 22.4 there: the time of a bench moves by a
-fifth with what else shares the machine, so the totals below are each one run.
+A second run of the same work, of commit 4bf74c9 (only the study script's help text and the
+documents changed), gave the same figure for every row and took 130.8 core-minutes (trim 30.2,
+function 23.1, sfdr 55.9, glitch 21.7), 22 minutes in all and 137 minutes of user CPU time. The
+sfdr and glitch benches, at the same settings and figures as in the run of commit 3ad3c55, took
+46.5 and 18.0 core-minutes in the one run, 55.9 and 21.7 in the other, and 59.1 and 22.4 there.
+The time of a bench thus moves by up to a fifth between runs on the same machine, and each total
+below is one run.
 
 .. list-table::
    :header-rows: 1
@@ -561,3 +565,7 @@ fifth with what else shares the machine, so the totals below are each one run.
      - Section 1
      - 115.3
      - 19, 120
+   * - 4bf74c9
+     - Section 1
+     - 130.8
+     - 22, 137

@@ -92,4 +92,4 @@ The project needs these tools, as installed on the machine:
 
 ## 5 CI time
 
-The whole CI run of commit 91071a2 took 19 minutes on this 8-core machine and ended `SIGNOFF OPEN` for signoff/txdac.toml and `SIGNOFF PASS` for signoff/txdac_array.toml. Its whole-circuit benches took 115 core-minutes, against the 150 aimed at, and would take about 58 minutes on a machine with 2 cores. The whole run used 120 minutes of user CPU time. The same benches at the earlier settings took 141 to 157 core-minutes in three runs (doc/simulation_cost.rst, Section 7).
+The whole CI run of commit 91071a2 took 19 minutes on this 8-core machine and ended `SIGNOFF OPEN` for signoff/txdac.toml and `SIGNOFF PASS` for signoff/txdac_array.toml. Its whole-circuit benches took 115 core-minutes, against the 150 aimed at, and would take about 58 minutes on a machine with 2 cores. The whole run used 120 minutes of user CPU time. A second run of the same work (commit 4bf74c9) gave the same figures in 131 core-minutes and 22 minutes. The same benches at the earlier settings took 141 to 157 core-minutes in three runs (doc/simulation_cost.rst, Section 7).
