@@ -242,3 +242,71 @@ def test_waveform_pinned_high_fails():
     time = numpy.linspace(0, 10e-6, 101)
     with pytest.raises(measure.MeasureError):
         measure.settle_time(time, numpy.full_like(time, 2 * 94e-6), 94e-6)
+
+
+# ---------------------------------------------------------------------------------------------
+# Settling of an output step
+# ---------------------------------------------------------------------------------------------
+
+def exponential_step(low, high, tau, start=0.3e-9, stop=6.4e-9, spikes=0.0):
+    """A step at start, then held; spikes adds a feedthrough spike at every 1 ns clock edge."""
+    time = numpy.linspace(0, stop, 64001)
+    values = low + (high - low) * (1 - numpy.exp(-numpy.clip(time - start, 0, None) / tau))
+    phase = numpy.mod(time - 0.1e-9, 1e-9)
+    values += spikes * numpy.clip(1 - numpy.abs(phase - 0.5e-9) / 20e-12, 0, None)
+    return time, values
+
+
+def test_step_settling_of_exponential_full_scale():
+    # midpoint at tau ln 2, within 0.5 LSB of 255 LSB at tau ln 510
+    tau = 50e-12
+    low, high = -127.5 * LSB, 127.5 * LSB
+    time, values = exponential_step(low, high, tau)
+    expected = tau * (math.log(510) - math.log(2))
+    assert measure.step_settling(time, values, 0.2e-9, low, high, LSB) == pytest.approx(expected, rel=0.01)
+    # twice the time constant reads twice the time
+    time, values = exponential_step(low, high, 2 * tau)
+    assert measure.step_settling(time, values, 0.2e-9, low, high, LSB) == pytest.approx(2 * expected, rel=0.01)
+
+
+def test_step_settling_reads_a_falling_step_alike():
+    tau = 50e-12
+    time, values = exponential_step(127.5 * LSB, -127.5 * LSB, tau)
+    expected = tau * (math.log(510) - math.log(2))
+    assert measure.step_settling(time, values, 0.2e-9, 127.5 * LSB, -127.5 * LSB, LSB) == pytest.approx(expected, rel=0.01)
+
+
+def test_step_settling_leaves_out_clock_feedthrough():
+    # a 2 LSB spike at every clock edge repeats two periods on, so it cancels
+    tau = 50e-12
+    low, high = -127.5 * LSB, 127.5 * LSB
+    time, values = exponential_step(low, high, tau, spikes=2 * LSB)
+    expected = tau * (math.log(510) - math.log(2))
+    assert measure.step_settling(time, values, 0.2e-9, low, high, LSB) == pytest.approx(expected, rel=0.01)
+
+
+def test_step_settling_counts_a_late_excursion():
+    tau = 50e-12
+    low, high = -127.5 * LSB, 127.5 * LSB
+    time, values = exponential_step(low, high, tau)
+    # a 2 LSB bump at 0.9 ns, in this period alone, ends the settling only after it
+    values = values + 2 * LSB * numpy.clip(1 - numpy.abs(time - 0.9e-9) / 20e-12, 0, None)
+    settled = measure.step_settling(time, values, 0.2e-9, low, high, LSB)
+    crossing = 0.3e-9 + tau * math.log(2)
+    assert settled == pytest.approx(0.9e-9 + 15e-12 - crossing, abs=2e-12)
+
+
+def test_step_settling_fails_unsettled_missing_or_garbled():
+    low, high = -127.5 * LSB, 127.5 * LSB
+    time, values = exponential_step(low, high, 400e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.step_settling(time, values, 0.2e-9, low, high, LSB)
+    time, values = exponential_step(low, high, 50e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.step_settling(time, values, 2.5e-9, low, high, LSB)
+    with pytest.raises(measure.MeasureError):
+        measure.step_settling(time, numpy.full_like(time, low), 0.2e-9, low, high, LSB)
+    values = values.copy()
+    values[5000] = numpy.nan
+    with pytest.raises(measure.MeasureError):
+        measure.step_settling(time, values, 0.2e-9, low, high, LSB)

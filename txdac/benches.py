@@ -214,6 +214,10 @@ def glitch_figures(run, columns, corner):
         raise measure.MeasureError("the output does not rise from code 0 to code 255")
     for code in measure.HELD_CODES:
         figures[f"feedthrough_{code}_lsb"] = held[code][1] / lsb
+
+    # full-scale step 0 to 255, against the same code two periods on
+    step = measure.HOLD_PERIODS
+    figures["settle_ns"] = measure.step_settling(time, values, capture[step], held[0][0], held[255][0], lsb) * 1e9
     return figures
 
 

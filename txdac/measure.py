@@ -216,6 +216,48 @@ def feedthrough(time, values, start, period=PERIOD, least_points=20):
 
 
 # ---------------------------------------------------------------------------------------------
+# Settling of an output step
+# ---------------------------------------------------------------------------------------------
+
+def step_settling(time, values, capture, before, after, lsb, period=PERIOD, band=0.5, later=2):
+    """Time from the output's midpoint crossing after capture to the moment after which it stays
+    within band LSB of its settled waveform, over one period from capture.
+
+    The settled waveform is the output `later` periods on, while the same code still holds, so
+    clock feedthrough at the same phase of the clock cancels and only the step's own settling
+    is read. An output still outside the band at the period's end fails.
+    """
+    time, values = _waveform(time, values)
+    if lsb <= 0:
+        raise MeasureError("the LSB must be positive")
+    end = capture + period
+    if capture < time[0] or end + later * period > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"the settling window at {capture * 1e9:.3f} ns and its reference lie outside the run")
+    if abs(after - before) < 2 * band * lsb:
+        raise MeasureError("the step is no larger than the settling band")
+    mask = (time >= capture) & (time <= end)
+    t, v = time[mask], values[mask]
+    if t.size < 3:
+        raise MeasureError("the settling window holds too few points")
+    middle = 0.5 * (before + after)
+    beyond = numpy.nonzero((v - middle) * math.copysign(1, after - before) > 0)[0]
+    if beyond.size == 0:
+        raise MeasureError("the output never crosses the midpoint of the settling step")
+    k = beyond[0]
+    crossing = t[k] if k == 0 else t[k - 1] + (middle - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1])
+    error = v - numpy.interp(t + later * period, time, values)
+    outside = numpy.nonzero(numpy.abs(error) > band * lsb)[0]
+    if outside.size and outside[-1] == t.size - 1:
+        raise MeasureError(f"the output is still more than {band} LSB from its settled waveform at the period's end")
+    last = outside[-1] if outside.size else k
+    # the moment it enters the band, between the last point outside and the next one
+    edge = math.copysign(band * lsb, error[last])
+    slope = error[last + 1] - error[last]
+    entered = t[last] + (edge - error[last]) * (t[last + 1] - t[last]) / slope if slope != 0 else t[last + 1]
+    return max(0.0, float(entered - crossing))
+
+
+# ---------------------------------------------------------------------------------------------
 # Settling of a start-up waveform
 # ---------------------------------------------------------------------------------------------
 
