@@ -25,6 +25,10 @@ VIA2     = (29, 0)
 METAL3   = (30, 0)
 VIA3     = (49, 0)
 METAL4   = (50, 0)
+VIA4     = (66, 0)
+METAL5   = (67, 0)
+TOPVIA1  = (125, 0)
+TOPMETAL = (126, 0)
 LABEL    = 25
 TEXT     = (63, 0)
 
@@ -75,6 +79,32 @@ LINE_WIDTH     = 0.6                 # Metal4 gate lines and Metal3 spines
 RING = 1                             # dummy sites on each side
 RING_TAP = 1.0                       # substrate tap ring width
 
+# ---------------------------------------------------------------------------------------------
+# avss grid: a via stack on every site's rail, TopMetal1 straps over the columns, bars at the
+# bottom and top edges (um; the stack and straps from the site origin, the rest in the array's)
+# ---------------------------------------------------------------------------------------------
+
+# Via1 to Via4 on one array, 0.29 apart as arrays over 3 x 3 cuts need (V1.b1 to V4.b1). It
+# sits on the strap over the rail, clear of the first unit's source column in Metal1, of the
+# drain tracks in Metal3 and, in Metal4, of the vcas line below and the vbn line above.
+CUT_PITCH       = 0.48
+STACK_CUTS      = (4, 12)            # columns, rows at every level
+STACK_ORIGIN    = (-0.29, 0.08)      # first cut's centre, 0.29 clear of the ring's Via1
+PAD_ENCLOSURE   = 0.05               # endcap enclosure on every side
+TOP_CUT         = 0.42               # TopVia1, exactly this square
+TOP_CUT_PITCH   = 0.84
+TOP_CUTS        = (2, 7)             # centred on the Via1 to Via4 array
+TOP_ENCLOSURE   = (0.10, 0.42)       # Metal5, TopMetal1
+TOP_STRAP_X     = (-0.65, 13.85)     # TopMetal1 strap over each site column, 2.0 apart
+
+SITES = SIZE + 2 * RING
+WIDTH, HEIGHT = SITES * SITE_X, SITES * SITE_Y
+RING_BOX = (-RING_TAP, -1.0, WIDTH + RING_TAP, HEIGHT + RAIL_Y[0] + RING_TAP)
+
+# TopMetal1 bars over the dummy rows and the tap ring, each under 30 um so needing no slits
+BARS = ((RING_BOX[0], RING_BOX[1], RING_BOX[2], RING * SITE_Y),
+        (RING_BOX[0], (SIZE + RING) * SITE_Y, RING_BOX[2], RING_BOX[3]))
+
 
 def snap(value):
     return round(value / 0.005) * 0.005
@@ -86,6 +116,41 @@ def rect(cell, layer, x0, y0, x1, y1):
 
 def square(cell, layer, x, y, size):
     rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def cut_array(origin, counts, pitch):
+    """Centres of a columns x rows array of cuts from its first cut."""
+    return [(origin[0] + column * pitch, origin[1] + row * pitch)
+            for row in range(counts[1]) for column in range(counts[0])]
+
+
+def extent(centres, size, margin):
+    xs, ys = [x for x, _ in centres], [y for _, y in centres]
+    half = size / 2 + margin
+    return min(xs) - half, min(ys) - half, max(xs) + half, max(ys) + half
+
+
+def stack_cuts():
+    """Via1 to Via4 cut centres and TopVia1 cut centres of the avss stack, site's own um."""
+    lower = cut_array(STACK_ORIGIN, STACK_CUTS, CUT_PITCH)
+    centre = [sum(values) / len(values) for values in zip(*lower)]
+    first = [middle - (count - 1) * TOP_CUT_PITCH / 2 for middle, count in zip(centre, TOP_CUTS)]
+    return lower, cut_array(first, TOP_CUTS, TOP_CUT_PITCH)
+
+
+def avss_stack(cell):
+    """Rail to TopMetal1 on the site's strap: a pad on Metal1 to Metal4, a larger one on Metal5."""
+    lower, upper = stack_cuts()
+    pad = extent(lower, VIA, PAD_ENCLOSURE)
+    for metal in (METAL1, METAL2, METAL3, METAL4):
+        rect(cell, metal, *pad)
+    top_pad = extent(upper, TOP_CUT, TOP_ENCLOSURE[0])
+    rect(cell, METAL5, min(pad[0], top_pad[0]), min(pad[1], top_pad[1]), max(pad[2], top_pad[2]), max(pad[3], top_pad[3]))
+    for via in (VIA1, VIA2, VIA3, VIA4):
+        for x, y in lower:
+            square(cell, via, x, y, VIA)
+    for x, y in upper:
+        square(cell, TOPVIA1, x, y, TOP_CUT)
 
 
 def via_stack(cell, x, y, top):
@@ -179,7 +244,7 @@ def site_common(name):
         rect(cell, CONT, x, 0.42, x + CONTACT, 0.58)
         x += PITCH
     rect(cell, METAL2, STRAP_X[0], 0, STRAP_X[1], SITE_Y)
-    square(cell, VIA1, sum(STRAP_X) / 2, sum(RAIL_Y) / 2, VIA)
+    avss_stack(cell)
     for x in UNIT_XS:
         cell.add(gdstk.Reference(UNIT, (x, UNIT_Y)))
         # outer columns are the sources, down to the rail
@@ -302,8 +367,7 @@ def layout():
     library = gdstk.Library("txdac_array", unit=1e-6, precision=1e-9)
     unary, dummy, binary = unary_site(), unary_site("txdac_array_site_dummy", dummy=True), binary_site()
     top = gdstk.Cell("txdac_array")
-    sites = SIZE + 2 * RING
-    width, height = sites * SITE_X, sites * SITE_Y
+    width = WIDTH
 
     for row in range(-RING, SIZE + RING):
         for column in range(-RING, SIZE + RING):
@@ -312,15 +376,15 @@ def layout():
             top.add(gdstk.Reference(cell, ((column + RING) * SITE_X, (row + RING) * SITE_Y)))
 
     # substrate tap ring, joined by the rails and the avss straps
-    bottom, top_edge = -1.0, height + RAIL_Y[0]
-    left, right = -RING_TAP, width + RING_TAP
+    left, bottom, right, ring_top = RING_BOX
+    top_edge = ring_top - RING_TAP
     for x0, y0, x1, y1 in ((left, bottom, right, RAIL_Y[0]), (left, top_edge, right, top_edge + RING_TAP),
                            (left, bottom, 0, top_edge + RING_TAP), (width, bottom, right, top_edge + RING_TAP)):
         rect(top, ACTIV, x0, y0, x1, y1)
         rect(top, PSD, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
         rect(top, METAL1, x0, y0, x1, y1)
     ring_contacts(top, left, bottom, right, top_edge + RING_TAP)
-    for column in range(sites):
+    for column in range(SITES):
         x = column * SITE_X + sum(STRAP_X) / 2
         rect(top, METAL2, column * SITE_X + STRAP_X[0], bottom, column * SITE_X + STRAP_X[1], top_edge + RING_TAP)
         square(top, VIA1, x, (bottom + RAIL_Y[0]) / 2, VIA)
@@ -330,9 +394,7 @@ def layout():
     # between two others or an avss shield at the same pitch
     edge = top_edge + RING_TAP + 0.8
     start = RING * SITE_Y
-    shields = [(column, 0) for column in range(SIZE + RING)]
-    shields += [(column, LAST_TRACK) for column in range(SIZE) if column != BINARY_SITE[1]]
-    for column, track in shields:
+    for column, track in avss_shields():
         x = track_x(column, track)
         rect(top, METAL3, x - TRACK_WIDTH / 2, bottom, x + TRACK_WIDTH / 2, top_edge + RING_TAP)
         for y in ((bottom + RAIL_Y[0]) / 2, top_edge + RING_TAP / 2):
@@ -363,11 +425,24 @@ def layout():
             rect(top, METAL4, spines["vbn"][0] - LINE_WIDTH / 2, y - LINE_WIDTH / 2, spines["vbn"][1] + LINE_WIDTH / 2, y + LINE_WIDTH / 2)
             square(top, VIA3, west, y, VIA)
             square(top, VIA3, east, y, VIA)
-    label(top, METAL1, "avss", left + RING_TAP / 2, bottom + 0.5)
+
+    # avss in the top metals: a strap over every site column, tied by the two bars
+    for column in range(SITES):
+        rect(top, TOPMETAL, column * SITE_X + TOP_STRAP_X[0], bottom, column * SITE_X + TOP_STRAP_X[1], ring_top)
+    for bar in BARS:
+        rect(top, TOPMETAL, *bar)
+        label(top, TOPMETAL, "avss", (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
     top.add(gdstk.Label("generated by txdac/arraylayout.py", (left, bottom - 1.0), layer=TEXT[0], texttype=TEXT[1]))
 
     library.add(top, *top.dependencies(True))
     return library
+
+
+def avss_shields():
+    """(column, track) of the Metal3 avss shields: the first track of every real column and of
+    the right dummy column, and the last track of every real column but the binary one."""
+    shields = [(column, 0) for column in range(SIZE + RING)]
+    return shields + [(column, LAST_TRACK) for column in range(SIZE) if column != BINARY_SITE[1]]
 
 
 def ring_contacts(cell, left, bottom, right, top):

@@ -18,6 +18,9 @@ LAYERS = [
     ((50, 0), "#bcbd22", 0.45, "Metal4 (vbn, vcas)"),
 ]
 
+# drawn as outlines over the rest, which they would hide
+OUTLINES = [((126, 0), "#ff7f0e", "TopMetal1 (avss straps, bars)")]
+
 
 def draw(gds, out):
     """Plot the flattened top cell and return its width and height in um."""
@@ -39,6 +42,9 @@ def draw(gds, out):
     for (layer, datatype), colour, alpha, _ in LAYERS:
         shapes = [polygon.points for polygon in flat.polygons if (polygon.layer, polygon.datatype) == (layer, datatype)]
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
+    for (layer, datatype), colour, _ in OUTLINES:
+        shapes = [polygon.points for polygon in flat.polygons if (polygon.layer, polygon.datatype) == (layer, datatype)]
+        axes.add_collection(PolyCollection(shapes, facecolors="none", edgecolors=colour, linewidths=1.2))
     axes.set_xlim(left, right)
     axes.set_ylim(bottom, upper)
     axes.set_aspect("equal")
@@ -47,7 +53,9 @@ def draw(gds, out):
     axes.set_title(f"txdac_array, GDS from txdac/arraylayout.py: {width:.1f} x {height:.1f} um (drawn, not extracted)",
                    fontsize=9)
     figure.text(0.99, 0.005, "txdac/layoutplot.py", ha="right", va="bottom", fontsize=6, color="grey")
-    axes.legend(handles=[Patch(color=colour, alpha=alpha, label=name) for _, colour, alpha, name in LAYERS],
+    handles = [Patch(color=colour, alpha=alpha, label=name) for _, colour, alpha, name in LAYERS]
+    handles += [Patch(facecolor="none", edgecolor=colour, label=name) for _, colour, name in OUTLINES]
+    axes.legend(handles=handles,
                 loc="upper center", bbox_to_anchor=(0.5, -0.08), ncol=4, fontsize=7, frameon=False)
     figure.tight_layout()
     figure.savefig(out)
