@@ -9,9 +9,9 @@ JOBS   ?= 4
 
 include rtl/rules.mk
 
-.PHONY: all tables netlists layout sim test signoff pending crossings clean
+.PHONY: all tables netlists layout timing floorplan sim test signoff pending crossings clean
 
-all: tables cosim netlists layout
+all: tables cosim netlists layout timing
 
 # ---------------------------------------------------------------------------------------------
 # Sizing tables and generated netlists
@@ -22,13 +22,16 @@ tables: $(BUILD)/tables/nmos_tt_1v20_27C.csv
 $(BUILD)/tables/nmos_tt_1v20_27C.csv: txdac/tables.py txdac/spice.py signoff/txdac.limits.toml
 	$(PYTHON) -m txdac.tables --out $(BUILD)/tables
 
-netlists: spice/txdac_array.sp spice/txdac_analog.sp rtl/txdac_cell_map.svh
+netlists: spice/txdac_array.sp spice/txdac_analog.sp spice/txdac_clktree.sp rtl/txdac_cell_map.svh
 
 spice/txdac_array.sp: txdac/arraynet.py
 	$(PYTHON) -m txdac.arraynet --out $@
 
-spice/txdac_analog.sp: txdac/analognet.py
+spice/txdac_analog.sp: txdac/analognet.py txdac/floorplan.py txdac/arraylayout.py
 	$(PYTHON) -m txdac.analognet --out $@
+
+spice/txdac_clktree.sp: txdac/clktreenet.py txdac/floorplan.py txdac/arraylayout.py spice/txdac_latch.sp
+	$(PYTHON) -m txdac.clktreenet --out $@
 
 layout: $(BUILD)/gds/txdac_array.gds $(BUILD)/extracted/txdac_array_reduced.spice
 
@@ -39,6 +42,29 @@ $(BUILD)/gds/txdac_array.gds: txdac/arraylayout.py txdac/arraynet.py
 $(BUILD)/extracted/txdac_array_reduced.spice: $(BUILD)/gds/txdac_array.gds txdac/pexreduce.py spice/txdac_array.sp
 	signoff extract signoff/txdac_array.toml txdac_array -D extracted= --to $(BUILD)/extracted/magic --out $(BUILD)/signoff/extract
 	$(PYTHON) -m txdac.pexreduce --input $(BUILD)/extracted/magic/txdac_array.spice --out $@
+
+# ---------------------------------------------------------------------------------------------
+# Decoder clock to sel at the typical, slow and fast Liberty corners
+# ---------------------------------------------------------------------------------------------
+
+timing: $(BUILD)/timing/sel_launch.json $(BUILD)/timing/sel_launch.sp
+
+$(BUILD)/timing/sel_launch.json $(BUILD)/timing/sel_launch.sp &: flow/decoder_timing.sh flow/decoder_synth.sh txdac/seltiming.py $(DECODER_RTL)
+	BUILD=$(BUILD) flow/decoder_timing.sh
+
+# ---------------------------------------------------------------------------------------------
+# Floorplan figure
+# ---------------------------------------------------------------------------------------------
+
+floorplan: doc/floorplan.png
+
+doc/floorplan.png: txdac/floorplan.py txdac/arraylayout.py
+	$(PYTHON) -m txdac.floorplan --plot $@
+
+# avss grid of the drawn array solved at full scale; writes doc/irdrop.rst
+.PHONY: irdrop
+irdrop: $(BUILD)/tables/nmos_tt_1v20_27C.csv txdac/irdrop.py txdac/arraylayout.py
+	$(PYTHON) -m txdac.irdrop --tables $(BUILD)/tables --doc doc/irdrop.rst
 
 # ---------------------------------------------------------------------------------------------
 # Main job: SFDR and power at the typical corner, with the spectrum

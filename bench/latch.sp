@@ -1,18 +1,25 @@
-latch: retiming latch and driver on one cell, clocked from a tree row, transitions and holds
+latch: retiming latch and driver at the near and far row's gate wire, on one clock tree leaf
 * =============================================================================================
-* latch.sp: crossing, common-node dip, delay, energy, clock feedthrough
+* latch.sp: crossing, common-node dip, delay and its spread, energy, feedthrough, setup time
 * =============================================================================================
 
 .include ../spice/txdac_fsbias.sp
+.include ../build/timing/sel_launch.sp
+
+* Decoder clock to sel (make timing). A deck knows only its supplies and temperature, so the
+* Liberty corner follows dvdd: slow at or below 1.17 V, fast at or above 1.23 V, typical between.
+.param clock_to_sel = {vdd_digital <= 1.17 ? clock_to_sel_slow : vdd_digital >= 1.23 ? clock_to_sel_fast : clock_to_sel_typical}
+.csparam launch = {clock_to_sel}
 
 * ---------------------------------------------------------------------------------------------
 * Supplies
 * ---------------------------------------------------------------------------------------------
 
-* The cell's latch has its own source, so its energy is read alone.
-vavdd    avdd   0      {vdd}
-vdvdd    dvdd   0      {vdd_digital}
-vtree    dvddt  0      {vdd_digital}
+* Each cell's latch has its own source, so its energy is read alone.
+vavdd      avdd      0      {vdd}
+vdvdd_near dvdd_near 0      {vdd_digital}
+vdvdd_far  dvdd_far  0      {vdd_digital}
+vtree      dvddt     0      {vdd_digital}
 
 * ---------------------------------------------------------------------------------------------
 * Bias: full-scale loop at trim code 16, cascode bias
@@ -24,7 +31,7 @@ xfsbias  vref   dvddt  0      0      0      0      iref0  iref1  fb     fb     a
 xcasbias iref0  iref1  vbn    vcas   avdd   0      txdac_casbias
 
 * ---------------------------------------------------------------------------------------------
-* Clock: tree input through 50 Ohm, cell under test at the far end of row 0
+* Clock: tree input through 50 Ohm, cells under test on column 0's leaf
 * ---------------------------------------------------------------------------------------------
 
 * 500 MHz at the tree input, rising at 0.5 ns + k * 2 ns
@@ -37,316 +44,514 @@ xtree    clk    ck0    ck1    ck2    ck3    ck4    ck5    ck6    ck7    ck8    c
 + ck47 ck48 ck49 ck50 ck51 ck52 ck53 ck54 ck55 ck56 ck57 ck58 ck59 ck60 ck61 ck62 ck63 ck64
 + dvddt  0      txdac_clktree
 
-* The rest of row 0, select inputs held. The other rows carry only their wire, since their
-* latches reach this row only through the row drivers' gate-drain capacitance; with all 65
-* latches in place, delay and feedthrough moved by under 1 %.
-xrow1    0      ck1    gp1    gn1    dvddt  0      txdac_latch
-xrow2    dvddt  ck2    gp2    gn2    dvddt  0      txdac_latch
-xrow3    0      ck3    gp3    gn3    dvddt  0      txdac_latch
-xrow4    dvddt  ck4    gp4    gn4    dvddt  0      txdac_latch
-xrow5    0      ck5    gp5    gn5    dvddt  0      txdac_latch
-xrow6    dvddt  ck6    gp6    gn6    dvddt  0      txdac_latch
-xrow7    0      ck7    gp7    gn7    dvddt  0      txdac_latch
+* Column 0's leaf driver feeds cells 0, 16, 31 and 47 in the near row and 8, 24, 39 and 55
+* in the far row. The near cell (ck0), the far cell (ck8) and the setup latch (ck24) sit on it,
+* and its other latches hold their select inputs. The other leaves carry only their wire and
+* dummy, since their latches reach this leaf only through the tree's shared drivers.
+xleaf16  0      ck16   gp16   gn16   dvddt  0      txdac_latch
+xleaf31  dvddt  ck31   gp31   gn31   dvddt  0      txdac_latch
+xleaf39  0      ck39   gp39   gn39   dvddt  0      txdac_latch
+xleaf47  dvddt  ck47   gp47   gn47   dvddt  0      txdac_latch
+xleaf55  0      ck55   gp55   gn55   dvddt  0      txdac_latch
 
 * ---------------------------------------------------------------------------------------------
 * Select
 * ---------------------------------------------------------------------------------------------
 
-* Launched 0.28 ns after each rising edge at the tree input, as by the decoder's output
-* register, through the sel buffer's 1 kOhm. Captured values from the first falling edge:
-* 0 0 0 1 0 1 1 1 1 0 0 0 0, so gp rises at capture 3, falls at 4, rises at 5, holds high
-* through 8 and low from 9.
-vsel     sels   0      pwl(0 0 6.78n 0 6.82n {vdd_digital} 8.78n {vdd_digital} 8.82n 0
-+                          10.78n 0 10.82n {vdd_digital} 18.78n {vdd_digital} 18.82n 0)
-rsel     sels   sel    1k
+* Launched at the corner's clock to sel after the 50 % point of each rising edge at the clock
+* source (0.52 ns + k * 2 ns), as d_cosim launches the decoder's sel, with 40 ps edges and the
+* sel buffer's 1 kOhm. Captured values from the first falling edge: 0 0 0 1 0 1 1 1 1 0 0 0 0,
+* so gp rises at capture 3, falls at 4, rises at 5, holds high through 8 and low from 9.
+vsel     sels   0      pwl(0 0 {6.52n + clock_to_sel} 0 {6.56n + clock_to_sel} {vdd_digital}
++                          {8.52n + clock_to_sel} {vdd_digital} {8.56n + clock_to_sel} 0
++                          {10.52n + clock_to_sel} 0 {10.56n + clock_to_sel} {vdd_digital}
++                          {18.52n + clock_to_sel} {vdd_digital} {18.56n + clock_to_sel} 0)
+rsel_near sels  sel_near 1k
+rsel_far  sels  sel_far  1k
+
+* sel wires of cells 0 and 8 (txdac/floorplan.py): Metal5 0.3 um at 117.9 aF/um down from the
+* decoder's pin, 18.0 um to the near row and 2.0 um to the far row, and a short Metal4 jog
+csel_near sel_near 0   2.122f
+csel_far  sel_far  0   0.239f
 
 * ---------------------------------------------------------------------------------------------
-* Cell under test
+* Cells under test: the floorplan's shortest and longest gate wire
 * ---------------------------------------------------------------------------------------------
 
-xlatch   sel    ck0    gp     gn     dvdd   0      txdac_latch
-xswitch  d      gp     gn     outp   outn   0      txdac_switch
+* Gate wires gp and gn in Metal3, 0.2 um wide and 1.0 um from each other: 104.6 aF/um from the
+* kit's Magic extraction (area 11.994 aF/um2 x 0.2 um, perimeter 2 x 31.352 aF/um, sidewall
+* 37.679 aF/um over the 0.955 um gap), all of it to ground here.
+* near row: 6.0 um, 0.627 fF
+xlatch_near  sel_near   ck0        gp_near    gn_near    dvdd_near  0          txdac_latch
+cwgp_near    gp_near    0          0.627f
+cwgn_near    gn_near    0          0.627f
+xswitch_near d_near     gp_near    gn_near    outp_near  outn_near  0          txdac_switch
 
-* unary cell of the array: four unit sources under one cascode, strap estimate as in the array
-xu0      s      vbn    0      0      sg13_lv_nmos  w=12u  l=1u    ng=2
-xu1      s      vbn    0      0      sg13_lv_nmos  w=12u  l=1u    ng=2
-xu2      s      vbn    0      0      sg13_lv_nmos  w=12u  l=1u    ng=2
-xu3      s      vbn    0      0      sg13_lv_nmos  w=12u  l=1u    ng=2
-xcas     d      vcas   s      0      sg13_lv_nmos  w=56u  l=0.5u  ng=8
-cs       s      0      4f
+* far row: 22.0 um, 2.300 fF
+xlatch_far   sel_far    ck8        gp_far     gn_far     dvdd_far   0          txdac_latch
+cwgp_far     gp_far     0          2.300f
+cwgn_far     gn_far     0          2.300f
+xswitch_far  d_far      gp_far     gn_far     outp_far   outn_far   0          txdac_switch
 
-* on-chip loads, output bus estimate as in txdac_analog, pads
-xload    outp   outn   avdd   0      txdac_load
-cbusp    outp   0      150f
-cbusn    outn   0      150f
-cpadp    outp   0      0.5p
-cpadn    outn   0      0.5p
+* unary cell of the array under each: four unit sources under one cascode, strap estimate as in
+* the array
+xu0_near     s_near     vbn        0          0          sg13_lv_nmos  w=12u   l=1u    ng=2
+xu1_near     s_near     vbn        0          0          sg13_lv_nmos  w=12u   l=1u    ng=2
+xu2_near     s_near     vbn        0          0          sg13_lv_nmos  w=12u   l=1u    ng=2
+xu3_near     s_near     vbn        0          0          sg13_lv_nmos  w=12u   l=1u    ng=2
+xcas_near    d_near     vcas       s_near     0          sg13_lv_nmos  w=56u   l=0.5u  ng=8
+cs_near      s_near     0          4f
+
+xu0_far      s_far      vbn        0          0          sg13_lv_nmos  w=12u   l=1u    ng=2
+xu1_far      s_far      vbn        0          0          sg13_lv_nmos  w=12u   l=1u    ng=2
+xu2_far      s_far      vbn        0          0          sg13_lv_nmos  w=12u   l=1u    ng=2
+xu3_far      s_far      vbn        0          0          sg13_lv_nmos  w=12u   l=1u    ng=2
+xcas_far     d_far      vcas       s_far      0          sg13_lv_nmos  w=56u   l=0.5u  ng=8
+cs_far       s_far      0          4f
+
+* on-chip loads, pads, and the output bus from the row's first switch to the loads:
+* TopMetal1 5 um wide, 1.64 um apart, 133 um, 24.57 fF each (txdac/floorplan.py)
+xload_near   outp_near  outn_near  avdd       0          txdac_load
+cbusp_near   outp_near  0          24.57f
+cbusn_near   outn_near  0          24.57f
+cpadp_near   outp_near  0          0.5p
+cpadn_near   outn_near  0          0.5p
+
+xload_far    outp_far   outn_far   avdd       0          txdac_load
+cbusp_far    outp_far   0          24.57f
+cbusn_far    outn_far   0          24.57f
+cpadp_far    outp_far   0          0.5p
+cpadn_far    outn_far   0          0.5p
+
+* ---------------------------------------------------------------------------------------------
+* Setup latch: far-row cell whose sel edge the setup search moves
+* ---------------------------------------------------------------------------------------------
+
+* Launched like the decoder's sel at the first rising edge, high for one capture and low for
+* the next. The search moves its delay alone. Cell 24's sel wire, 2.1 um (txdac/floorplan.py).
+vsel_setup   sels_setup 0          pulse(0 {vdd_digital} {0.52n + clock_to_sel} 40p 40p 1.96n 4n)
+rsel_setup   sels_setup sel_setup  1k
+csel_setup   sel_setup  0          0.242f
+
+xlatch_setup sel_setup  ck24       gp_setup   gn_setup   dvddt      0          txdac_latch
+cwgp_setup   gp_setup   0          2.300f
+cwgn_setup   gn_setup   0          2.300f
+xswitch_setup d_setup   gp_setup   gn_setup   outp_setup outn_setup 0          txdac_switch
+xu0_setup    s_setup    vbn        0          0          sg13_lv_nmos  w=12u   l=1u    ng=2
+xu1_setup    s_setup    vbn        0          0          sg13_lv_nmos  w=12u   l=1u    ng=2
+xu2_setup    s_setup    vbn        0          0          sg13_lv_nmos  w=12u   l=1u    ng=2
+xu3_setup    s_setup    vbn        0          0          sg13_lv_nmos  w=12u   l=1u    ng=2
+xcas_setup   d_setup    vcas       s_setup    0          sg13_lv_nmos  w=56u   l=0.5u  ng=8
+cs_setup     s_setup    0          4f
+xload_setup  outp_setup outn_setup avdd       0          txdac_load
+
+* The master holds while ck is low at the operating point, so the setup latch is started low
+* (m and gp low) and every search run captures its first new value at ck24's first fall.
+.ic v(xlatch_setup.m)=0 v(xlatch_setup.mb)={vdd_digital} v(gp_setup)=0 v(gn_setup)={vdd_digital}
 
 * ---------------------------------------------------------------------------------------------
 * Measurement
 * ---------------------------------------------------------------------------------------------
 
-* Captures are counted from the first falling edge at ck0. Every measure that a later line
-* uses starts from a value that a failed measure would leave visible, and is checked.
+* Captures are counted from the first falling edge at the cell's ck. Every measure that a later
+* line uses starts from a value that a failed measure would leave visible, and is checked.
 .control
-save v(ck0) v(gp) v(gn) v(d) v(outp) v(outn) v(dvdd) i(vdvdd)
+save v(clk) v(ck0) v(ck8) v(ck24) v(sels) v(dvdd_near)
+save v(sel_near) v(gp_near) v(gn_near) v(d_near) v(outp_near) v(outn_near) i(vdvdd_near)
+save v(sel_far) v(gp_far) v(gn_far) v(d_far) v(outp_far) v(outn_far) i(vdvdd_far)
+save v(sels_setup) v(sel_setup) v(gp_setup) v(gn_setup)
 tran 1p 24.6n 0 5p
+set main = $curplot
 
 let supply = -1
-meas tran supply find v(dvdd) at=1n
+meas tran supply find v(dvdd_near) at=1n
 if supply < 0.5
   echo "error: no dvdd"
   quit 1
 end
 let mid = supply / 2
-let gap = v(gp) - v(gn)
-let vdiff = v(outn) - v(outp)
-let idiff = vdiff / 50
 
-* capture edges at ck0: gp rises at 3, falls at 4; hold edges in high and low holds
-let tck1 = -1
-let tck2 = -1
-let thr = -1
-let thf = -1
-let tlr = -1
-let tlf = -1
-let tfr1 = -1
-let tfr2 = -1
-meas tran tck1 when v(ck0)=$&mid fall=4
-meas tran tck2 when v(ck0)=$&mid fall=5
-meas tran thr when v(ck0)=$&mid rise=8
-meas tran thf when v(ck0)=$&mid fall=8
-meas tran tlr when v(ck0)=$&mid rise=12
-meas tran tlf when v(ck0)=$&mid fall=12
-meas tran tfr1 when v(ck0)=$&mid rise=4
-meas tran tfr2 when v(ck0)=$&mid rise=10
-if (tck1 < 0) | (tck2 < 0) | (thr < 0) | (thf < 0) | (tlr < 0) | (tlf < 0) | (tfr1 < 0) | (tfr2 < 0)
-  echo "error: a clock edge at ck0 is missing"
+* launching rising edge at the tree input and the sel source's launch for capture 3
+let tclk = -1
+let tsrc = -1
+meas tran tclk when v(clk)=$&mid rise=4
+meas tran tsrc when v(sels)=$&mid rise=1
+if (tclk < 6.5n) | (tsrc < tclk)
+  echo "error: launching edge or sel launch not found"
+  quit 1
+end
+let launched = tsrc - 20p - 6.52n
+if abs(launched - launch) > 1p
+  echo "error: sel not launched at the corner's clock to sel"
   quit 1
 end
 
-* gp and gn at opposite levels before each transition and in each hold
-let before1 = tck1 - 0.4n
-let before2 = tck2 - 0.4n
-let beforeh = thr - 0.1n
-let beforel = tlr - 0.1n
-let held1 = 0
-let held2 = 0
-let heldh = 0
-let heldl = 0
-meas tran held1 find gap at=$&before1
-meas tran held2 find gap at=$&before2
-meas tran heldh find gap at=$&beforeh
-meas tran heldl find gap at=$&beforel
-if (held1 > -0.8 * supply) | (held2 < 0.8 * supply) | (heldh < 0.8 * supply) | (heldl > -0.8 * supply)
-  echo "error: gp and gn not at opposite levels before the transitions and holds"
-  quit 1
+let ck_near = v(ck0)
+let ck_far = v(ck8)
+
+* ---------------------------------------------------------------------------------------------
+* Each cell under test
+* ---------------------------------------------------------------------------------------------
+
+foreach cell near far
+  let ck = ck_$cell
+  let gap = v(gp_$cell) - v(gn_$cell)
+  let vdiff = v(outn_$cell) - v(outp_$cell)
+  let idiff = vdiff / 50
+
+  * capture edges: gp rises at 3, falls at 4; hold edges in high and low holds
+  let tck1 = -1
+  let tck2 = -1
+  let thr = -1
+  let thf = -1
+  let tlr = -1
+  let tlf = -1
+  let tfr1 = -1
+  let tfr2 = -1
+  meas tran tck1 when ck=$&mid fall=4
+  meas tran tck2 when ck=$&mid fall=5
+  meas tran thr when ck=$&mid rise=8
+  meas tran thf when ck=$&mid fall=8
+  meas tran tlr when ck=$&mid rise=12
+  meas tran tlf when ck=$&mid fall=12
+  meas tran tfr1 when ck=$&mid rise=4
+  meas tran tfr2 when ck=$&mid rise=10
+  if (tck1 < 0) | (tck2 < 0) | (thr < 0) | (thf < 0) | (tlr < 0) | (tlf < 0) | (tfr1 < 0) | (tfr2 < 0)
+    echo "error: a clock edge of the $cell cell is missing"
+    quit 1
+  end
+
+  * gp and gn at opposite levels before each transition and in each hold
+  let before1 = tck1 - 0.4n
+  let before2 = tck2 - 0.4n
+  let beforeh = thr - 0.1n
+  let beforel = tlr - 0.1n
+  let held1 = 0
+  let held2 = 0
+  let heldh = 0
+  let heldl = 0
+  meas tran held1 find gap at=$&before1
+  meas tran held2 find gap at=$&before2
+  meas tran heldh find gap at=$&beforeh
+  meas tran heldl find gap at=$&beforel
+  if (held1 > -0.8 * supply) | (held2 < 0.8 * supply) | (heldh < 0.8 * supply) | (heldl > -0.8 * supply)
+    echo "error: gp and gn of the $cell cell not at opposite levels before the transitions and holds"
+    quit 1
+  end
+
+  * lowest common node over both transitions, and its dip below the held level
+  let after2 = tck2 + 1.6n
+  let common_min = -1
+  let common_held = -1
+  meas tran common_min min v(d_$cell) from=$&before1 to=$&after2
+  meas tran common_held find v(d_$cell) at=$&before1
+  if (common_min < 0) | (common_held < 0)
+    echo "error: common node of the $cell cell not measured"
+    quit 1
+  end
+  let common_dip = 1e3 * (common_held - common_min)
+
+  * crossing of gp and gn after each capture edge
+  let tcross1 = -1
+  let tcross2 = -1
+  meas tran tcross1 when gap=0 td=$&tck1 cross=1
+  meas tran tcross2 when gap=0 td=$&tck2 cross=1
+  if (tcross1 < tck1) | (tcross2 < tck2) | (tcross1 > tck1 + 1n) | (tcross2 > tck2 + 1n)
+    echo "error: gp and gn of the $cell cell did not cross within 1 ns of a capture edge"
+    quit 1
+  end
+  let cross1 = -1
+  let cross2 = -1
+  meas tran cross1 find v(gp_$cell) at=$&tcross1
+  meas tran cross2 find v(gp_$cell) at=$&tcross2
+  if (cross1 < 0) | (cross2 < 0)
+    echo "error: crossing level of the $cell cell not measured"
+    quit 1
+  end
+  let cross = cross1
+  if cross2 < cross1
+    let cross = cross2
+  end
+
+  * differential current through 50 % of its step, the slower edge
+  let ibefore1 = 0
+  let iafter1 = 0
+  let iafter2 = 0
+  meas tran ibefore1 find idiff at=$&before1
+  meas tran iafter1 find idiff at=$&before2
+  meas tran iafter2 find idiff at=$&after2
+  if (ibefore1 > -50u) | (iafter1 < 50u) | (iafter2 > -50u)
+    echo "error: the differential current of the $cell cell did not step"
+    quit 1
+  end
+  let half1 = (ibefore1 + iafter1) / 2
+  let half2 = (iafter1 + iafter2) / 2
+  let tout1 = -1
+  let tout2 = -1
+  meas tran tout1 when idiff=$&half1 td=$&tck1 cross=1
+  meas tran tout2 when idiff=$&half2 td=$&tck2 cross=1
+  if (tout1 < tck1) | (tout2 < tck2)
+    echo "error: the differential current of the $cell cell did not cross its midpoint"
+    quit 1
+  end
+  let delay = tout1 - tck1
+  if tout2 - tck2 > delay
+    let delay = tout2 - tck2
+  end
+
+  * dvdd energy per period, one transition in each, the cell's clock inverter included
+  let charge = 1
+  meas tran charge integ i(vdvdd_$cell) from=$&before1 to=$&after2
+  if charge > 0
+    echo "error: supply charge of the $cell cell not measured"
+    quit 1
+  end
+  let energy = -1e15 * charge * supply / 2
+
+  * Clock feedthrough while sel holds: deviation of the differential output from its level
+  * 0.1 ns ahead of each clock edge, over 0.7 ns from there. Peak and area of its magnitude
+  * over both edges of one period, cell on (high hold) and cell off (low hold).
+  let peak_h = 0
+  let area_h = 0
+  foreach edge thr thf
+    let start = $edge - 0.1n
+    let stop = start + 0.7n
+    let level = 1
+    meas tran level find vdiff at=$&start
+    let dev = abs(vdiff - level)
+    let high = -1
+    let part = -1
+    meas tran high max dev from=$&start to=$&stop
+    meas tran part integ dev from=$&start to=$&stop
+    if (level > 0.5) | (high < 0) | (part < 0)
+      echo "error: feedthrough of the $cell cell not measured"
+      quit 1
+    end
+    if high > peak_h
+      let peak_h = high
+    end
+    let area_h = area_h + part
+  end
+
+  let peak_l = 0
+  let area_l = 0
+  foreach edge tlr tlf
+    let start = $edge - 0.1n
+    let stop = start + 0.7n
+    let level = 1
+    meas tran level find vdiff at=$&start
+    let dev = abs(vdiff - level)
+    let high = -1
+    let part = -1
+    meas tran high max dev from=$&start to=$&stop
+    meas tran part integ dev from=$&start to=$&stop
+    if (level > 0.5) | (high < 0) | (part < 0)
+      echo "error: feedthrough of the $cell cell not measured"
+      quit 1
+    end
+    if high > peak_l
+      let peak_l = high
+    end
+    let area_l = area_l + part
+  end
+
+  * The same at the rising edges where the master flips while the slave holds (low ahead of
+  * capture 3, high ahead of capture 9). A share of the master's charge into the held switch
+  * gate would show here and not in the holds.
+  let peak_f = 0
+  foreach edge tfr1 tfr2
+    let start = $edge - 0.1n
+    let stop = start + 0.7n
+    let level = 1
+    meas tran level find vdiff at=$&start
+    let dev = abs(vdiff - level)
+    let high = -1
+    meas tran high max dev from=$&start to=$&stop
+    if (level > 0.5) | (high < 0)
+      echo "error: flip blip of the $cell cell not measured"
+      quit 1
+    end
+    if high > peak_f
+      let peak_f = high
+    end
+  end
+
+  * sel at the latch's pin for capture 3
+  let tpin = -1
+  meas tran tpin when v(sel_$cell)=$&mid rise=1
+  if (tpin < tsrc) | (tpin > tck1)
+    echo "error: sel of the $cell cell did not arrive ahead of capture 3"
+    quit 1
+  end
+
+  let common_min_$cell = common_min
+  let common_dip_$cell = common_dip
+  let cross_$cell = cross
+  let delay_$cell = 1e12 * delay
+  let energy_$cell = energy
+  let feedthrough_$cell = 1e6 * peak_h
+  let feedthrough_area_$cell = 1e15 * area_h
+  let feedthrough_off_$cell = 1e6 * peak_l
+  let feedthrough_off_area_$cell = 1e15 * area_l
+  let flip_$cell = 1e6 * peak_f
+  let capture_$cell = 1e12 * (tck1 - tclk)
+  let line_$cell = 1e12 * (tpin - (tsrc - 20p))
 end
 
-* lowest common node over both transitions, and its dip below the held level
-let after2 = tck2 + 1.6n
-let common_min = -1
-let common_held = -1
-meas tran common_min min v(d) from=$&before1 to=$&after2
-meas tran common_held find v(d) at=$&before1
-if (common_min < 0) | (common_held < 0)
-  echo "error: common node not measured"
-  quit 1
-end
-let common_dip = 1e3 * (common_held - common_min)
+* the worse of the two cells: the larger of a and b is (a + b + |a - b|) / 2, the smaller
+* (a + b - |a - b|) / 2
+let common_min = (common_min_near + common_min_far - abs(common_min_near - common_min_far)) / 2
+let common_dip = (common_dip_near + common_dip_far + abs(common_dip_near - common_dip_far)) / 2
+let cross = (cross_near + cross_far - abs(cross_near - cross_far)) / 2
+let delay = (delay_near + delay_far + abs(delay_near - delay_far)) / 2
+let delay_spread = abs(delay_far - delay_near)
+let energy = (energy_near + energy_far + abs(energy_near - energy_far)) / 2
+let feedthrough = (feedthrough_near + feedthrough_far + abs(feedthrough_near - feedthrough_far)) / 2
+let feedthrough_area = (feedthrough_area_near + feedthrough_area_far + abs(feedthrough_area_near - feedthrough_area_far)) / 2
+let feedthrough_off = (feedthrough_off_near + feedthrough_off_far + abs(feedthrough_off_near - feedthrough_off_far)) / 2
+let feedthrough_off_area = (feedthrough_off_area_near + feedthrough_off_area_far + abs(feedthrough_off_area_near - feedthrough_off_area_far)) / 2
+let flip = (flip_near + flip_far + abs(flip_near - flip_far)) / 2
+let capture = (capture_near + capture_far - abs(capture_near - capture_far)) / 2
+let line = (line_near + line_far + abs(line_near - line_far)) / 2
 
-* crossing of gp and gn after each capture edge
-let tcross1 = -1
-let tcross2 = -1
-meas tran tcross1 when gap=0 td=$&tck1 cross=1
-meas tran tcross2 when gap=0 td=$&tck2 cross=1
-if (tcross1 < tck1) | (tcross2 < tck2) | (tcross1 > tck1 + 1n) | (tcross2 > tck2 + 1n)
-  echo "error: gp and gn did not cross within 1 ns of a capture edge"
-  quit 1
-end
-let cross1 = -1
-let cross2 = -1
-meas tran cross1 find v(gp) at=$&tcross1
-meas tran cross2 find v(gp) at=$&tcross2
-if (cross1 < 0) | (cross2 < 0)
-  echo "error: crossing level not measured"
-  quit 1
-end
-let cross = cross1
-if cross2 < cross1
-  let cross = cross2
-end
+* ---------------------------------------------------------------------------------------------
+* Setup time
+* ---------------------------------------------------------------------------------------------
 
-* differential current through 50 % of its step, the slower edge
-let ibefore1 = 0
-let iafter1 = 0
-let iafter2 = 0
-meas tran ibefore1 find idiff at=$&before1
-meas tran iafter1 find idiff at=$&before2
-meas tran iafter2 find idiff at=$&after2
-if (ibefore1 > -50u) | (iafter1 < 50u) | (iafter2 > -50u)
-  echo "error: the differential current did not step"
+* The setup time is the smallest lead of sel (50 % at the latch's sel pin, rising) over the
+* capture edge (50 % at ck24, falling) at which the latch captures the new value (gp above gn
+* at twice the early delay after the edge, where the run ends) with its delay (capture edge
+* to the crossing of gp and gn) at most 10 % over the delay with an early sel. The early sel
+* is the decoder's own launch, read here at the setup latch's first capture. The search
+* halves the bracket between the early sel's lead, which passes by definition, and a lead of
+* -100 ps nine times. The figure is the smallest lead that passed, at most the printed
+* resolution above the true one.
+let ck_s = v(ck24)
+let gap_s = v(gp_setup) - v(gn_setup)
+let trise_s = -1
+let tck_s = -1
+let tpin_s = -1
+meas tran trise_s when ck_s=$&mid rise=1
+meas tran tck_s when ck_s=$&mid fall=1
+meas tran tpin_s when v(sel_setup)=$&mid rise=1
+if (trise_s < 0) | (tck_s < trise_s) | (tpin_s < 0) | (tpin_s > tck_s)
+  echo "error: early sel or first capture edge of the setup latch not found"
   quit 1
 end
-let half1 = (ibefore1 + iafter1) / 2
-let half2 = (iafter1 + iafter2) / 2
-let tout1 = -1
-let tout2 = -1
-meas tran tout1 when idiff=$&half1 td=$&tck1 cross=1
-meas tran tout2 when idiff=$&half2 td=$&tck2 cross=1
-if (tout1 < tck1) | (tout2 < tck2)
-  echo "error: the differential current did not cross its midpoint"
+let before_s = trise_s - 50p
+let held_s = 0
+meas tran held_s find gap_s at=$&before_s
+if held_s > -0.8 * supply
+  echo "error: the setup latch did not start from its set state"
   quit 1
 end
-let delay = tout1 - tck1
-if tout2 - tck2 > delay
-  let delay = tout2 - tck2
+let tcross_s = -1
+meas tran tcross_s when gap_s=0 td=$&tck_s cross=1
+if (tcross_s < tck_s) | (tcross_s > tck_s + 1n)
+  echo "error: the setup latch did not capture the early sel"
+  quit 1
 end
-let delay = 1e12 * delay
+let delay_early = tcross_s - tck_s
+let line_s = tpin_s - (0.52n + launch)
+let stop_s = tck_s + 2 * delay_early
+let check_s = stop_s - 1p
+let lead_pass = tck_s - tpin_s
+let lead_fail = -100p
+let failed = 0
+let trial = 0
+set mid_text = "$&mid"
+set supply_text = "$&supply"
+set delay_text = "$&delay_early"
+set check_text = "$&check_s"
 
-* dvdd energy per period, one transition in each, the cell's clock inverter included
-let charge = 1
-meas tran charge integ i(vdvdd) from=$&before1 to=$&after2
-if charge > 0
-  echo "error: latch supply charge not measured"
+while trial < 9
+  let lead = (lead_pass + lead_fail) / 2
+  let td_s = tck_s - lead - line_s
+  alter @vsel_setup[pulse] = [ 0 $&supply $&td_s 40p 40p 1.96n 4n ]
+  tran 1p $&stop_s 0 5p
+
+  * in the run's own plot
+  let t_rise = -1
+  let t_ck = -1
+  let t_pin = -1
+  meas tran t_rise when v(ck24)=$mid_text rise=1
+  meas tran t_ck when v(ck24)=$mid_text fall=1
+  meas tran t_pin when v(sel_setup)=$mid_text rise=1
+  if (t_rise < 0) | (t_ck < t_rise) | (t_pin < 0)
+    echo "error: a search run lost its capture edge or sel"
+    quit 1
+  end
+  let gap_t = v(gp_setup) - v(gn_setup)
+  let before_t = t_rise - 50p
+  let held_t = 0
+  meas tran held_t find gap_t at=$&before_t
+  if held_t > -0.8 * $supply_text
+    echo "error: a search run did not start from the set state"
+    quit 1
+  end
+  let final_t = -10
+  meas tran final_t find gap_t at=$check_text
+  if final_t < -2 * $supply_text
+    echo "error: a search run's end state not measured"
+    quit 1
+  end
+  let delay_t = 1
+  if final_t > 0
+    let tcross_t = -1
+    meas tran tcross_t when gap_t=0 td=$&t_ck cross=1
+    if tcross_t < t_ck
+      echo "error: a search run captured without a crossing of gp and gn"
+      quit 1
+    end
+    let delay_t = tcross_t - t_ck
+  end
+  let passed_t = delay_t <= 1.1 * $delay_text
+  let lead_t = t_ck - t_pin
+  set lead_text = "$&lead_t"
+  set passed_text = "$&passed_t"
+  set search = $curplot
+  setplot $main
+  destroy $search
+
+  let lead_t = $lead_text
+  if $passed_text
+    let lead_pass = lead_t
+  else
+    let lead_fail = lead_t
+    let failed = failed + 1
+  end
+  let trial = trial + 1
+end
+if failed = 0
+  echo "error: no search run failed, so the bracket holds no setup time"
   quit 1
 end
-let energy = -1e15 * charge * supply / 2
+let setup = 1e12 * lead_pass
+let setup_resolution = 1e12 * (lead_pass - lead_fail)
 
-* Clock feedthrough while sel holds: deviation of the differential output from its level
-* 0.1 ns ahead of each clock edge, over 0.7 ns from there. Peak and area of its magnitude
-* over both edges of one period, cell on (high hold) and cell off (low hold).
-let peak_h = 0
-let area_h = 0
-let peak_l = 0
-let area_l = 0
-* high hold, rising edge
-let start = thr - 0.1n
-let stop = start + 0.7n
-let level = 1
-meas tran level find vdiff at=$&start
-let dev = abs(vdiff - level)
-let high = -1
-let part = -1
-meas tran high max dev from=$&start to=$&stop
-meas tran part integ dev from=$&start to=$&stop
-if (level > 0.5) | (high < 0) | (part < 0)
-  echo "error: feedthrough not measured"
-  quit 1
-end
-if high > peak_h
-  let peak_h = high
-end
-let area_h = area_h + part
-
-* high hold, falling edge
-let start = thf - 0.1n
-let stop = start + 0.7n
-let level = 1
-meas tran level find vdiff at=$&start
-let dev = abs(vdiff - level)
-let high = -1
-let part = -1
-meas tran high max dev from=$&start to=$&stop
-meas tran part integ dev from=$&start to=$&stop
-if (level > 0.5) | (high < 0) | (part < 0)
-  echo "error: feedthrough not measured"
-  quit 1
-end
-if high > peak_h
-  let peak_h = high
-end
-let area_h = area_h + part
-
-* low hold, rising edge
-let start = tlr - 0.1n
-let stop = start + 0.7n
-let level = 1
-meas tran level find vdiff at=$&start
-let dev = abs(vdiff - level)
-let high = -1
-let part = -1
-meas tran high max dev from=$&start to=$&stop
-meas tran part integ dev from=$&start to=$&stop
-if (level > 0.5) | (high < 0) | (part < 0)
-  echo "error: feedthrough not measured"
-  quit 1
-end
-if high > peak_l
-  let peak_l = high
-end
-let area_l = area_l + part
-
-* low hold, falling edge
-let start = tlf - 0.1n
-let stop = start + 0.7n
-let level = 1
-meas tran level find vdiff at=$&start
-let dev = abs(vdiff - level)
-let high = -1
-let part = -1
-meas tran high max dev from=$&start to=$&stop
-meas tran part integ dev from=$&start to=$&stop
-if (level > 0.5) | (high < 0) | (part < 0)
-  echo "error: feedthrough not measured"
-  quit 1
-end
-if high > peak_l
-  let peak_l = high
-end
-let area_l = area_l + part
-
-* The same at the rising edges where the master flips while the slave holds. A share of the
-* master's charge into the held switch gate would show here and not in the holds.
-let peak_f = 0
-* master flips while the slave holds low, rising edge ahead of capture 3
-let start = tfr1 - 0.1n
-let stop = start + 0.7n
-let level = 1
-meas tran level find vdiff at=$&start
-let dev = abs(vdiff - level)
-let high = -1
-meas tran high max dev from=$&start to=$&stop
-if (level > 0.5) | (high < 0)
-  echo "error: flip blip not measured"
-  quit 1
-end
-if high > peak_f
-  let peak_f = high
-end
-
-* master flips while the slave holds high, rising edge ahead of capture 9
-let start = tfr2 - 0.1n
-let stop = start + 0.7n
-let level = 1
-meas tran level find vdiff at=$&start
-let dev = abs(vdiff - level)
-let high = -1
-meas tran high max dev from=$&start to=$&stop
-if (level > 0.5) | (high < 0)
-  echo "error: flip blip not measured"
-  quit 1
-end
-if high > peak_f
-  let peak_f = high
-end
-
-let feedthrough = 1e6 * peak_h
-let feedthrough_area = 1e15 * area_h
-let feedthrough_off = 1e6 * peak_l
-let feedthrough_off_area = 1e15 * area_l
-let flip = 1e6 * peak_f
+* capture edge after the launching edge, less clock to sel, the sel line and the setup time
+let clock_to_sel = 1e12 * launch
+let slack = capture - clock_to_sel - line - setup
 
 echo "common_min_v = $&common_min"
 echo "common_dip_mv = $&common_dip"
 echo "cross_v = $&cross"
 echo "delay_ps = $&delay"
+echo "delay_near_ps = $&delay_near"
+echo "delay_far_ps = $&delay_far"
+echo "delay_spread_ps = $&delay_spread"
 echo "energy_fj = $&energy"
 echo "feedthrough_uv = $&feedthrough"
 echo "feedthrough_fvs = $&feedthrough_area"
 echo "feedthrough_off_uv = $&feedthrough_off"
 echo "feedthrough_off_fvs = $&feedthrough_off_area"
 echo "flip_uv = $&flip"
+echo "clock_to_sel_ps = $&clock_to_sel"
+echo "capture_ps = $&capture"
+echo "sel_line_ps = $&line"
+echo "setup_ps = $&setup"
+echo "setup_resolution_ps = $&setup_resolution"
+echo "sel_slack_ps = $&slack"
 .endc
 
 .end

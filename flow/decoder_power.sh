@@ -7,61 +7,21 @@ set -euo pipefail
 
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 cd "$ROOT"
+source flow/decoder_synth.sh
 
 BUILD=${BUILD:-build}
 WORK=$BUILD/decoder_power
-STDCELL=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell
-LIB=$STDCELL/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS="$STDCELL/verilog/sg13g2_stdcell.v $STDCELL/verilog/sg13g2_udp.v"
+LIB=$SYNTH_LIB
 
-PERIOD_NS=2.0
-SEL_BUFFER=${SEL_BUFFER:-sg13g2_buf_2}     # drives the wire to the latch row
-SEL_LOAD_PF=${SEL_LOAD_PF:-0.030}          # estimate: 150 um of wire and one latch input
 LEAD_PERIODS=8
 RECORD_PERIODS=512                         # four passes of the 128-code record
-
-# abc hangs where TMPDIR is long or TERM is unset
-export TMPDIR=/tmp
-export TERM=${TERM:-xterm}
-
-mkdir -p "$WORK"
 
 # ---------------------------------------------------------------------------------------------
 # Synthesis with sel buffers
 # ---------------------------------------------------------------------------------------------
 
-cat > "$WORK/txdac_decoder_buffered.sv" <<EOF
-// Power view only: the decoder with one ${SEL_BUFFER} on each select bit.
-module txdac_decoder_buffered (
-  input  logic        clk,
-  input  logic        rst_n,
-  input  logic [7:0]  din,
-  output logic [64:0] sel
-);
-  logic [64:0] sel_register;
-
-  txdac_decoder decoder (.clk(clk), .rst_n(rst_n), .din(din), .sel(sel_register));
-
-  for (genvar index = 0; index < 65; index++) begin : sel_buffer
-    ${SEL_BUFFER} buffer (.A(sel_register[index]), .X(sel[index]));
-  end
-endmodule
-EOF
-
-cat > "$WORK/synth.ys" <<EOF
-read_liberty -lib $LIB
-read_slang -Irtl rtl/txdac_decoder.sv $WORK/txdac_decoder_buffered.sv --top txdac_decoder_buffered
-synth -top txdac_decoder_buffered -flatten
-dfflibmap -liberty $LIB
-abc -liberty $LIB
-hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
-opt_clean -purge
-check -assert
-tee -o $WORK/cells.txt stat -liberty $LIB
-write_verilog -noattr -noexpr $WORK/txdac_decoder_syn.v
-EOF
-
-yosys -q -l "$WORK/yosys.log" "$WORK/synth.ys"
+synthesise_decoder "$WORK"
 
 # ---------------------------------------------------------------------------------------------
 # Activity from the SFDR record

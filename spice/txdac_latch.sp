@@ -77,7 +77,4 @@ xmd2 gn   t    dvdd dvdd sg13_lv_pmos w=2u    l=0.13u ng=1
 xmd3 gp   gn   dvss dvss sg13_lv_nmos w=0.15u l=0.5u  ng=1
 xmd4 gn   gp   dvss dvss sg13_lv_nmos w=0.15u l=0.5u  ng=1
 
-* strap to the switch pair, estimate
-cwgp gp dvss 1f
-cwgn gn dvss 1f
 .ends

@@ -9,7 +9,9 @@
 xmp outp gp d avss sg13_lv_nmos w=8u l=0.13u ng=2
 xmn outn gn d avss sg13_lv_nmos w=8u l=0.13u ng=2
 
-* wire to the column bus, estimate
-cwp outp avss 2f
-cwn outn avss 2f
+* Drain strap up to the output bus, from the floorplan (txdac/floorplan.py): Metal1 0.26 um over
+* the 4 um drain finger, between source columns 0.25 um away, 386.0 aF/um; the via stack to the
+* bus is left out. The bus itself is in txdac_analog.
+cwp outp avss 1.544f
+cwn outn avss 1.544f
 .ends

@@ -4,7 +4,7 @@
 
 from pathlib import Path
 
-from txdac import analognet, arraynet, cellmap, circuit
+from txdac import analognet, arraynet, cellmap, circuit, clktreenet
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -15,6 +15,10 @@ def test_array_netlist_is_current():
 
 def test_analog_netlist_is_current():
     assert (ROOT / "spice" / "txdac_analog.sp").read_text() == analognet.netlist()
+
+
+def test_clock_tree_netlist_is_current():
+    assert (ROOT / "spice" / "txdac_clktree.sp").read_text() == clktreenet.netlist()
 
 
 def test_cell_map_header_is_current():

@@ -9,6 +9,8 @@ Usage: python3 -m txdac.analognet [--out spice/txdac_analog.sp]
 import argparse
 from pathlib import Path
 
+from txdac import floorplan
+
 CELLS = 65
 TRIM = ["trim4", "trim3", "trim2", "trim1", "trim0"]
 
@@ -40,10 +42,8 @@ def netlist():
               "* Array and loads",
               "* ---------------------------------------------------------------------------------------------", "",
               f"xarray {' '.join(drain(index) for index in range(CELLS))} vbn vcas avss txdac_array",
-              "xload outp outn avdd avss txdac_load",
-              "* output bus across the array to the loads, estimate",
-              "cwoutp outp avss 150f",
-              "cwoutn outn avss 150f", ""]
+              "xload outp outn avdd avss txdac_load", ""]
+    lines += output_bus()
     lines += ["* ---------------------------------------------------------------------------------------------",
               "* Clock tree",
               "* ---------------------------------------------------------------------------------------------", "",
@@ -51,11 +51,42 @@ def netlist():
     lines += ["* ---------------------------------------------------------------------------------------------",
               "* Cell slices: latch and driver, switch pair",
               "* ---------------------------------------------------------------------------------------------", ""]
-    for index in range(CELLS):
+    lines += cell_wire_notes()
+    for cell in floorplan.cells():
+        index = cell.index
+        drain_wires = floorplan.drain_wires(cell)
+        gate = floorplan.capacitance([floorplan.gate_wire(cell)])
+        lines.append(f"* {drain(index)}: {cell.row} row; drain line {floorplan.describe(drain_wires)}")
         lines.append(f"xlatch{index} sel{index} ck{index} gp{index} gn{index} dvdd dvss txdac_latch")
         lines.append(f"xswitch{index} {drain(index)} gp{index} gn{index} outp outn avss txdac_switch")
+        lines.append(f"cwd{index} {drain(index)} avss {femto(floorplan.capacitance(drain_wires))}")
+        lines.append(f"cwgp{index} gp{index} dvss {femto(gate)}")
+        lines.append(f"cwgn{index} gn{index} dvss {femto(gate)}")
     lines += ["", ".ends"]
     return "\n".join(lines) + "\n"
+
+
+def femto(farads):
+    return f"{farads * 1e15:.4g}f"
+
+
+def output_bus():
+    """outp and outn from the first switch to the loads, each with its capacitance to ground."""
+    bus = floorplan.bus_wire()
+    return ["* Output bus from the first switch of the row to the loads (txdac/floorplan.py): each line",
+            f"* {bus.describe()}; {bus.resistance:.2f} ohm, at most",
+            f"* {floorplan.bus_drop() * 1e3:.2f} mV of drop at 6 mA full scale. Its resistance is left out.",
+            f"cwoutp outp avss {femto(bus.capacitance)}",
+            f"cwoutn outn avss {femto(bus.capacitance)}", ""]
+
+
+def cell_wire_notes():
+    near, far = (floorplan.gate_wire(cell) for cell in sorted(floorplan.cells(), key=lambda cell: cell.gate_length)[::64])
+    return ["* Wires from the floorplan (txdac/floorplan.py). gp and gn run from the driver straight down",
+            f"* to the switch, {near.metal} {near.width:g} um wide and {near.spacings[0]:g} um from the partner at {near.per_um:.1f} aF/um:",
+            f"* {near.length:.1f} um ({near.capacitance * 1e15:.3f} fF) from the near latch row, {far.length:.1f} um "
+            f"({far.capacitance * 1e15:.3f} fF) from the far one.",
+            "* Each drain line runs from the array's switch edge to the switch's source pin.", ""]
 
 
 def main():

@@ -7,19 +7,20 @@ import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from txdac import cellmap, spice
+from txdac import cellmap, floorplan, spice
 
 CELLS = 65
 PERIOD = 2.0e-9
 EDGE = 40e-12
 # first rising clock edge at the pin; din changes half a period before each rising edge
 FIRST_EDGE = 1.0e-9
-# clock to sel of the decoder's output register and buffer (typ Liberty, sg13g2_buf_2)
-CLOCK_TO_SEL = 280e-12
+# clock to sel of the decoder's output register and sel buffer at each Liberty corner (make timing)
+SEL_LAUNCH = spice.ROOT / "build" / "timing" / "sel_launch.json"
 # series resistance of the sel buffer's output stage
 SEL_RESISTANCE = 1000
-# sel wire from the decoder's edge to the latch, estimate
-SEL_CAPACITANCE = 30e-15
+# each sel wire, decoder pin to latch input, by cell (txdac/floorplan.py)
+SEL_WIRES = [floorplan.sel_wires(cell) for cell in floorplan.cells()]
+SEL_CAPACITANCE = [floorplan.capacitance(wires) for wires in SEL_WIRES]
 VREF = 0.400
 NOMINAL_TRIM = 16
 PRINT_STEP = 20e-12
@@ -198,6 +199,14 @@ def digital_supply(corner):
     return corner.get("params", {}).get("vdd_digital", corner["vdd"])
 
 
+def clock_to_sel(corner):
+    """Latest clock to sel in seconds at the Liberty corner of the corner's process (tt typical,
+    ss slow with its late derate, ff fast); a crossing run's process comes from SIGNOFF_PROCESS."""
+    from txdac import seltiming
+
+    return seltiming.clock_to_sel(corner["process"], SEL_LAUNCH)
+
+
 # ---------------------------------------------------------------------------------------------
 # Deck pieces
 # ---------------------------------------------------------------------------------------------
@@ -292,7 +301,7 @@ def deck(run, corner, folder):
 
     lines += ["* decoder in Icarus",
               ".model decoder d_cosim simulation=\"ivlng\" sim_args=[\"./decoder.vvp\"]",
-              f"+ delay={CLOCK_TO_SEL:.4g}",
+              f"+ delay={clock_to_sel(corner):.4g}",
               ".model bridgein adc_bridge in_low={vdd_digital/2} in_high={vdd_digital/2} rise_delay=1p fall_delay=1p",
               f".model bridgeout dac_bridge out_low=0 out_high={{vdd_digital}} out_undef={{vdd_digital/2}} t_rise={EDGE} t_fall={EDGE}",
               "abridgein [rst_n clk din7 din6 din5 din4 din3 din2 din1 din0] "
@@ -301,9 +310,11 @@ def deck(run, corner, folder):
               " ".join(f"dsel{index}" for index in reversed(range(CELLS))) + "] decoder",
               "abridgeout [" + " ".join(f"dsel{index}" for index in reversed(range(CELLS))) + "] [" +
               " ".join(f"selsrc{index}" for index in reversed(range(CELLS))) + "] bridgeout"]
-    lines.append(f"* sel buffer output resistance {SEL_RESISTANCE} ohm, sel wire {SEL_CAPACITANCE * 1e15:g} fF")
+    lines.append(f"* sel buffer output resistance {SEL_RESISTANCE} ohm")
     lines += [f"rsel{index} selsrc{index} sel{index} {SEL_RESISTANCE}" for index in range(CELLS)]
-    lines += [f"csel{index} sel{index} 0 {SEL_CAPACITANCE:g}" for index in range(CELLS)]
+    lines.append("* sel wires from the floorplan (txdac/floorplan.py), decoder pin to latch input")
+    for index, wires in enumerate(SEL_WIRES):
+        lines += [f"* sel{index}: {floorplan.describe(wires)}", f"csel{index} sel{index} 0 {SEL_CAPACITANCE[index]:.4g}"]
     lines.append("")
 
     lines += _converter()
