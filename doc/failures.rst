@@ -237,3 +237,28 @@ gmin stepping) and with gmin stepping alone, but not with direct Newton followed
 stepping. A whole-circuit deck now runs once more with ngspice's own order where its log says
 that source stepping failed, and keeps the first log beside the second (circuit.run_deck,
 tests/test_circuit.py).
+
+3 Failures met in the review repairs
+====================================
+
+3.1 Far latch row behind the near row
+-------------------------------------
+
+The floorplan puts the latches in two rows over the switch row, so each cell's gp and gn wires
+are 6 um (near row) or 22 um (far row) of Metal3, 0.627 fF or 2.300 fF. With the driver's 2 um
+pull-up the far row ran 10.7 ps behind the near row at ss_1v14_85C (latch bench), over the 10 ps
+of the row latch_delay_spread. A pull-down of 0.2 um in place of 0.15 um took only 0.2 ps off
+that spread and raised the common-node dip at ff_1v26_m40C from 29 to 35 mV, because the delay
+to the current's midpoint is set by the rising gate. The pull-up went from 2 um to 2.5 um, with
+the pull-down back at 0.15 um: the spread is 7.8 ps at ss_1v14_85C and the dip falls at every
+corner (14.5 to 24.7 mV), for 3 ps more delay and 3 fJ more energy a transition.
+
+3.2 Full-scale step settling read through the clock's feedthrough
+-----------------------------------------------------------------
+
+The first settling measurement held the full-scale step's output against its final level up
+to the next clock edge. At tt the output was still 0.85 LSB away there, on the tail of the
+common node's recovery, and the rising clock edge's own feedthrough (0.68 LSB at code 255)
+would have ended any longer window. The output is now held against its own waveform two
+periods later, while code 255 still holds, so the clock's feedthrough at the same phase
+cancels and only the step's own settling is read (measure.step_settling, with tests).

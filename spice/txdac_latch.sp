@@ -68,9 +68,12 @@ xms8 tb   t    dvss dvss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * Each gate is pulled up from the slave and pulled down by the other gate. The falling gate
 * lets go only once t has risen and the rising gate is near dvdd, so the pair crosses high.
-* pull-up 2u, 350 uA (pmos tt table), about 25 ps into the switch gate's 8 fF
-xmd1 gp   tb   dvdd dvdd sg13_lv_pmos w=2u    l=0.13u ng=1
-xmd2 gn   t    dvdd dvdd sg13_lv_pmos w=2u    l=0.13u ng=1
+* pull-up 2.5u, 440 uA (pmos tt table), about 25 ps into the switch gate's 8 fF and up to
+* 2.3 fF of gate wire. It sets the delay's growth with the wire: at 2u the far latch row ran
+* 10.7 ps behind the near row at ss_1v14_85C, and a pull-down of 0.2u took only 0.2 ps off
+* that while raising the common-node dip at ff_1v26_m40C from 29 to 35 mV (latch bench).
+xmd1 gp   tb   dvdd dvdd sg13_lv_pmos w=2.5u  l=0.13u ng=1
+xmd2 gn   t    dvdd dvdd sg13_lv_pmos w=2.5u  l=0.13u ng=1
 
 * weak pull-down, 31 uA (210 uA/um at L 0.5u, nmos tt table), sets the crossing; a
 * stronger one fights the rising gate (0.3u at L 0.13u crossed at 1.06 V, 54 mV dip)
