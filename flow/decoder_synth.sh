@@ -10,7 +10,9 @@ SYNTH_LIB=$STDCELL/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 PERIOD_NS=2.0
 SEL_BUFFER=${SEL_BUFFER:-sg13g2_buf_2}     # drives the wire to the latch row
-SEL_LOAD_PF=${SEL_LOAD_PF:-0.030}          # estimate: 150 um of wire and one latch input
+# The floorplan's longest sel line is 19 um, 2.2 fF (txdac/floorplan.py). 30 fF bounds it with
+# the latch input and keeps clock to sel and the power estimate on the safe side.
+SEL_LOAD_PF=${SEL_LOAD_PF:-0.030}
 
 # abc hangs where TMPDIR is long or TERM is unset
 export TMPDIR=/tmp
