@@ -146,10 +146,19 @@ def test_an_unknown_tying_fails():
         irdrop.network(irdrop.read_geometry(), ("left",))
 
 
-def test_gm_id_is_read_at_the_unit_operating_point(tmp_path):
-    density = irdrop.UNIT_CURRENT / irdrop.UNIT_WIDTH_UM
+HEADER = "l_um,vsb,vds,vgs,id_a_per_um,gm_id,vdsat_v,gds_id,ft_hz"
+
+
+def unit(monkeypatch, width, length):
+    monkeypatch.setattr(irdrop, "UNIT_WIDTH_UM", width)
+    monkeypatch.setattr(irdrop, "UNIT_LENGTH_UM", length)
+
+
+def test_gm_id_is_read_at_the_unit_operating_point(tmp_path, monkeypatch):
+    unit(monkeypatch, 12.0, 1.0)
+    density = irdrop.UNIT_CURRENT / 12.0
     table = tmp_path / "nmos_tt_1v20_27C.csv"
-    rows = ["l_um,vsb,vds,vgs,id_a_per_um,gm_id,vdsat_v,gds_id,ft_hz",
+    rows = [HEADER,
             f"1,0,0.3,0.40,{density / 2},20,0.1,0.1,1e9",
             f"1,0,0.3,0.50,{density * 2},10,0.1,0.1,1e9",
             f"1,0,0.6,0.45,{density},99,0.1,0.1,1e9",
@@ -158,13 +167,44 @@ def test_gm_id_is_read_at_the_unit_operating_point(tmp_path):
     assert irdrop.unit_gm_id(table) == pytest.approx(15.0, rel=1e-9)
 
 
-def test_gm_id_fails_on_a_missing_or_short_table(tmp_path):
+def test_gm_id_between_table_lengths_is_read_at_the_unit_w_over_l(tmp_path, monkeypatch):
+    # 15u/1.25u: W/L 12 at L 1u reads 15, at L 2u reads 19; a quarter of the way is 16
+    unit(monkeypatch, 15.0, 1.25)
+    short, long = irdrop.UNIT_CURRENT / 12.0, irdrop.UNIT_CURRENT / 24.0
+    table = tmp_path / "nmos_tt_1v20_27C.csv"
+    rows = [HEADER,
+            f"1,0,0.3,0.40,{short / 2},20,0.1,0.1,1e9",
+            f"1,0,0.3,0.50,{short * 2},10,0.1,0.1,1e9",
+            f"2,0,0.3,0.40,{long / 2},18,0.1,0.1,1e9",
+            f"2,0,0.3,0.50,{long * 2},20,0.1,0.1,1e9",
+            f"4,0,0.3,0.45,{long},99,0.1,0.1,1e9",
+            f"4,0,0.3,0.55,{long * 4},99,0.1,0.1,1e9"]
+    table.write_text("\n".join(rows) + "\n")
+    assert irdrop.unit_gm_id(table) == pytest.approx(16.0, rel=1e-9)
+
+
+def test_gm_id_fails_on_a_missing_or_short_table(tmp_path, monkeypatch):
+    unit(monkeypatch, 12.0, 1.0)
     with pytest.raises(irdrop.IRDropError, match="missing"):
         irdrop.unit_gm_id(tmp_path / "nmos_tt_1v20_27C.csv")
     table = tmp_path / "nmos_ss_1v14_85C.csv"
-    table.write_text("l_um,vsb,vds,vgs,id_a_per_um,gm_id,vdsat_v,gds_id,ft_hz\n1,0,0.3,0.4,1e-9,25,0.1,0.1,1e9\n")
+    table.write_text(f"{HEADER}\n1,0,0.3,0.4,1e-9,25,0.1,0.1,1e9\n")
     with pytest.raises(irdrop.IRDropError, match="does not cover"):
         irdrop.unit_gm_id(table)
     table.write_text("l_um,vsb,vds,vgs,id_a_per_um,gm_id\n1,0,0.3,0.4,oops,25\n")
     with pytest.raises(irdrop.IRDropError, match="unreadable"):
         irdrop.unit_gm_id(table)
+
+
+def test_gm_id_fails_without_a_length_on_each_side(tmp_path, monkeypatch):
+    unit(monkeypatch, 15.0, 1.25)
+    density = irdrop.UNIT_CURRENT / 12.0
+    table = tmp_path / "nmos_tt_1v20_27C.csv"
+    rows = [HEADER,
+            f"0.5,0,0.3,0.40,{density},20,0.1,0.1,1e9",
+            f"1,0,0.3,0.40,{density / 2},20,0.1,0.1,1e9",
+            f"1,0,0.3,0.50,{density * 2},10,0.1,0.1,1e9"]
+    table.write_text("\n".join(rows) + "\n")
+    with pytest.raises(irdrop.IRDropError, match="no lengths around"):
+        irdrop.unit_gm_id(table)
+

@@ -453,26 +453,44 @@ def solve(geometry, tied):
 # ---------------------------------------------------------------------------------------------
 
 def unit_gm_id(path):
-    """gm/ID of sg13_lv_nmos at the unit's length, current density, Vds and Vsb."""
+    """gm/ID of sg13_lv_nmos at the unit's W/L, current, Vds and Vsb. Where the table holds no
+    sweep at the unit's length, it is read at the unit's W/L on the lengths either side and
+    interpolated in L."""
     path = Path(path)
     if not path.is_file():
         raise IRDropError(f"{path} is missing; make tables writes it")
-    density = UNIT_CURRENT / UNIT_WIDTH_UM
-    points = []
+    curves = {}
     with open(path, newline="") as stream:
         for row in csv.DictReader(stream):
             try:
-                if (abs(float(row["l_um"]) - UNIT_LENGTH_UM) < 1e-9 and abs(float(row["vds"]) - UNIT_VDS) < 1e-9
-                        and abs(float(row["vsb"]) - UNIT_VSB) < 1e-9):
-                    points.append((float(row["id_a_per_um"]), float(row["gm_id"])))
+                if abs(float(row["vds"]) - UNIT_VDS) < 1e-9 and abs(float(row["vsb"]) - UNIT_VSB) < 1e-9:
+                    curves.setdefault(float(row["l_um"]), []).append((float(row["id_a_per_um"]), float(row["gm_id"])))
             except (KeyError, TypeError, ValueError) as error:
                 raise IRDropError(f"{path} has an unreadable row: {error}") from None
-    points.sort()
-    if len(points) < 2 or not points[0][0] <= density <= points[-1][0]:
-        raise IRDropError(f"{path} does not cover {density * 1e6:.3f} uA/um at L {UNIT_LENGTH_UM:g} um, "
-                          f"Vds {UNIT_VDS:g} V, Vsb {UNIT_VSB:g}")
-    currents, ratios = zip(*points)
-    value = float(numpy.interp(math.log(density), numpy.log(currents), ratios))
+
+    # the table's lengths at or either side of the unit's, with their weights
+    exact = [length for length in curves if abs(length - UNIT_LENGTH_UM) < 1e-9]
+    below = [length for length in curves if length < UNIT_LENGTH_UM - 1e-9]
+    above = [length for length in curves if length > UNIT_LENGTH_UM + 1e-9]
+    if exact:
+        weights = {exact[0]: 1.0}
+    elif below and above:
+        low, high = max(below), min(above)
+        share = (UNIT_LENGTH_UM - low) / (high - low)
+        weights = {low: 1.0 - share, high: share}
+    else:
+        raise IRDropError(f"{path} holds no lengths around the unit's L {UNIT_LENGTH_UM:g} um "
+                          f"(Vds {UNIT_VDS:g} V, Vsb {UNIT_VSB:g})")
+
+    value = 0.0
+    for length, weight in weights.items():
+        density = UNIT_CURRENT / (UNIT_WIDTH_UM / UNIT_LENGTH_UM * length)
+        points = sorted(curves[length])
+        if len(points) < 2 or not points[0][0] <= density <= points[-1][0]:
+            raise IRDropError(f"{path} does not cover {density * 1e6:.3f} uA/um at L {length:g} um, "
+                              f"Vds {UNIT_VDS:g} V, Vsb {UNIT_VSB:g}")
+        currents, ratios = zip(*points)
+        value += weight * float(numpy.interp(math.log(density), numpy.log(currents), ratios))
     if not 1 < value < 40:
         raise IRDropError(f"{path} gives gm/ID {value:.3g} at the unit's operating point")
     return value
@@ -613,9 +631,10 @@ def document(results, gm_ids, geometry):
         "",
         "A cell's current falls by gm/ID times the rise of its source, since its gate is held by vbn "
         "from outside the grid and its bulk by the tap under its own rail. gm/ID comes from the nmos "
-        "tables of txdac/tables.py (make tables, ngspice sweeps of sg13_lv_nmos at each corner) at "
-        f"L {UNIT_LENGTH_UM:g} um, {UNIT_CURRENT / UNIT_WIDTH_UM * 1e6:.3f} uA/um, Vds {UNIT_VDS:g} V and "
-        "Vsb 0. A site's drop is the mean source voltage of its unit sources that carry current, and "
+        "tables of txdac/tables.py (make tables, ngspice sweeps of sg13_lv_nmos at each corner) for "
+        f"the unit's W {UNIT_WIDTH_UM:g} um and L {UNIT_LENGTH_UM:g} um at {UNIT_CURRENT * 1e6:.2f} uA, "
+        f"Vds {UNIT_VDS:g} V and Vsb 0. Where the tables hold no sweep at the unit's length, gm/ID is "
+        "read at the unit's W/L on the lengths either side and interpolated in L. A site's drop is the mean source voltage of its unit sources that carry current, and "
         "the spread is the largest less the smallest drop over the 64 sites. INL and DNL are those of "
         "the 65 cell currents through the cell map (txdac.circuit.select_bits) against the endpoint "
         "line (txdac.linearity.nonlinearity), and the full scale lost is gm/ID times the "
