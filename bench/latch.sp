@@ -68,10 +68,10 @@ xlatch   sel    ck0    gp     gn     dvdd   0      txdac_latch
 xswitch  d      gp     gn     outp   outn   0      txdac_switch
 
 * unary cell of the array: four unit sources under one cascode, strap estimate as in the array
-xu0      s      vbn    0      0      sg13_lv_nmos  w=12u  l=1u    ng=2
-xu1      s      vbn    0      0      sg13_lv_nmos  w=12u  l=1u    ng=2
-xu2      s      vbn    0      0      sg13_lv_nmos  w=12u  l=1u    ng=2
-xu3      s      vbn    0      0      sg13_lv_nmos  w=12u  l=1u    ng=2
+xu0      s      vbn    0      0      sg13_lv_nmos  w=15u  l=1.25u ng=2
+xu1      s      vbn    0      0      sg13_lv_nmos  w=15u  l=1.25u ng=2
+xu2      s      vbn    0      0      sg13_lv_nmos  w=15u  l=1.25u ng=2
+xu3      s      vbn    0      0      sg13_lv_nmos  w=15u  l=1.25u ng=2
 xcas     d      vcas   s      0      sg13_lv_nmos  w=56u  l=0.5u  ng=8
 cs       s      0      4f
 

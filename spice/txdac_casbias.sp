@@ -9,10 +9,10 @@
 * ---------------------------------------------------------------------------------------------
 
 * four unit sources as in the array, so vbn carries the array's Vds
-xu0 sr vbn avss avss sg13_lv_nmos w=12u l=1u ng=2
-xu1 sr vbn avss avss sg13_lv_nmos w=12u l=1u ng=2
-xu2 sr vbn avss avss sg13_lv_nmos w=12u l=1u ng=2
-xu3 sr vbn avss avss sg13_lv_nmos w=12u l=1u ng=2
+xu0 sr vbn avss avss sg13_lv_nmos w=15u l=1.25u ng=2
+xu1 sr vbn avss avss sg13_lv_nmos w=15u l=1.25u ng=2
+xu2 sr vbn avss avss sg13_lv_nmos w=15u l=1.25u ng=2
+xu3 sr vbn avss avss sg13_lv_nmos w=15u l=1.25u ng=2
 * unary cascode copy
 xcr vbn vcas sr avss sg13_lv_nmos w=56u l=0.5u ng=8
 * strap from the copy input to the gate line, estimate
@@ -26,9 +26,10 @@ rw0 iref0 vbn 2
 * full-scale step through the cascodes' gate-drain capacitance (24 ns at one cell current).
 * cascode copy at the array's current density, diode-connected
 xcc vcas vcas sc avss sg13_lv_nmos w=224u l=0.5u ng=32
-* triode device: W 22u puts the unit at Vdsat + 64 to 97 mV and the cascode at Vdsat + 101
-* to 339 mV over the four corners (static probe at code 255); gate on vcas tracks overdrive
-xt  sc vcas avss avss sg13_lv_nmos w=22u l=1u ng=4
+* triode device: 22u/1u scaled with the unit by 1.25 in W and L, so the unit keeps its
+* Vds - Vdsat margin (64 to 97 mV over the four corners at 22u/1u, static probe at code 255);
+* gate on vcas tracks overdrive
+xt  sc vcas avss avss sg13_lv_nmos w=27.5u l=1.25u ng=4
 * strap from the copy input to the cascode line, estimate
 rw1 iref1 vcas 2
 

@@ -76,5 +76,9 @@ def test_drain_tracks_share_metal_and_length(top):
     assert max(lengths.values()) - min(lengths.values()) < 1e-6
 
 
+def test_unit_cell_matches_the_netlist():
+    assert arraynet.UNIT == f"w={arraylayout.UNIT_W * arraylayout.UNIT_NG:g}u l={arraylayout.UNIT_L:g}u ng={arraylayout.UNIT_NG}"
+
+
 def test_binary_site_matches_the_netlist():
     assert arraylayout.BINARY_SITE == arraynet.BINARY_SITE == (3, 3)

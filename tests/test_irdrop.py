@@ -208,3 +208,6 @@ def test_gm_id_fails_without_a_length_on_each_side(tmp_path, monkeypatch):
     with pytest.raises(irdrop.IRDropError, match="no lengths around"):
         irdrop.unit_gm_id(table)
 
+
+def test_the_unit_size_is_read_from_the_netlist():
+    assert (irdrop.UNIT_WIDTH_UM, irdrop.UNIT_LENGTH_UM) == (15.0, 1.25)

@@ -47,8 +47,8 @@ COLUMN   = 0.26     # Metal1 over a source/drain column, wide enough for Via1
 VIA      = 0.19
 STRAP    = 0.30     # Metal1 over a gate bar
 
-# unit 12u/1u in two 6 um fingers; cascodes in 7 um fingers at L 0.5u
-UNIT_W, UNIT_L, UNIT_NG              = 6.0, 1.0, 2
+# unit 15u/1.25u in two 7.5 um fingers; cascodes in 7 um fingers at L 0.5u
+UNIT_W, UNIT_L, UNIT_NG              = 7.5, 1.25, 2
 CASCODE_W, CASCODE_L, CASCODE_NG     = 7.0, 0.5, 8
 LSB1_NG, LSB2_NG                     = 2, 4
 
@@ -56,20 +56,20 @@ LSB1_NG, LSB2_NG                     = 2, 4
 # Site plan (um, site origin at its lower left)
 # ---------------------------------------------------------------------------------------------
 
-SITE_X, SITE_Y = 16.5, 17.2
+SITE_X, SITE_Y = 18.5, 18.7
 RAIL_Y         = (0.2, 0.8)          # substrate tie and avss rail
 STRAP_X        = (0.3, 0.9)          # Metal2 avss strap at the site's left edge
 UNIT_Y         = 1.5
-UNIT_X0, UNIT_STEP = 1.5, 3.66       # four units side by side, 0.6 apart
-CASCODE_Y      = 8.9
-CASCODE_X0     = 4.58                # centred under the units
-LSB2_X0        = 7.3
-SOURCE_BAR_Y   = (6.6, 7.0)          # unit drains, node s
-CASCODE_S_Y    = (9.2, 9.6)          # cascode sources
-CASCODE_D_Y    = (15.2, 15.6)        # cascode drains, node d
-LSB1_D_Y       = (14.5, 14.9)        # 1-LSB drain bar, clear of the 2-LSB one
+UNIT_X0, UNIT_STEP = 1.5, 4.16       # four units side by side, 0.6 apart
+CASCODE_Y      = 10.4
+CASCODE_X0     = 5.58                # centred under the units
+LSB2_X0        = 8.3
+SOURCE_BAR_Y   = (8.1, 8.5)          # unit drains, node s
+CASCODE_S_Y    = (10.7, 11.1)        # cascode sources
+CASCODE_D_Y    = (16.7, 17.1)        # cascode drains, node d
+LSB1_D_Y       = (16.0, 16.4)        # 1-LSB drain bar, clear of the 2-LSB one
 TRACK_X0       = 0.6                 # Metal3 tracks: avss shield over the strap, then drains
-TRACK_PITCH    = 1.65                # ten to a site, so the pattern repeats across columns
+TRACK_PITCH    = 1.85                # ten to a site, so the pattern repeats across columns
 TRACK_WIDTH    = 0.3
 LAST_TRACK     = 9                   # dl1 in the binary column, an avss shield elsewhere
 VBN_STACK_X    = TRACK_X0 + 0.5 * TRACK_PITCH
@@ -95,7 +95,7 @@ TOP_CUT         = 0.42               # TopVia1, exactly this square
 TOP_CUT_PITCH   = 0.84
 TOP_CUTS        = (2, 7)             # centred on the Via1 to Via4 array
 TOP_ENCLOSURE   = (0.10, 0.42)       # Metal5, TopMetal1
-TOP_STRAP_X     = (-0.65, 13.85)     # TopMetal1 strap over each site column, 2.0 apart
+TOP_STRAP_X     = (-0.65, 15.85)     # TopMetal1 strap over each site column, 2.0 apart
 
 SITES = SIZE + 2 * RING
 WIDTH, HEIGHT = SITES * SITE_X, SITES * SITE_Y

@@ -12,8 +12,10 @@ from pathlib import Path
 SIZE = 8
 BINARY_SITE = (3, 3)
 
-# unit source: gm/ID 14.4 tt, 12.0 ss_1v14_85C (L 1u, 1.96 uA/um, nmos tables, Vsb 0, Vds 0.3)
-UNIT = "w=12u l=1u ng=2"
+# unit source: 15u/1.25u, the 12u/1u unit scaled by 1.25 in W and L for 1/1.25 of its
+# mismatch at the same W/L and overdrive; gm/ID 14.4 tt, 17.3 ss_1v14_m40C, 12.0 ss_1v14_85C,
+# read at W/L 12 from the nmos tables at L 1u and 2u (Vsb 0, Vds 0.3), interpolated to 1.25u
+UNIT = "w=15u l=1.25u ng=2"
 # unary cascode: 94.1 uA, Vdsat 0.130 tt, 0.150 ss_1v14_85C (L 0.5u, 1.68 uA/um, nmos tables,
 # Vsb 0.2); wide for margin at ss_1v14_85C, where the common node sits lowest
 CASCODE = "w=56u l=0.5u ng=8"
