@@ -26,10 +26,12 @@ rw0 iref0 vbn 2
 * full-scale step through the cascodes' gate-drain capacitance (24 ns at one cell current).
 * cascode copy at the array's current density, diode-connected
 xcc vcas vcas sc avss sg13_lv_nmos w=224u l=0.5u ng=32
-* triode device: 22u/1u scaled with the unit by 1.25 in W and L, so the unit keeps its
-* Vds - Vdsat margin (64 to 97 mV over the four corners at 22u/1u, static probe at code 255);
-* gate on vcas tracks overdrive
-xt  sc vcas avss avss sg13_lv_nmos w=27.5u l=1.25u ng=4
+* triode device: W 22u puts the unit at Vdsat + 64 to 97 mV and the cascode at Vdsat + 101
+* to 339 mV over the four corners (static probe at code 255, 12u/1u unit); gate on vcas
+* tracks overdrive. It stays at L 1u with the 15u/1.25u unit, whose Vdsat at the same W/L is
+* within 1 mV of the 12u/1u unit's in the nmos tables. Scaled to 27.5u/1.25u, its lower
+* threshold took 11 mV off the unit's margin at tt.
+xt  sc vcas avss avss sg13_lv_nmos w=22u l=1u ng=4
 * strap from the copy input to the cascode line, estimate
 rw1 iref1 vcas 2
 
