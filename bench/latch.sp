@@ -95,31 +95,31 @@ xswitch_far  d_far      gp_far     gn_far     outp_far   outn_far   0          t
 
 * unary cell of the array under each: four unit sources under one cascode, strap estimate as in
 * the array
-xu0_near     s_near     vbn        0          0          sg13_lv_nmos  w=12u   l=1u    ng=2
-xu1_near     s_near     vbn        0          0          sg13_lv_nmos  w=12u   l=1u    ng=2
-xu2_near     s_near     vbn        0          0          sg13_lv_nmos  w=12u   l=1u    ng=2
-xu3_near     s_near     vbn        0          0          sg13_lv_nmos  w=12u   l=1u    ng=2
+xu0_near     s_near     vbn        0          0          sg13_lv_nmos  w=15u   l=1.25u ng=2
+xu1_near     s_near     vbn        0          0          sg13_lv_nmos  w=15u   l=1.25u ng=2
+xu2_near     s_near     vbn        0          0          sg13_lv_nmos  w=15u   l=1.25u ng=2
+xu3_near     s_near     vbn        0          0          sg13_lv_nmos  w=15u   l=1.25u ng=2
 xcas_near    d_near     vcas       s_near     0          sg13_lv_nmos  w=56u   l=0.5u  ng=8
 cs_near      s_near     0          4f
 
-xu0_far      s_far      vbn        0          0          sg13_lv_nmos  w=12u   l=1u    ng=2
-xu1_far      s_far      vbn        0          0          sg13_lv_nmos  w=12u   l=1u    ng=2
-xu2_far      s_far      vbn        0          0          sg13_lv_nmos  w=12u   l=1u    ng=2
-xu3_far      s_far      vbn        0          0          sg13_lv_nmos  w=12u   l=1u    ng=2
+xu0_far      s_far      vbn        0          0          sg13_lv_nmos  w=15u   l=1.25u ng=2
+xu1_far      s_far      vbn        0          0          sg13_lv_nmos  w=15u   l=1.25u ng=2
+xu2_far      s_far      vbn        0          0          sg13_lv_nmos  w=15u   l=1.25u ng=2
+xu3_far      s_far      vbn        0          0          sg13_lv_nmos  w=15u   l=1.25u ng=2
 xcas_far     d_far      vcas       s_far      0          sg13_lv_nmos  w=56u   l=0.5u  ng=8
 cs_far       s_far      0          4f
 
 * on-chip loads, pads, and the output bus from the row's first switch to the loads:
-* TopMetal1 5 um wide, 1.64 um apart, 133 um, 24.57 fF each (txdac/floorplan.py)
+* TopMetal1 5 um wide, 1.64 um apart, 148.8 um, 27.51 fF each (txdac/floorplan.py)
 xload_near   outp_near  outn_near  avdd       0          txdac_load
-cbusp_near   outp_near  0          24.57f
-cbusn_near   outn_near  0          24.57f
+cbusp_near   outp_near  0          27.51f
+cbusn_near   outn_near  0          27.51f
 cpadp_near   outp_near  0          0.5p
 cpadn_near   outn_near  0          0.5p
 
 xload_far    outp_far   outn_far   avdd       0          txdac_load
-cbusp_far    outp_far   0          24.57f
-cbusn_far    outn_far   0          24.57f
+cbusp_far    outp_far   0          27.51f
+cbusn_far    outn_far   0          27.51f
 cpadp_far    outp_far   0          0.5p
 cpadn_far    outn_far   0          0.5p
 
@@ -137,10 +137,10 @@ xlatch_setup sel_setup  ck24       gp_setup   gn_setup   dvddt      0          t
 cwgp_setup   gp_setup   0          2.300f
 cwgn_setup   gn_setup   0          2.300f
 xswitch_setup d_setup   gp_setup   gn_setup   outp_setup outn_setup 0          txdac_switch
-xu0_setup    s_setup    vbn        0          0          sg13_lv_nmos  w=12u   l=1u    ng=2
-xu1_setup    s_setup    vbn        0          0          sg13_lv_nmos  w=12u   l=1u    ng=2
-xu2_setup    s_setup    vbn        0          0          sg13_lv_nmos  w=12u   l=1u    ng=2
-xu3_setup    s_setup    vbn        0          0          sg13_lv_nmos  w=12u   l=1u    ng=2
+xu0_setup    s_setup    vbn        0          0          sg13_lv_nmos  w=15u   l=1.25u ng=2
+xu1_setup    s_setup    vbn        0          0          sg13_lv_nmos  w=15u   l=1.25u ng=2
+xu2_setup    s_setup    vbn        0          0          sg13_lv_nmos  w=15u   l=1.25u ng=2
+xu3_setup    s_setup    vbn        0          0          sg13_lv_nmos  w=15u   l=1.25u ng=2
 xcas_setup   d_setup    vcas       s_setup    0          sg13_lv_nmos  w=56u   l=0.5u  ng=8
 cs_setup     s_setup    0          4f
 xload_setup  outp_setup outn_setup avdd       0          txdac_load

@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from txdac import analognet, circuit, clktreenet, floorplan
+from txdac import analognet, arraylayout, circuit, clktreenet, floorplan
 
 ROOT = floorplan.ROOT
 
@@ -169,7 +169,8 @@ def test_tree_paths_are_equal():
     paths = [floorplan.path_length(segments, leaf) for leaf in leaves]
     assert len(leaves) == 8
     assert max(paths) - min(paths) < 1e-9
-    assert paths[0] == pytest.approx(33.0 + 16.5 + 8.25)
+    # branches of two, one and half a site pitch from the root to each leaf
+    assert paths[0] == pytest.approx((2 + 1 + 0.5) * arraylayout.SITE_X)
 
 
 def test_path_length_of_a_detached_leaf_fails():

@@ -46,3 +46,15 @@ def test_launch_follows_the_digital_supply(tmp_path, digital, corner):
 def test_missing_timing_figures_fail(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run(launch_deck(tmp_path / "sel_launch.sp", 1.20), tmp_path / "run", minutes=1)
+
+
+def test_bench_wire_loads_are_the_floorplans():
+    from txdac import floorplan
+    deck = BENCH.read_text()
+    values = {name: float(value) * 1e-15 for name, value in re.findall(r"^(c\w+)\s+\S+\s+0\s+([0-9.]+)f\s*$", deck, re.M)}
+    figures = floorplan.figures()
+    assert values["cwgp_near"] == values["cwgn_near"] == pytest.approx(figures["gate_near_ff"] * 1e-15, abs=0.001e-15)
+    assert values["cwgp_far"] == values["cwgn_far"] == pytest.approx(figures["gate_far_ff"] * 1e-15, abs=0.001e-15)
+    for side in ("p", "n"):
+        for cell in ("near", "far"):
+            assert values[f"cbus{side}_{cell}"] == pytest.approx(figures["bus_ff"] * 1e-15, abs=0.01e-15)
