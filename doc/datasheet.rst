@@ -11,12 +11,16 @@ bias loop that forces vref across a trimmed rppd resistor, and it is trimmed in 
 five-step search on the differential output current at code 255. The six MSBs drive 63 unary
 cells and the two LSBs two binary cells, placed in an 8 × 8 array of cascoded NMOS sources
 inside a dummy ring. Unary cells turn on in mirrored pairs (centro-symmetric switching).
+The array's ground is a TopMetal1 grid with the same via stack at every site, so its IR drop
+is common to every cell. The switch pairs stand along the array's switch edge with their
+latches in two rows over them and the clock tree between the rows (Section 9).
 
 Every figure in this document comes from transistor-level ngspice runs with the decoder in
 Icarus through d_cosim. The source and cascode array is drawn (txdac/arraylayout.py) and every
 bench that holds it simulates its capacitance-only extraction, reduced to the schematic's
-devices (txdac/pexreduce.py); the other analog blocks are schematics with estimated wire loads
-and the kit's junction areas. Each table names the run that made it and its view.
+devices (txdac/pexreduce.py); the other analog blocks are schematics with the kit's junction
+areas and wire loads estimated from the floorplan of Section 9. Each table names the run that
+made it and its view.
 
 2 Pins
 ======
@@ -31,7 +35,10 @@ The macro has the pins below. Both supplies run from 1.14 to 1.26 V over -40 to 
      - Description
    * - avdd, avss
      - supply
-     - Bias, array and loads
+     - Bias, array and loads. avss leaves the array on two TopMetal1 bars, along its bottom
+       edge and along its switch edge. Tie both bars to the avss pad: the grid's figures
+       (Section 8) hold with both tied, and one bar alone raises the site-to-site spread
+       from 47 uV to 78 uV
    * - dvdd, dvss
      - supply
      - Clock tree, retiming latches and drivers (decoder on its own standard-cell supply)
@@ -209,15 +216,90 @@ harmonic in bin 39. That run took 14 minutes on an otherwise idle machine.
 7 Array layout
 ==============
 
-The plot below is the drawn source and cascode array, 173.4 µm by 175.0 µm (30,350 µm² from
-LVS). It holds the 8 × 8 sites inside a ring of dummy sites tied to avss and a substrate tap
-ring. Every unit device has the same orientation, vbn and vcas run along the rows and are
-strapped from both sides, and each cell's drain runs on Metal3 to the switch edge with the
-same length (156.8 µm) between equal neighbours, so each drain carries 20.9 to 21.9 fF
-(17.0 and 17.4 fF for the binary cells). The array passes the kit's KLayout DRC deck with no
-error and matches its schematic in LVS (Magic and netgen), in `signoff run
+The plot below is the drawn source and cascode array, 193.4 um by 190.0 um (36,752 um2 from
+LVS). It holds the 8 x 8 sites of 18.5 um by 18.7 um inside a ring of dummy sites tied to avss
+and a substrate tap ring. Every unit device (W 15 um, L 1.25 um in two fingers) has the same
+orientation, vbn and vcas run along the rows and are strapped from both sides, and each cell's
+drain runs on Metal3 to the switch edge with the same length (170.3 um) between equal
+neighbours, so each unary drain carries 23.0 to 24.4 fF (19.1 and 21.0 fF for the binary
+cells) in the reduced extraction. The array passes the kit's KLayout DRC deck with no error
+and matches its schematic in LVS (Magic and netgen), in `signoff run
 signoff/txdac_array.toml`.
 
 .. image:: array_layout.png
 
 The plot was drawn by `python3 -m txdac.layoutplot` from build/gds/txdac_array.gds.
+
+8 Ground grid
+=============
+
+All 6.0 mA of full scale flow into the array's avss grid at every code, so its drop is a static
+error of each cell. Each site, dummies included, has the same via stack from its Metal1 rail
+and Metal2 strap to a 16.5 um TopMetal1 strap over its column (48 cuts a level from Via1 to
+Via4 and 14 TopVia1 cuts), and the straps end on the two avss bars. The capacitance-only
+extraction does not see this grid, so it is solved from the drawn geometry with the kit's
+typical sheet and via resistances by txdac/irdrop.py (`make irdrop`, doc/irdrop.rst). The
+table below gives its figures with both bars tied, at full scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Target
+   * - Site-to-site spread of the drop
+     - 46.8 uV
+     - at most 0.1 mV
+   * - Mean drop
+     - 120 uV
+     -
+   * - Cell current spread, four corners
+     - 0.06 to 0.08 %
+     -
+   * - INL and DNL from the grid alone
+     - at most 0.0067 and 0.0026 LSB
+     - at most 0.02 LSB each
+   * - Full scale lost to the mean drop
+     - 0.14 to 0.21 %
+     - at most 1 %
+
+9 Floorplan
+===========
+
+The floorplan below places the blocks of the macro and gives every wire load that the
+netlists estimate (txdac/floorplan.py, `make floorplan`). It is a figure, not a layout. The 65
+switch pairs stand in drain-track order along the array's switch edge, the latches and drivers
+in two rows over them, each latch over its own switch, and the clock tree is a balanced binary
+tree in the channel between the two rows, with eight leaf drivers of nine loads each. The
+decoder sits beyond the second latch row, the bias blocks at the array's left side and the
+loads at the right end of the switch row's output bus.
+
+.. image:: floorplan.png
+
+The table below gives the wire loads taken from it, with the kit's nominal capacitance per um
+(area, fringe and sidewall values of its Magic extraction rules).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wire
+     - Length and metal
+     - Capacitance
+   * - gp and gn, near latch row
+     - 6.0 um, Metal3 0.2 um, partner 1.0 um away
+     - 0.627 fF each
+   * - gp and gn, far latch row
+     - 22.0 um, the same
+     - 2.300 fF each
+   * - sel, decoder to latch
+     - 2.1 to 19.1 um, Metal5 with a Metal4 jog
+     - 0.22 to 2.05 fF
+   * - Drain, array edge to switch
+     - 1.0 um of Metal3 and a jog of up to 1.94 um
+     - 0.12 to 0.23 fF
+   * - outp and outn bus
+     - 148.8 um, TopMetal1 5 um wide, 1.64 um apart
+     - 27.5 fF each, 0.54 ohm, 1.64 mV at full scale
+   * - Clock tree, root to each leaf
+     - 64.75 um of Metal4 0.5 um, and a 76.5 um feed
+     - 77 fF in all

@@ -44,9 +44,10 @@ reading of the whole circuit at tt_1v20_27C, on the schematic.
      - At ss_1v14_m40C the switch's Vgs with body effect leaves 0.42 to 0.49 V below the
        common node, so the cascode has no margin in the first plan.
      - Serious
-     - Unit source L 1u W 12u (12 um2), cascode L 0.5u W 56u, switch W 8u, vcas from a triode
-       replica that tracks the unit's overdrive; sizes from gm/ID tables with Vsb at all four
-       corners and a static probe of the stack at code 255.
+     - Unit source L 1u W 12u (12 um2; 15u/1.25u since case S4 of Section 3), cascode L 0.5u
+       W 56u, switch W 8u, vcas from a triode replica that tracks the unit's overdrive; sizes
+       from gm/ID tables with Vsb at all four corners and a static probe of the stack at code
+       255.
      - function.headroom_mv at every corner, held by the row stack_headroom (at least 50 mV).
    * - DR-4
      - The kit's rppd adds 35 ohm um of end resistance at each end with -950 ppm/K, which
@@ -184,7 +185,8 @@ marked extracted come from the drawn array's reduced extraction (txdac/pexreduce
    * - R5
      - The unit matches at about 1.6 % against the plan's 1 %, which leaves little of the INL
        limit at the tail.
-     - The unit stays at 12 um2. A 200-sample run of the linearity bench at tt on the
+     - The unit stayed at 12 um2 here (case S4 of Section 3 later scaled it by 1.25 in W and
+       L). A 200-sample run of the linearity bench at tt on the
        schematic array read INL median 0.209, 90th percentile 0.313, 99th percentile 0.372
        and largest 0.412 LSB, and DNL 99th percentile 0.155 and largest 0.178 LSB. The worst
        of each set of 20 ranged from 0.265 to 0.412 LSB INL over the ten sets. The extraction
@@ -219,3 +221,110 @@ marked extracted come from the drawn array's reduced extraction (txdac/pexreduce
        and 191 to 192 (schematic, before the array's extraction). Failure note 1.15.
      - Rows glitch_63_64, glitch_191_192, clock_feedthrough_0 and clock_feedthrough_255 (at
        most 2 LSB, which keeps an edge at a held full-scale code near 0.4 pV s).
+
+3 Review of the drawn array
+===========================
+
+The landing that drew the array was read as at a design review, and its CI was run on a clean
+clone. The table below keeps each case of that review with what the runs showed, the fix and
+what now covers it. Unless a line says otherwise, the runs were made with `signoff sim` on
+commit ed7f6e4, which holds the grid, the floorplan's wire loads and the larger unit, and the
+whole-circuit and linearity figures simulate the drawn array's reduced extraction with the other
+blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Id
+     - Case
+     - What the run showed, and the fix
+     - Covered by
+   * - S1
+     - The avss grid was 0.6 um Metal1 rails and Metal2 straps joined by single 9 ohm Via1
+       cuts, with the avss label at one corner of the tap ring. A mesh of the drawn geometry
+       gave 1.4 mV of site-to-site spread with the whole ring tied and 6.7 mV with the corner
+       alone, up to 0.33 LSB of INL and 2 to 28 % of full scale lost. Neither the
+       capacitance-only extraction nor Magic's resistance extraction can see it. Serious.
+     - avss is now a TopMetal1 grid: a 16.5 um strap over every site column, joined to every
+       site's rail (dummies included) by the same stack of 48 cuts a level from Via1 to Via4
+       and 14 TopVia1 cuts, and two TopMetal1 bars over the bottom and top dummy rows, each
+       labelled avss. txdac/irdrop.py solves the drawn geometry at full scale with the kit's
+       typical sheet and via resistances. With both bars tied the spread is 46.8 uV and the
+       mean drop 120 uV, which give 0.06 to 0.08 % of cell current spread, INL 0.0045 to
+       0.0067 LSB, DNL 0.0018 to 0.0026 LSB and 0.14 to 0.21 % of full scale lost over the
+       four corners, against targets of 0.1 mV, 0.02 LSB and 1 %. With one bar alone the
+       spread is 75 to 78 uV. The array's configuration ends SIGNOFF PASS.
+     - doc/irdrop.rst (make irdrop); tests/test_irdrop.py; signoff/txdac_array.toml (DRC,
+       LVS, extraction, array_dnl and both layout faults).
+   * - S2
+     - No floorplan joined the parts: the clock tree was modelled over an 8 x 8 grid of
+       latches at a 15 um pitch and each switch gate carried 1 fF, while the driver's delay
+       grows by about 6.8 ps per fF of gate wire at ss_1v14_m40C. Serious.
+     - txdac/floorplan.py draws doc/floorplan.png (macro 278 x 285 um): the 65 switch pairs
+       in drain-track order along the array's switch edge, the latches in two rows over them,
+       the clock tree as a balanced binary tree in the channel between the rows (64.75 um from
+       the root to each of eight leaf drivers of nine loads), the decoder beyond, the bias
+       blocks at the left and the loads at the row's right end. Every wire load that the
+       converter's netlists estimate comes from it, with its length, metal and the kit's
+       capacitance per um: gp and gn 6.0 um (0.627 fF) in the near row and 22.0 um (2.300 fF)
+       in the far row, sel 2.1 to 19.1 um (0.22 to 2.05 fF), drain lines 0.12 to 0.23 fF, the
+       TopMetal1 output bus 148.8 um (27.5 fF, 0.54 ohm, 1.64 mV at full scale) and 77 fF of
+       tree. The far row first ran 10.7 ps behind the near row at ss_1v14_85C, and a stronger
+       pull-down did not help (failure note 3.1), so the driver's pull-up went from 2 um to
+       2.5 um: the spread reads 3.3 to 7.8 ps and the common-node dip 14.5 to 24.7 mV over the
+       corners. The tree reads skew 0.19 to 0.27 ps, insertion 271 to 508 ps and edges 30.5
+       to 50.0 ps (20 to 80 %). The bias blocks' own local wire estimates (inside txdac_fsbias,
+       txdac_opamp, txdac_trimres and txdac_casbias) stay block estimates, because the
+       floorplan places those blocks but draws no wire inside them.
+     - Rows latch_delay_spread (at most 10 ps), clktree_skew (at most 5 ps) and
+       switch_pair_overlap at every corner; tests/test_floorplan.py; tests/test_latch_bench.py
+       (the latch bench's wire loads are the floorplan's).
+   * - S3
+     - d_cosim launched sel 280 ps after the clock at every corner, while the capture at
+       ss_1v14_m40C comes 1.50 ns after launch and the decoder's clock to sel at the slow
+       Liberty corner was only estimated. Medium.
+     - flow/decoder_timing.sh runs OpenSTA on the netlist that flow/decoder_power.sh builds
+       (one synthesis for both, one sg13g2_buf_2 and 30 fF on each sel) at the typical, slow
+       and fast Liberty corners: clock to sel 0.279, 0.461 (0.439 before the 5 % late derate)
+       and 0.190 ns. The whole-circuit benches launch sel at the figure of their corner's
+       Liberty (tt typical, ss slow, ff fast) and the latch bench at the one that its dvdd
+       picks. The latch bench finds the latch's setup time to the falling capture edge by a
+       bisection, 139 to 268 ps over the corners, and its sel slack, 742 to 920 ps.
+     - Row sel_setup_slack (at least 0) at every corner; tests/test_seltiming.py and
+       tests/test_latch_bench.py.
+   * - S4
+     - dnl and inl ran at tt alone, while the unit's sigma is about 1.19 times higher at
+       -40 C. Medium.
+     - With the 12 um2 unit the fixed 20 samples at ss_1v14_m40C read INL 0.473 and DNL
+       0.154 LSB, inside the limits, but 200 samples there read INL up to 0.522 LSB, with 2 of
+       200 over 0.5 LSB, so about one draw of 20 samples in five would miss. The unit was
+       decided again: W and L scaled together by 1.25 to 15u/1.25u (18.75 um2), whose Vdsat is
+       within 1 mV of the old unit's at every corner in the nmos tables. The site grew to
+       18.5 x 18.7 um and the array to 36,752 um2. The vcas replica's triode device stays at
+       22u/1u, because scaled with the unit it lowered vcas and took 11 mV off the unit's
+       margin at tt. At ss_1v14_m40C the fixed 20 samples now read INL 0.407 and DNL 0.123 LSB,
+       and 200 samples INL up to 0.447 (99th percentile 0.412) and DNL up to 0.167 LSB, none
+       over the limits. At tt 200 samples read INL up to 0.349 LSB (0.411 before). The stack's
+       headroom reads 67.9 mV at ss_1v14_85C and 67.6 mV at ss_1v14_m40C (65.5 mV before).
+     - Rows dnl_cold and inl_cold (20 samples at ss_1v14_m40C), dnl, inl and stack_headroom.
+   * - S5
+     - Statements that were not true: the array netlist's header said that the simulated
+       extraction holds the dummies, doc/crossings.rst called all its crossings ones that no
+       locked corner names and labelled extracted-array rows "met on the schematic", and the
+       clock tree's pending line quoted tt alone. Low.
+     - The header says that Magic's extraction holds the dummies and txdac/pexreduce.py drops
+       them again. txdac/crossings.py names ss_1v14_m40C as a locked corner among its
+       crossings and marks each row with the view that its bench simulated, and
+       doc/crossings.rst was written again by `make crossings`. The clock tree's line left
+       signoff/pending with its row.
+     - txdac/arraynet.py, txdac/crossings.py, signoff/pending.
+   * - S6
+     - No figure gave the settling of the output after a full-scale step.
+     - The glitch bench prints settle_ns: from the midpoint crossing of its 0 to 255 step to
+       the moment after which the output stays within 0.5 LSB of its own waveform two periods
+       later, while 255 still holds, so the clock's feedthrough at the same phase cancels
+       (failure note 3.2). The slow part is the common nodes' recovery after the step: at tt
+       the output overshoots by about 3.8 LSB and returns with a time constant near 300 ps
+       (a probe run of the glitch deck at tt on commit 3cd9ef8, schematic array).
+     - glitch.settle_ns at every corner in CI; tests/test_measure.py.
