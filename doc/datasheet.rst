@@ -209,9 +209,9 @@ The plot below is the output spectrum of the sfdr bench at tt_1v20_27C.
 .. image:: spectrum_tt.png
 
 The spectrum was drawn by the main job (`make sim`, the sfdr bench at tt with trim code 15 on
-commit 3ad3c55), which simulates the schematic array: it reads 56.7 dBc there, against 57.1 dBc
-with the extracted array in the CI run of the same commit. The largest spur is the third
-harmonic in bin 39. That run took 14 minutes on an otherwise idle machine.
+commit f35e3d8), which simulates the schematic array: it reads 55.7 dBc there, against CI_SFDR_TT
+with the extracted array in the CI run of commit CI_COMMIT. The largest spur is the third harmonic
+in bin 39. That run took 15 minutes while other runs shared the machine.
 
 7 Array layout
 ==============
