@@ -64,12 +64,13 @@ The macro has the pins below. Both supplies run from 1.14 to 1.26 V over -40 to 
 3 Performance
 =============
 
-The table below gives the specification's rows with the figure at tt and the worst figure over
-the corners, from the whole CI run of commit 91071a2 (`signoff run signoff/txdac.toml` in
-`bash .ci/run`). Every whole-circuit and linearity figure simulates the drawn array's reduced
-extraction (extracted array) with the other blocks as schematics; the bias rows simulate the
-bias blocks with the extracted array as their load. The whole-circuit benches run at the trim
-code found at their corner.
+The table below gives the specification's rows and the design's own rows with the figure at tt
+and the worst figure over the corners, from the whole CI run of commit cfad661 (`signoff run
+signoff/txdac.toml` in `bash .ci/run`). Every whole-circuit and linearity figure simulates the
+drawn array's reduced extraction (extracted array) with the other blocks as schematics; the
+bias rows simulate the bias blocks with the extracted array as their load, and the latch and
+clock tree rows their schematics. The whole-circuit benches run at the trim code found at their
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -82,37 +83,37 @@ code found at their corner.
    * - Code error against the endpoint line
      - 500 MS/s, sampled at 90 % of the period
      - at most 0.5 LSB
-     - 0.173 LSB
-     - 0.173 LSB, tt_1v20_27C
+     - 0.142 LSB
+     - 0.142 LSB, tt_1v20_27C
    * - Full-scale current after trim
      - five-step search, code 255
      - 5.88 to 6.12 mA
-     - 5.986 mA
-     - 6.024 mA, ff_1v26_m40C
+     - 5.988 mA
+     - 6.023 mA, ff_1v26_m40C
    * - DNL
      - worst of 20 mismatch samples
      - at most 0.25 LSB
-     - 0.128 LSB
-     -
+     - 0.102 LSB
+     - 0.123 LSB, ss_1v14_m40C (design)
    * - INL
      - worst of 20 mismatch samples
      - at most 0.5 LSB
-     - 0.374 LSB
-     -
+     - 0.328 LSB
+     - 0.407 LSB, ss_1v14_m40C (design)
    * - SFDR
      - bin 13 (50.78 MHz), 128-sample record
      - at least 50 dBc (tt), 46 dBc
-     - 57.1 dBc
-     - 54.9 dBc, ss_1v14_85C
+     - 55.8 dBc
+     - 53.5 dBc, ss_1v14_85C
    * - Glitch energy
      - 127 to 128, worse direction
      - at most 1 pV·s
-     - 0.318 pV·s
-     - 0.379 pV·s, ss_1v14_85C
+     - 0.299 pV·s
+     - 0.445 pV·s, ss_1v14_85C
    * - Power
      - full-scale bin-13 tone, 500 MS/s
      - at most 25 mW
-     - 12.35 mW
+     - 12.08 mW
      -
    * - Bias loop phase margin
      - trim codes 0, 16 and 31
@@ -127,28 +128,36 @@ code found at their corner.
    * - Stack headroom (Vds - Vdsat)
      - over the function run
      - at least 50 mV (design)
-     - 88.5 mV
-     - 65.5 mV, ss_1v14_85C
+     - 89.0 mV
+     - 67.6 mV, ss_1v14_m40C
    * - Glitch energy at 63 to 64 and 191 to 192
      - worse direction
      - at most 1 pV·s (design)
-     - 0.403, 0.464 pV·s
-     - 0.434, 0.636 pV·s, ss_1v14_85C
+     - 0.429, 0.438 pV·s
+     - 0.539 pV·s, ss_1v14_m40C; 0.747 pV·s, ss_1v14_85C
    * - Clock feedthrough, code held
      - codes 0 and 255
      - at most 2 LSB (design)
-     - 0.68 LSB
-     - 0.77 LSB, ff_1v26_m40C
+     - 0.64 LSB
+     - 0.75 LSB, ff_1v26_m40C
+   * - Settling of the full-scale step
+     - midpoint to within 0.5 LSB
+     -
+     - 0.84 ns
+     - 1.07 ns, ss_1v14_85C
    * - Latency
      - registering edge to output midpoint
      -
      - 3.63 ns
-     - 3.85 ns, ss_1v14_85C
+     - 3.86 ns, ss_1v14_85C
 
-Power at tt is 9.59 mW from avdd and dvdd in the transistor run and 2.76 mW for the decoder from
+Power at tt is 9.32 mW from avdd and dvdd in the transistor run and 2.76 mW for the decoder from
 OpenSTA's report_power on its Yosys netlist (sg13g2_stdcell, typical Liberty) at the record's
 activity. The real-number model and the decoder's flow are not built yet, so the model's rows
-and the logic flow's rows have no figure.
+and the logic flow's rows have no figure. The settling time and the latency are read by the
+glitch bench; the settling time counts from the output's midpoint crossing until it stays
+within 0.5 LSB of its own waveform two periods later, so the clock's feedthrough at the same
+phase is left out of it.
 
 4 Trim
 ======
@@ -162,7 +171,7 @@ averages agree within 0.1 %, and fails unless every switch pair sits at opposite
 trim bench reads the final code again after 76 periods (152 ns).
 
 The table below gives the code that the search found and the current read again after 76
-periods in the trim bench of the CI run of commit 91071a2 (extracted array).
+periods in the trim bench of the CI run of commit cfad661 (extracted array).
 
 .. list-table::
    :header-rows: 1
@@ -172,34 +181,37 @@ periods in the trim bench of the CI run of commit 91071a2 (extracted array).
      - Current after trim
    * - tt_1v20_27C
      - 15
-     - 5.986 mA
+     - 5.988 mA
    * - ss_1v14_85C
      - 24
-     - 6.011 mA
+     - 6.021 mA
    * - ss_1v14_m40C
      - 23
-     - 6.017 mA
+     - 6.020 mA
    * - ff_1v26_m40C
      - 7
-     - 6.024 mA
+     - 6.023 mA
 
 The trim step at mid-range is 1.296 to 1.300 % at the four corners, and the range runs from
 -20.8 % to +19.5 % of code 16 at tt (bench trim_steps, each bias loop copy loading its own
-cascode bias and extracted array, CI run of commit 91071a2).
+cascode bias and extracted array, CI run of commit cfad661).
 
 5 Operation
 ===========
 
 The decoder registers din on the rising edge of clk and its output register launches the 65
-select bits one period later. Each cell's latch captures its bit on the falling edge of the
-tree clock, which arrives 0.37 ns after clk at tt (clktree bench, schematic, a run outside CI
-whose figures stand in signoff/pending until the tree has a row), and its driver crosses the
-switch gates high (1.098 V at ss_1v14_m40C to 1.207 V at ff_1v26_m40C, latch bench in the CI
-run of commit 91071a2) so that one switch of each pair always conducts. The latency from the
-registering edge to the output's midpoint is 3.63 ns at tt and 3.47 to 3.85 ns over the corners
-(glitch bench, same CI run, extracted array): 1.5 periods, the tree and the cell. The function
-bench, whose looser step control (TX DAC simulation cost and accuracy, Section 4) reads it about
-0.05 ns later, gives 3.50 to 3.92 ns.
+select bits one period later. OpenSTA on the decoder's netlist gives its clock to sel as 0.279 ns
+at the typical Liberty corner, 0.461 ns at the slow corner with a 5 % late derate and 0.190 ns at
+the fast corner (`make timing`), and the benches launch sel at the figure that matches their
+corner. Each cell's latch captures its bit on the falling edge of the tree clock, which arrives
+0.27 to 0.51 ns after clk with 0.19 to 0.27 ps of skew and 30.5 to 50.0 ps edges (20 to 80 %).
+The latch needs sel 140 to 269 ps ahead of that edge, which leaves 742 to 920 ps of slack. Its
+driver crosses the switch gates high (1.108 V at ss_1v14_m40C to 1.219 V at ff_1v26_m40C), so
+that one switch of each pair always conducts, and the far latch row's longer gate wires cost 3.3
+to 7.8 ps. These figures come from the clktree and latch benches in the CI run of commit cfad661
+(schematic). The latency from the registering edge to the output's midpoint is 3.63 ns at tt
+and 3.47 to 3.86 ns over the corners (glitch bench, same CI run, extracted array): 1.5 periods,
+the tree and the cell.
 
 6 Spectrum
 ==========
@@ -209,8 +221,8 @@ The plot below is the output spectrum of the sfdr bench at tt_1v20_27C.
 .. image:: spectrum_tt.png
 
 The spectrum was drawn by the main job (`make sim`, the sfdr bench at tt with trim code 15 on
-commit f35e3d8), which simulates the schematic array: it reads 55.7 dBc there, against CI_SFDR_TT
-with the extracted array in the CI run of commit CI_COMMIT. The largest spur is the third harmonic
+commit ed7f6e4), which simulates the schematic array: it reads 55.7 dBc there, against 55.8 dBc
+with the extracted array in the CI run of commit cfad661. The largest spur is the third harmonic
 in bin 39. That run took 15 minutes while other runs shared the machine.
 
 7 Array layout

@@ -290,7 +290,8 @@ blocks as schematics.
        and 0.190 ns. The whole-circuit benches launch sel at the figure of their corner's
        Liberty (tt typical, ss slow, ff fast) and the latch bench at the one that its dvdd
        picks. The latch bench finds the latch's setup time to the falling capture edge by a
-       bisection, 139 to 268 ps over the corners, and its sel slack, 742 to 920 ps.
+       bisection, 140 to 269 ps over the corners, and its sel slack, 742 to 920 ps (CI run of
+       commit cfad661).
      - Row sel_setup_slack (at least 0) at every corner; tests/test_seltiming.py and
        tests/test_latch_bench.py.
    * - S4
@@ -324,7 +325,8 @@ blocks as schematics.
      - The glitch bench prints settle_ns: from the midpoint crossing of its 0 to 255 step to
        the moment after which the output stays within 0.5 LSB of its own waveform two periods
        later, while 255 still holds, so the clock's feedthrough at the same phase cancels
-       (failure note 3.2). The slow part is the common nodes' recovery after the step: at tt
+       (failure note 3.2). It reads 0.84 ns at tt and 0.65 to 1.07 ns over the corners (CI
+       run of commit cfad661). The slow part is the common nodes' recovery after the step: at tt
        the output overshoots by about 3.8 LSB and returns with a time constant near 300 ps
        (a probe run of the glitch deck at tt on commit 3cd9ef8, schematic array).
      - glitch.settle_ns at every corner in CI; tests/test_measure.py.

@@ -569,3 +569,60 @@ below is one run.
      - Section 1
      - 130.8
      - 22, 137
+
+7.1 The repaired design
+-----------------------
+
+The design with the avss grid, the floorplan's wire loads, the balanced clock tree, the
+stronger driver pull-up and the larger unit source was run in one whole CI run, of commit
+cfad661 (`bash .ci/run` on a clean clone, empty HOME, nothing else on the 8-core machine). It
+ended SIGNOFF OPEN for signoff/txdac.toml, every open item a pending row, and SIGNOFF PASS for
+signoff/txdac_array.toml. The table gives each whole-circuit bench's wall-clock time as above,
+at the settings of Section 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt_1v20_27C
+     - ss_1v14_85C
+     - ss_1v14_m40C
+     - ff_1v26_m40C
+     - Sum (min)
+   * - trim
+     - 7 min 35 s
+     - 7 min 11 s
+     - 8 min 26 s
+     - 8 min 22 s
+     - 31.6
+   * - function
+     - 6 min 23 s
+     - 5 min 43 s
+     - 6 min 18 s
+     - 6 min 54 s
+     - 25.3
+   * - sfdr
+     - 14 min 0 s
+     - 12 min 45 s
+     - 13 min 44 s
+     - 14 min 3 s
+     - 54.6
+   * - glitch
+     - 4 min 55 s
+     - 4 min 34 s
+     - 5 min 22 s
+     - 5 min 45 s
+     - 20.6
+   * - Total
+     -
+     -
+     -
+     -
+     - 132.2
+
+The whole-circuit benches took 132.2 core-minutes, against the 150 aimed at, within the spread
+of the earlier runs of Section 7. The whole run took 22 minutes, with 148 minutes of user CPU
+time. The latch bench now runs two cells and a bisection of nine short transients for the
+setup time, about 75 s a corner, and the cold linearity rows add 20 samples of about 1 s each.
+On a machine with 2 cores the whole-circuit benches alone would take about 66 minutes of CI's
+120.

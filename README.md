@@ -16,34 +16,34 @@ vref, trim[4:0] ► txdac_fsbias ── iref ──► txdac_casbias ── vbn,
 
 ## 1 Results
 
-Every figure comes from transistor-level ngspice runs with the decoder in Icarus through d_cosim. The source and cascode array is drawn by txdac/arraylayout.py (30,350 µm², DRC clean, LVS matched) and every bench that holds it simulates its capacitance-only extraction, reduced to the schematic's devices; the other analog blocks are schematics with estimated wire loads. The whole-circuit benches run at the trim code that the search finds at their own corner (15 at tt, 24 at ss_1v14_85C, 23 at ss_1v14_m40C, 7 at ff_1v26_m40C).
+Every figure comes from transistor-level ngspice runs with the decoder in Icarus through d_cosim. The source and cascode array is drawn by txdac/arraylayout.py (36,752 µm², DRC clean, LVS matched, its avss a TopMetal1 grid) and every bench that holds it simulates its capacitance-only extraction, reduced to the schematic's devices; the other analog blocks are schematics with wire loads from the floorplan (doc/floorplan.png). The whole-circuit benches run at the trim code that the search finds at their own corner (15 at tt, 24 at ss_1v14_85C, 23 at ss_1v14_m40C, 7 at ff_1v26_m40C) and launch sel at the decoder's clock to sel from OpenSTA at the matching Liberty corner.
 
-The figures below come from the whole CI run of commit 91071a2 (`bash .ci/run` on a clean clone, 19 minutes on 8 cores), each the worst over the corners or samples that its row names.
+The figures below come from the whole CI run of commit cfad661 (`bash .ci/run` on a clean clone with an empty HOME, 22 minutes on 8 cores), each the worst over the corners or samples that its row names.
 
 | Row | Specification | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_tt, function_corners | code error at most 0.5 LSB | 0.173 LSB | tt_1v20_27C | met, extracted array |
-| ifs_trimmed | 5.88 to 6.12 mA after trim | 5.986 to 6.024 mA | tt, ff_1v26_m40C | met, extracted array |
-| dnl | at most 0.25 LSB, worst of 20 samples | 0.128 LSB | tt, sample 10 | met, extracted array |
-| inl | at most 0.5 LSB, worst of 20 samples | 0.374 LSB | tt, sample 17 | met, extracted array |
-| array_dnl | at most 0.25 LSB, the array alone | 0.134 LSB | tt | met, extracted array (txdac_array.toml) |
-| sfdr_tt | at least 50 dBc, bin 13, tt | 57.1 dBc | tt_1v20_27C | met, extracted array |
-| sfdr_corners | at least 46 dBc, bin 13 | 54.9 dBc | ss_1v14_85C | met, extracted array |
-| glitch | at most 1 pV·s at 127 to 128 | 0.379 pV·s | ss_1v14_85C | met, extracted array |
-| power_tt | at most 25 mW, tt | 12.35 mW (9.59 analog, 2.76 decoder) | tt_1v20_27C | met |
+| function_tt, function_corners | code error at most 0.5 LSB | 0.142 LSB | tt_1v20_27C | met, extracted array |
+| ifs_trimmed | 5.88 to 6.12 mA after trim | 5.988 to 6.023 mA | tt, ff_1v26_m40C | met, extracted array |
+| dnl | at most 0.25 LSB, worst of 20 samples | 0.102 LSB | tt, sample 10 | met, extracted array |
+| inl | at most 0.5 LSB, worst of 20 samples | 0.328 LSB | tt, sample 2 | met, extracted array |
+| array_dnl | at most 0.25 LSB, the array alone | 0.108 LSB | tt, sample 6 | met, extracted array (txdac_array.toml) |
+| sfdr_tt | at least 50 dBc, bin 13, tt | 55.8 dBc | tt_1v20_27C | met, extracted array |
+| sfdr_corners | at least 46 dBc, bin 13 | 53.5 dBc | ss_1v14_85C | met, extracted array |
+| glitch | at most 1 pV·s at 127 to 128 | 0.445 pV·s | ss_1v14_85C | met, extracted array |
+| power_tt | at most 25 mW, tt | 12.08 mW (9.32 analog, 2.76 decoder) | tt_1v20_27C | met |
 | bias_phase_margin | at least 60°, trim codes 0, 16, 31 | 77.1° | ff_1v26_m40C | met |
 | bias_startup | at most 5 µs, trim codes 0, 16, 31 | 2.15 µs | ss_1v14_85C | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | RTL in Icarus | met; the bench checks against a map reference, not yet the model |
 | logic_route, logic_setup, logic_hold | flow clean, no negative slack | none | | not built: the decoder's OpenROAD flow is pending |
 | model rows and model_sfdr_gap_db | stretch rows and the model's agreement | none | | not built: the real-number model is pending |
 
-The design's own rows were met in the same run: stack headroom 65.5 mV (at least 50, ss_1v14_85C), common-node dip 29.0 mV (at most 50, ff_1v26_m40C), trim step 1.296 to 1.300 % (1.1 to 1.5), loads 45.2 to 55.0 Ω, glitch at 63 to 64 0.434 pV·s and at 191 to 192 0.636 pV·s (at most 1, ss_1v14_85C), clock feedthrough at codes 0 and 255 at most 0.77 LSB (at most 2, ff_1v26_m40C). The block benches were also run at the eight range crossings and the function bench at the four supply splits (`make crossings`, doc/crossings.rst), with every row met there; the trim step reads 1.288 to 1.300 % over the crossings.
+The design's own rows were met in the same run: INL and DNL at ss_1v14_m40C 0.407 and 0.123 LSB (worst of 20 samples, at most 0.5 and 0.25), stack headroom 67.6 mV (at least 50, ss_1v14_m40C), common-node dip 24.7 mV (at most 50, ff_1v26_m40C), far-to-near latch delay spread 7.8 ps (at most 10, ss_1v14_85C), sel slack to the latch's setup 742 ps (at least 0, ss_1v14_m40C), clock skew 0.27 ps (at most 5), trim step 1.296 to 1.300 % (1.1 to 1.5), loads 45.2 to 55.0 Ω, glitch at 63 to 64 0.539 pV·s and at 191 to 192 0.747 pV·s (at most 1), clock feedthrough at codes 0 and 255 at most 0.75 LSB (at most 2, ff_1v26_m40C). The full-scale step settles to 0.5 LSB in 0.65 to 1.07 ns from its midpoint. The array's avss grid spreads the sites' drops by 47 µV at full scale (doc/irdrop.rst, an analysis of the drawn geometry). The block benches were also run at the eight range crossings and the function bench at the four supply splits (`make crossings` on commit ed7f6e4, doc/crossings.rst), with every row met there.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows stand in signoff/pending the verdict is `SIGNOFF OPEN`; that list is printed at the end of every CI run.
 
 ## 2 Use
 
-Two commands set up a fresh machine of this project's kind (the EDA tools and the kit come with it) and run the main job, which simulates the sfdr bench at the typical corner with the schematic array (about 14 minutes), prints SFDR and power and writes the spectrum to build/sfdr_tt_1v20_27C.png:
+Two commands set up a fresh machine of this project's kind (the EDA tools and the kit come with it) and run the main job, which simulates the sfdr bench at the typical corner with the schematic array (about 15 minutes), prints SFDR and power and writes the spectrum to build/sfdr_tt_1v20_27C.png:
 
     python3 -m pip install numpy matplotlib pytest gdstk && make sim
 
@@ -75,7 +75,7 @@ The project needs these tools, as installed on the machine:
 | signoff | The project's sign-off: runs every bench at every corner and holds each figure to the specification |
 | ngspice 45 with the Icarus shim (ivlng) | All circuit simulation; d_cosim for the decoder |
 | Icarus Verilog 13 | Decoder in d_cosim, logic bench, reset test |
-| Yosys with read_slang, OpenSTA | Decoder synthesis and its power at the run's activity |
+| Yosys with read_slang, OpenSTA | Decoder synthesis, its power at the run's activity and its clock to sel at three Liberty corners |
 | IHP SG13G2 0.3.0 under $PDK_ROOT | Device models and standard cells |
 | Python 3.11 with numpy, matplotlib, pytest, gdstk | Tables, benches, measurements, plots, tests, the array's layout |
 | KLayout, Magic, netgen | DRC, extraction and LVS of the drawn array, through signoff |
@@ -95,4 +95,4 @@ The project needs these tools, as installed on the machine:
 
 ## 5 CI time
 
-The whole CI run of commit 91071a2 took 19 minutes on this 8-core machine and ended `SIGNOFF OPEN` for signoff/txdac.toml and `SIGNOFF PASS` for signoff/txdac_array.toml. Its whole-circuit benches took 115 core-minutes, against the 150 aimed at, and would take about 58 minutes on a machine with 2 cores. The whole run used 120 minutes of user CPU time. A second run of the same work (commit 4bf74c9) gave the same figures in 131 core-minutes and 22 minutes. The same benches at the earlier settings took 141 to 157 core-minutes in three runs (doc/simulation_cost.rst, Section 7).
+The whole CI run of commit cfad661 took 22 minutes on this 8-core machine with an empty HOME and ended `SIGNOFF OPEN` for signoff/txdac.toml and `SIGNOFF PASS` for signoff/txdac_array.toml. Its whole-circuit benches took 132 core-minutes, against the 150 aimed at, and would take about 66 minutes on a machine with 2 cores. The whole run used 148 minutes of user CPU time. Earlier runs of the design before its floorplan, grid and larger unit took 115 to 157 core-minutes (doc/simulation_cost.rst, Section 7).
