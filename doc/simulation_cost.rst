@@ -623,6 +623,7 @@ at the settings of Section 1.
 The whole-circuit benches took 132.2 core-minutes, against the 150 aimed at, within the spread
 of the earlier runs of Section 7. The whole run took 22 minutes, with 148 minutes of user CPU
 time. The latch bench now runs two cells and a bisection of nine short transients for the
-setup time, about 75 s a corner, and the cold linearity rows add 20 samples of about 1 s each.
+setup time, about 50 s a corner, and the cold linearity rows add 20 samples of a few seconds
+each.
 On a machine with 2 cores the whole-circuit benches alone would take about 66 minutes of CI's
 120.

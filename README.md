@@ -95,4 +95,4 @@ The project needs these tools, as installed on the machine:
 
 ## 5 CI time
 
-The whole CI run of commit cfad661 took 22 minutes on this 8-core machine with an empty HOME and ended `SIGNOFF OPEN` for signoff/txdac.toml and `SIGNOFF PASS` for signoff/txdac_array.toml. Its whole-circuit benches took 132 core-minutes, against the 150 aimed at, and would take about 66 minutes on a machine with 2 cores. The whole run used 148 minutes of user CPU time. Earlier runs of the design before its floorplan, grid and larger unit took 115 to 157 core-minutes (doc/simulation_cost.rst, Section 7).
+The whole CI run of commit cfad661 took 22 minutes on this 8-core machine with an empty HOME and ended `SIGNOFF OPEN` for signoff/txdac.toml and `SIGNOFF PASS` for signoff/txdac_array.toml. Its whole-circuit benches took 132 core-minutes, against the 150 aimed at, and would take about 66 minutes on a machine with 2 cores. The whole run used 148 minutes of user CPU time, about 75 minutes on 2 cores. Earlier runs of the design before its floorplan, grid and larger unit took 115 to 157 core-minutes (doc/simulation_cost.rst, Section 7).
