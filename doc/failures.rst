@@ -262,3 +262,21 @@ common node's recovery, and the rising clock edge's own feedthrough (0.68 LSB at
 would have ended any longer window. The output is now held against its own waveform two
 periods later, while code 255 still holds, so the clock's feedthrough at the same phase
 cancels and only the step's own settling is read (measure.step_settling, with tests).
+
+3.3 INL tail at the cold corner
+-------------------------------
+
+With the 12 um2 unit the fixed 20 samples at ss_1v14_m40C met the rows dnl_cold and inl_cold
+(INL 0.473 LSB), but a 200-sample run of the linearity bench there read INL up to 0.522 LSB,
+with 2 of 200 samples over the 0.5 LSB limit, because the unit's mismatch grows at -40 C. The
+unit was scaled by 1.25 in W and L to 15u/1.25u, which keeps its overdrive and cuts its
+mismatch by 1/1.25: 200 samples at the same corner now read INL up to 0.447 LSB.
+
+3.4 vcas replica's triode device scaled with the unit
+-----------------------------------------------------
+
+The first try at the larger unit also scaled the vcas replica's triode device, to 27.5u/1.25u.
+Its lower threshold pulled vcas, and so the units' source node, down by 11 mV, and the stack's
+headroom at tt fell from 88.5 to 77.7 mV in the function bench. The triode device stays at
+22u/1u, which keeps the unit's Vds - Vdsat margin at every corner, since the new unit's Vdsat is
+within 1 mV of the old one's in the nmos tables.
