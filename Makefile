@@ -8,6 +8,7 @@ CORNER ?= tt_1v20_27C
 JOBS   ?= 4
 
 include rtl/rules.mk
+include rtl/model.mk
 
 .PHONY: all tables netlists layout timing floorplan sim test signoff pending crossings clean
 
@@ -72,6 +73,29 @@ irdrop: $(BUILD)/tables/nmos_tt_1v20_27C.csv txdac/irdrop.py txdac/arraylayout.p
 
 sim: all
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m txdac.benches sfdr --plot $(BUILD)/sfdr_$(CORNER).png
+
+# ---------------------------------------------------------------------------------------------
+# Production trim and the datasheet's plots
+# ---------------------------------------------------------------------------------------------
+
+.PHONY: trim plots
+
+# the five-step search at one corner on the whole circuit as the tester
+trim: all
+	$(PYTHON) -m txdac.trim --corner $(CORNER)
+
+plots: doc/trim_transfer.png doc/inl_dnl.png doc/glitch_127_128.png
+
+doc/trim_transfer.png: txdac/trimtransfer.py txdac/circuit.py txdac/spice.py signoff/txdac.limits.toml $(wildcard spice/*.sp)
+	$(PYTHON) -m txdac.trimtransfer --jobs 2 --out $(BUILD)/trimtransfer --plot $@
+
+doc/inl_dnl.png: txdac/nonlinplot.py txdac/linearity.py | all
+	signoff sim signoff/txdac.toml linearity --corner $(CORNER) --samples 20 -j 2 --out $(BUILD)/signoff/plot_linearity
+	$(PYTHON) -m txdac.nonlinplot --runs $(BUILD)/signoff/plot_linearity/spec/linearity --plot $@
+
+doc/glitch_127_128.png: txdac/glitchplot.py txdac/benches.py txdac/measure.py | all
+	signoff sim signoff/txdac.toml glitch --corner $(CORNER) -j 2 --out $(BUILD)/signoff/plot_glitch
+	$(PYTHON) -m txdac.glitchplot --run $(BUILD)/signoff/plot_glitch/spec/glitch/$(CORNER) --plot $@
 
 # ---------------------------------------------------------------------------------------------
 # Tests and sign-off

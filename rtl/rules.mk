@@ -34,12 +34,17 @@ cosim: $(BUILD)/txdac_decoder_cosim.vvp
 # Logic bench and reset test
 # ---------------------------------------------------------------------------------------------
 
-$(BUILD)/logic/tb_txdac_decoder.vvp: rtl/tb_txdac_decoder.sv $(DECODER_RTL)
+$(BUILD)/logic/tb_txdac_decoder.vvp: rtl/tb_txdac_decoder.sv $(DECODER_RTL) rtl/txdac_model.sv
 	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Irtl -s tb_txdac_decoder -o $@ rtl/tb_txdac_decoder.sv rtl/txdac_decoder.sv
+	$(IVERILOG) -g2012 -Irtl -s tb_txdac_decoder -o $@ rtl/tb_txdac_decoder.sv rtl/txdac_decoder.sv rtl/txdac_model.sv
 
-logic_bench: $(BUILD)/logic/tb_txdac_decoder.vvp
-	$(VVP) -n $<
+# ideal parameter set of the model that the logic bench wraps
+$(BUILD)/logic/model_ideal.txt: txdac/model.py
+	mkdir -p $(@D)
+	$(PYTHON) -m txdac.model --ideal --out $@
+
+logic_bench: $(BUILD)/logic/tb_txdac_decoder.vvp $(BUILD)/logic/model_ideal.txt
+	$(VVP) -n $< +model_params=$(BUILD)/logic/model_ideal.txt
 
 logic_reset: $(DECODER_RTL)
 	$(PYTHON) -m txdac.logic_reset --build $(BUILD)/logic

@@ -13,16 +13,25 @@ module tb_txdac_decoder;
   localparam int SEED         = 20481;
   localparam int SIZE         = 8;
   localparam int BINARY_SITE  = 3 * SIZE + 3;
+  // differential step of one code of the ideal set: 2 x 23.53 uA x 50 ohm
+  localparam real LSB_VOLTS   = 2.0 * 6.0e-3 / 255 * 50.0;
+  localparam real LEVEL_LIMIT = 0.25;
 
   logic        clk   = 1'b0;
   logic        rst_n = 1'b0;
   logic [7:0]  din   = 8'd0;
   logic [64:0] sel;
+  real         outp, outn;
 
-  int failures = 0;
-  int checks   = 0;
+  int failures     = 0;
+  int checks       = 0;
+  int level_checks = 0;
 
   txdac_decoder dut (.clk(clk), .rst_n(rst_n), .din(din), .sel(sel));
+
+  // The parameter file comes as +model_params=FILE (the ideal set, from rtl/rules.mk). The
+  // level is read once a period, so the model updates its outputs four times a period.
+  txdac_model #(.POINTS(4)) model (.clk(clk), .sel(sel), .outp(outp), .outn(outn));
 
   always #(PERIOD_PS / 2) clk = ~clk;
 
@@ -116,9 +125,34 @@ module tb_txdac_decoder;
       fail($sformatf("%s: sel %h, expected mid-scale %h", when, sel, expected(8'd128)));
   endtask
 
+  // ------------------------------------------------------------------------------------------
+  // Output level of the model
+  // ------------------------------------------------------------------------------------------
+
+  // The model captures sel on the falling edge, when sel must show the code in `captured`.
+  // Half a period later, on the rising edge, its output must sit at that code's ideal level.
+  logic [7:0] held;
+  bit         held_valid = 1'b0;
+
+  always @(negedge clk) begin
+    held       = captured;
+    held_valid = 1'b1;
+  end
+
+  always @(posedge clk) if (held_valid) begin
+    real level, error;
+    level = outn - outp;
+    error = (level - (held - 127.5) * LSB_VOLTS) / LSB_VOLTS;
+    level_checks++;
+    if (error > LEVEL_LIMIT || error < -LEVEL_LIMIT)
+      fail($sformatf("code %0d: model output %.6f V, %.3f LSB from its ideal level", held, level, error));
+  end
+
   int seed = SEED;
 
   initial begin
+    // The model's step needs femtosecond precision, so %t is set back to picoseconds
+    $timeformat(-12, 0, "", 0);
     check_map();
 
     // Reset with the clock running
@@ -148,6 +182,7 @@ module tb_txdac_decoder;
     repeat (2) apply(8'd0);
 
     $display("checks = %0d", checks);
+    $display("level_checks = %0d", level_checks);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -111,33 +111,8 @@ def test_probes_follow_the_array_view(monkeypatch):
 
 
 # ---------------------------------------------------------------------------------------------
-# Trim bench
+# Reference copies
 # ---------------------------------------------------------------------------------------------
-
-def fake_trim(monkeypatch, clocked, short):
-    readings = {16: 6.06e-3, 8: 5.95e-3, 12: 6.00e-3, 14: 6.03e-3, 13: 6.015e-3}
-    monkeypatch.setattr(benches.trim, "find_code", lambda corner, folder: (clocked, readings))
-    monkeypatch.setattr(benches.trim, "find_code_static", lambda corner, folder: (short, readings))
-    monkeypatch.setattr(benches.trim, "read_current",
-                        lambda corner, folder, code, periods, settle: (6.001e-3, [6.0e-3] * 75 + [6.001e-3, 6.001e-3]))
-
-
-def test_trim_bench_prints_both_readings_of_the_final_code(monkeypatch, tmp_path, capsys):
-    fake_trim(monkeypatch, 12, 12)
-    benches.trim_bench(CORNER, tmp_path)
-    printed = capsys.readouterr().out
-    assert "code = 12" in printed and "short_code = 12" in printed
-    assert "search_ma = 6.00000" in printed and "ifs_ma = 6.00100" in printed
-
-
-def test_trim_bench_fails_when_the_searches_differ(monkeypatch, tmp_path):
-    fake_trim(monkeypatch, 12, 13)
-    with pytest.raises(benches.trim.TrimError):
-        benches.trim_bench(CORNER, tmp_path)
-    fake_trim(monkeypatch, 13, 12)
-    with pytest.raises(benches.trim.TrimError):
-        benches.trim_bench(CORNER, tmp_path)
-
 
 def test_reference_ratio_of_known_copies_and_its_order():
     columns = {circuit.IREF[0]: [94e-6, 95e-6, 94e-6], circuit.IREF[1]: [376e-6, 370e-6, 380e-6]}

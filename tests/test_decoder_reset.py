@@ -7,7 +7,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from txdac import logic_reset
+from txdac import logic_reset, model
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL  = ROOT / "rtl"
@@ -32,9 +32,13 @@ def copy_rtl(folder, old=None, new=None):
 
 def logic_bench(build, rtl=RTL):
     image = build / "tb_txdac_decoder.vvp"
+    params = build / "model_ideal.txt"
+    model.write_parameters(model.ideal_parameters(), params)
     subprocess.run(["iverilog", "-g2012", f"-I{rtl}", "-s", "tb_txdac_decoder", "-o", str(image),
-                    str(RTL / "tb_txdac_decoder.sv"), str(rtl / "txdac_decoder.sv")], check=True)
-    result = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
+                    str(RTL / "tb_txdac_decoder.sv"), str(rtl / "txdac_decoder.sv"), str(RTL / "txdac_model.sv")],
+                   check=True)
+    result = subprocess.run(["vvp", "-n", str(image), f"+model_params={params}"], check=True, capture_output=True,
+                            text=True)
     figures = dict(re.findall(r"^(\w+) = (\d+)$", result.stdout, re.MULTILINE))
     return {name: int(value) for name, value in figures.items()}
 

@@ -233,20 +233,16 @@ def glitch_bench(corner, folder):
 # ---------------------------------------------------------------------------------------------
 
 def trim_bench(corner, folder):
-    code, readings = trim.find_code(corner, folder)
+    # the tester's program on the clocked readings, its final reading the 76-period recheck
+    result = trim.program(*trim.simulated_tester(corner, folder), show=lambda line: print(line, flush=True))
+    print("\n".join(trim.report(result)))
     short, short_readings = trim.find_code_static(corner, folder / "short")
+    code, readings = result.code, result.readings
 
-    # The final code is read again long after start-up, so a slow gate bias cannot pass.
-    current, averages = trim.read_current(corner, folder / "recheck", code, periods=trim.RECHECK_PERIODS, settle=False)
-    drift = abs(averages[-1] - averages[-2]) / abs(averages[-1])
-    print(f"recheck: code {code}, {current * 1e3:.4f} mA after {len(averages)} periods, last step {drift:.2e}")
     # code 0 is never read by a search
     if code in readings:
-        print(f"search: code {code}, {readings[code] * 1e3:.4f} mA clocked, "
-              f"{short_readings[code] * 1e3:.4f} mA short" if code in short_readings else
-              f"search: code {code}, {readings[code] * 1e3:.4f} mA clocked")
-    if drift > trim.AGREEMENT:
-        raise trim.TrimError(f"the recheck has not settled: {drift:.2e}")
+        print(f"search: code {code}, {readings[code] * 1e3:.4f} mA clocked, {short_readings[code] * 1e3:.4f} mA short"
+              if code in short_readings else f"search: code {code}, {readings[code] * 1e3:.4f} mA clocked")
     if short != code:
         raise trim.TrimError(f"the short search picks code {short}, the clocked search code {code}")
     print(f"readings = {len(readings)}")
@@ -255,7 +251,9 @@ def trim_bench(corner, folder):
     if code in readings:
         print(f"search_ma = {readings[code] * 1e3:.5f}")
         print(f"short_ma = {short_readings[code] * 1e3:.5f}")
-    print(f"ifs_ma = {current * 1e3:.5f}")
+    print(f"ifs_ma = {result.current * 1e3:.5f}")
+    if not result.in_range:
+        raise trim.TrimError(f"code {code} leaves {result.residual * 1e3:+.4f} mA: out of the trim range")
 
 
 def main():
