@@ -84,7 +84,7 @@ sim: all
 trim: all
 	$(PYTHON) -m txdac.trim --corner $(CORNER)
 
-plots: doc/trim_transfer.png doc/inl_dnl.png doc/glitch_127_128.png
+plots: doc/trim_transfer.png doc/inl_dnl.png doc/glitch_127_128.png doc/model_sfdr.png
 
 doc/trim_transfer.png: txdac/trimtransfer.py txdac/circuit.py txdac/spice.py signoff/txdac.limits.toml $(wildcard spice/*.sp)
 	$(PYTHON) -m txdac.trimtransfer --jobs 2 --out $(BUILD)/trimtransfer --plot $@
@@ -96,6 +96,21 @@ doc/inl_dnl.png: txdac/nonlinplot.py txdac/linearity.py | all
 doc/glitch_127_128.png: txdac/glitchplot.py txdac/benches.py txdac/measure.py | all
 	signoff sim signoff/txdac.toml glitch --corner $(CORNER) -j 2 --out $(BUILD)/signoff/plot_glitch
 	$(PYTHON) -m txdac.glitchplot --run $(BUILD)/signoff/plot_glitch/spec/glitch/$(CORNER) --plot $@
+
+# The model's SFDR sweep at tt and at ss_1v14_85C, from parameters of the model bench at each
+# corner; the transistors' bin-13 figures of the same corners are marked (make model_plot SFDR_TT=
+# 55.8 SFDR_SS=53.5)
+.PHONY: model_plot
+MODEL_CORNERS = tt_1v20_27C ss_1v14_85C
+model_plot: all
+	signoff sim signoff/txdac.toml model --corner tt_1v20_27C,ss_1v14_85C -j 2 --out $(BUILD)/signoff/plot_model
+	for corner in $(MODEL_CORNERS); do \
+	  $(MAKE) -s model_sweep PARAMS=$(BUILD)/signoff/plot_model/spec/model/$$corner/model_params.txt \
+	    MODEL_OUT=$(BUILD)/model/records_$$corner || exit 1; \
+	done
+	$(PYTHON) -m txdac.modelrecords plot --out doc/model_sfdr.png \
+	  --sweeps $(foreach corner,$(MODEL_CORNERS),$(BUILD)/model/records_$(corner)/sweep.txt) --labels $(MODEL_CORNERS) \
+	  --mark tt_1v20_27C 50.781 $(SFDR_TT) --mark ss_1v14_85C 50.781 $(SFDR_SS)
 
 # ---------------------------------------------------------------------------------------------
 # Tests and sign-off

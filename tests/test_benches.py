@@ -131,3 +131,37 @@ def test_reference_ratio_fails_on_a_dead_or_garbled_copy():
         benches.reference_ratio({circuit.IREF[0]: [94e-6, float("nan")], circuit.IREF[1]: [376e-6, 376e-6]})
     with pytest.raises(KeyError):
         benches.reference_ratio({circuit.IREF[0]: [94e-6]})
+
+
+# ---------------------------------------------------------------------------------------------
+# Mid-scale offset and power by supply
+# ---------------------------------------------------------------------------------------------
+
+def test_midscale_offset_is_halfway_between_the_last_127_and_128():
+    codes = measure.function_codes()
+    levels = numpy.asarray([(code - 127.5) * LSB for code in codes])
+    assert benches.midscale_offset(codes, levels) == pytest.approx(0.0, abs=1e-12)
+    shifted = levels + 0.3e-3
+    assert benches.midscale_offset(codes, shifted) == pytest.approx(0.3e-3)
+    # the last 127 counts, not the first
+    changed = levels.copy()
+    changed[len(codes) - 1] += 2e-3
+    assert benches.midscale_offset(codes, changed) == pytest.approx(1e-3)
+
+
+def test_midscale_offset_needs_both_codes():
+    with pytest.raises(measure.MeasureError):
+        benches.midscale_offset([0, 255, 127], numpy.zeros(3))
+
+
+def test_sfdr_figures_split_power_by_supply():
+    run = benches.sfdr_run(16)
+    record = measure.sine_record()
+    time, values = measure.ideal_waveform(record, run.edge(0), 3.7e-9, run.stop, step=5e-12)
+    columns = {"time": time, "outp": -values / 2, "outn": values / 2,
+               "i(vavdd)": numpy.full(time.size, -7.5e-3), "i(vdvdd)": numpy.full(time.size, -2.0e-3)}
+    figures = benches.sfdr_figures(run, columns, CORNER)
+    assert figures["avdd_mw"] == pytest.approx(9.0, rel=1e-4)
+    assert figures["dvdd_mw"] == pytest.approx(2.4, rel=1e-4)
+    assert figures["analog_mw"] == pytest.approx(11.4, rel=1e-4)
+    assert figures["sfdr_dbc"] == pytest.approx(58.2, abs=0.1)

@@ -296,3 +296,26 @@ def test_ramp_outside_half_a_period_fails():
         model.check_parameters(with_changes(delay=(0.9e-9, 0.2e-9), transition=(0.4e-9, 0.0)))
     with pytest.raises(model.ModelError):
         model.check_parameters(with_changes(delay=(10e-12, 0.0), transition=(40e-12, 0.0)))
+
+
+# ---------------------------------------------------------------------------------------------
+# Sweep tables for the datasheet's plot
+# ---------------------------------------------------------------------------------------------
+
+def test_sweep_table_is_read_in_order(tmp_path):
+    table = tmp_path / "sweep.txt"
+    table.write_text("# header\n bin       mhz  sfdr_dbc\n   1     3.906     58.13\n  13    50.781     55.50\n")
+    rows = modelrecords.read_sweep(table)
+    assert rows.tolist() == [[3.906, 58.13], [50.781, 55.5]]
+    modelrecords.plot_sweeps([table], ["tt"], tmp_path / "sweep.png", [("tt", 50.781, 55.8)])
+    assert (tmp_path / "sweep.png").stat().st_size > 1000
+
+
+def test_garbled_or_empty_sweep_table_fails(tmp_path):
+    table = tmp_path / "sweep.txt"
+    table.write_text("   1     3.906     fifty\n")
+    with pytest.raises(model.ModelError):
+        modelrecords.read_sweep(table)
+    table.write_text("# nothing\n")
+    with pytest.raises(model.ModelError):
+        modelrecords.read_sweep(table)

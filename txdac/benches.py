@@ -90,8 +90,19 @@ def function_figures(run, columns, corner):
     levels = measure.settled_levels_at(time, values, capture + 0.9 * PERIOD)
     figures = {"latency_ns": delay * 1e9,
                "code_error_lsb": measure.code_error(codes, levels),
-               "headroom_mv": circuit.headroom(columns) * 1e3}
+               "headroom_mv": circuit.headroom(columns) * 1e3,
+               "midscale_offset_mv": midscale_offset(codes, levels) * 1e3}
     return figures | reference_ratio(columns)
+
+
+def midscale_offset(codes, levels):
+    """Differential output halfway between codes 127 and 128, ideally zero, from the last
+    reading of each."""
+    codes = list(codes)
+    if 127 not in codes or 128 not in codes:
+        raise measure.MeasureError("the mid-scale offset needs codes 127 and 128")
+    last = {code: levels[len(codes) - 1 - codes[::-1].index(code)] for code in (127, 128)}
+    return float((last[127] + last[128]) / 2)
 
 
 def reference_ratio(columns):
@@ -109,7 +120,7 @@ def function_bench(corner, folder):
     code = trimmed(corner, folder)
     run = function_run(code)
     columns, stop = circuit.simulate(run, corner, folder / "main")
-    show(function_figures(run, columns, corner), {"headroom_mv": ".2f"})
+    show(function_figures(run, columns, corner), {"headroom_mv": ".2f", "midscale_offset_mv": ".4f"})
 
 
 # ---------------------------------------------------------------------------------------------
@@ -147,10 +158,13 @@ def sfdr_figures(run, columns, corner):
     delay, start = sfdr_window(run, columns)
     time = numpy.asarray(columns["time"])
     window = time >= start
-    analog = -(numpy.asarray(columns["i(vavdd)"]) * corner["vdd"] + numpy.asarray(columns["i(vdvdd)"]) * circuit.digital_supply(corner))
-    return {"latency_ns": delay * 1e9,
-            "sfdr_dbc": measure.sfdr(time, _differential(columns), start),
-            "analog_mw": float(numpy.trapezoid(analog[window], time[window]) / (run.stop - start)) * 1e3}
+    supplies = {"avdd_mw": -numpy.asarray(columns["i(vavdd)"]) * corner["vdd"],
+                "dvdd_mw": -numpy.asarray(columns["i(vdvdd)"]) * circuit.digital_supply(corner)}
+    figures = {"latency_ns": delay * 1e9, "sfdr_dbc": measure.sfdr(time, _differential(columns), start)}
+    for name, power in supplies.items():
+        figures[name] = float(numpy.trapezoid(power[window], time[window]) / (run.stop - start)) * 1e3
+    figures["analog_mw"] = figures["avdd_mw"] + figures["dvdd_mw"]
+    return figures
 
 
 def sfdr_bench(corner, folder, plot=None):
@@ -160,7 +174,8 @@ def sfdr_bench(corner, folder, plot=None):
     figures = sfdr_figures(run, columns, corner)
     figures["decoder_mw"] = decoder_power(folder / "decoder")
     figures["power_mw"] = figures["analog_mw"] + figures["decoder_mw"]
-    show(figures, {"sfdr_dbc": ".3f", "analog_mw": ".3f", "decoder_mw": ".3f", "power_mw": ".3f"})
+    show(figures, {"sfdr_dbc": ".3f", "avdd_mw": ".3f", "dvdd_mw": ".3f", "analog_mw": ".3f", "decoder_mw": ".3f",
+                   "power_mw": ".3f"})
     if plot:
         from txdac import plots
         delay, start = sfdr_window(run, columns)

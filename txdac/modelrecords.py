@@ -76,6 +76,46 @@ def write_sweep(figures, params_path, out, length=SWEEP_LENGTH):
     pyplot.close(figure)
 
 
+def read_sweep(path):
+    """(MHz, SFDR) columns of a sweep.txt table; a garbled or empty table fails."""
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.startswith("#") or line.split()[0] == "bin":
+            continue
+        words = line.split()
+        try:
+            rows.append((float(words[1]), float(words[2])))
+        except (ValueError, IndexError) as error:
+            raise model.ModelError(f"{path}: unreadable line {line!r}") from error
+    if not rows:
+        raise model.ModelError(f"{path}: no sweep rows")
+    return numpy.asarray(rows)
+
+
+def plot_sweeps(paths, labels, out, marks=()):
+    """The datasheet's plot: each sweep table as a curve, and transistor figures as marks
+    given as (label, MHz, dBc)."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6.4, 3.2), dpi=100)
+    for path, label in zip(paths, labels, strict=True):
+        rows = read_sweep(path)
+        axes.plot(rows[:, 0], rows[:, 1], marker="o", markersize=3, linewidth=1, label=f"model, {label}")
+    for label, megahertz, value in marks:
+        axes.plot([megahertz], [value], marker="x", markersize=7, linestyle="none", label=f"transistors, {label}")
+    axes.set_xlabel("output frequency (MHz)")
+    axes.set_ylabel("SFDR (dBc)")
+    axes.set_title("SFDR of the 128-point full-scale record", fontsize=10)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+    pyplot.close(figure)
+
+
 # ---------------------------------------------------------------------------------------------
 # Mismatch Monte Carlo
 # ---------------------------------------------------------------------------------------------
@@ -159,15 +199,32 @@ def tone6(params, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Long records of the real-number model.")
-    parser.add_argument("record", choices=["sweep", "montecarlo", "tone6"])
-    parser.add_argument("--params", required=True, help="parameter file of the model")
-    parser.add_argument("--out", required=True, help="folder of the results and runs")
+    parser.add_argument("record", choices=["sweep", "montecarlo", "tone6", "plot"])
+    parser.add_argument("--params", help="parameter file of the model")
+    parser.add_argument("--out", required=True, help="folder of the results and runs (plot: the PNG)")
+    parser.add_argument("--sweeps", nargs="+", help="sweep.txt tables (plot)")
+    parser.add_argument("--labels", nargs="+", help="a label for each table (plot)")
+    parser.add_argument("--mark", nargs=3, action="append", default=[], metavar=("LABEL", "MHZ", "DBC"),
+                        help="a transistor figure to mark (plot)")
     parser.add_argument("--unit-sigma", type=float, help="relative sigma of a unit source (montecarlo)")
     parser.add_argument("--lsb-sigma", type=float,
                         help="relative sigma of a unit source at the binary site (montecarlo)")
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--seed", type=int, default=SEED)
     args = parser.parse_args(argv)
+
+    if args.record == "plot":
+        if not args.sweeps or not args.labels or len(args.sweeps) != len(args.labels):
+            parser.error("plot needs --sweeps and one --labels entry for each")
+        try:
+            marks = [(label, float(megahertz), float(value)) for label, megahertz, value in args.mark]
+            plot_sweeps(args.sweeps, args.labels, args.out, marks)
+        except (ValueError, OSError, model.ModelError) as error:
+            print(f"model records failed: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if not args.params:
+        parser.error(f"{args.record} needs --params")
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
