@@ -45,12 +45,25 @@ $(BUILD)/extracted/txdac_array_reduced.spice: $(BUILD)/gds/txdac_array.gds txdac
 	$(PYTHON) -m txdac.pexreduce --input $(BUILD)/extracted/magic/txdac_array.spice --out $@
 
 # ---------------------------------------------------------------------------------------------
-# Decoder clock to sel at the typical, slow and fast Liberty corners
+# Decoder's routed block and its clock to sel at the typical, slow and fast Liberty corners
 # ---------------------------------------------------------------------------------------------
+
+# The routed block's own clock tree and clock gates lie in the path, so clock to sel is timed
+# on the block that the stock flow routes (the logic_flow bench runs the same script).
+FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/txdac_decoder/base
+FLOW_SOURCES := flow/decoder_flow.sh flow/decoder_synth.sh flow/decoder_config.mk flow/decoder.sdc \
+                $(wildcard flow/decoder_*.tcl) txdac/insertion.py txdac/flowreport.py txdac/floorplan.py \
+                bench/clktree.sp spice/txdac_clktree.sp spice/txdac_latch.sp $(DECODER_RTL)
+
+.PHONY: flow
+flow: $(FLOW_RESULTS)/6_final.v
+
+$(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef &: $(FLOW_SOURCES)
+	BUILD=$(BUILD)/flow bash flow/decoder_flow.sh
 
 timing: $(BUILD)/timing/sel_launch.json $(BUILD)/timing/sel_launch.sp
 
-$(BUILD)/timing/sel_launch.json $(BUILD)/timing/sel_launch.sp &: flow/decoder_timing.sh flow/decoder_synth.sh txdac/seltiming.py $(DECODER_RTL)
+$(BUILD)/timing/sel_launch.json $(BUILD)/timing/sel_launch.sp &: flow/decoder_timing.sh flow/decoder_synth.sh txdac/seltiming.py $(FLOW_RESULTS)/6_final.v
 	BUILD=$(BUILD) flow/decoder_timing.sh
 
 # ---------------------------------------------------------------------------------------------

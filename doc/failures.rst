@@ -280,3 +280,34 @@ Its lower threshold pulled vcas, and so the units' source node, down by 11 mV, a
 headroom at tt fell from 88.5 to 77.7 mV in the function bench. The triode device stays at
 22u/1u, which keeps the unit's Vds - Vdsat margin at every corner, since the new unit's Vdsat is
 within 1 mV of the old one's in the nmos tables.
+
+4 Failures met in the model, the decoder's flow and the trim program
+====================================================================
+
+4.1 sel launched from an ideal clock
+------------------------------------
+
+`make timing` timed the synthesised decoder with an ideal clock, so the benches launched sel
+0.279 ns (typical), 0.461 ns (slow, derated) and 0.190 ns (fast) after the clk pin. The routed
+block has its own clock tree and, since the row clock gating of 4.2, a clock gate and driver in
+front of each row of output registers. With the clock propagated through them and the
+extracted wires, clock to sel is 0.695, 1.135 and 0.471 ns (OpenSTA on the routed block), so
+the latch bench's sel slack and the benches' launch were optimistic by 0.3 to 0.7 ns. `make
+timing` now runs the stock flow (`make flow`) and times its routed block, and the decoder's
+own setup against the latch row is judged by the logic_flow bench with the same clock tree.
+
+4.2 Decoder power over its budget line
+--------------------------------------
+
+The decoder took 2.76 mW against the 2.0 mW line of the power budget, most of it the clock
+power of its 73 flip-flops. The output register is now clocked one thermometer row at a time
+(eight groups of consecutive unary indices, each behind the kit's sg13g2_lgcp_1 and a
+sg13g2_buf_8), since a sine moves consecutive indices and most rows hold from one code to the
+next. With the sel load taken from the floorplan (5.5 fF) in place of a 30 fF bound, the
+synthesised estimate fell to 1.67 mW. Without the buffer after each clock gate, sel missed its
+setup to the latch row by 0.07 ns at the slow corner, and a clock tree built under each gate
+missed it by 0.39 ns, so the tree builder leaves the gated nets alone. The estimate counted no
+clock tree, and the routed block with its clock tree and extracted wires takes 2.45 mW, 0.79 mW
+of it in the clock network. A clock tree of sg13g2_buf_2 and sg13g2_buf_4 in place of
+sg13g2_buf_8 gave 2.25 mW but left 42 ps of setup slack against 104 ps, so it was not taken.
+The line stays open in signoff/pending; the power row (11.8 mW against 25 mW) is met.

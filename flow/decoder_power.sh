@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # =============================================================================================
-# decoder_power.sh: decoder power at 500 MHz, typical Liberty
+# decoder_power.sh: routed decoder's power at 500 MHz, typical Liberty
 # =============================================================================================
 
 set -euo pipefail
@@ -11,17 +11,20 @@ source flow/decoder_synth.sh
 
 BUILD=${BUILD:-build}
 WORK=$BUILD/decoder_power
+# the routed block of `make flow`, which the benches find beside the sources
+FLOW=${FLOW_WORK:-$ROOT/build/flow}
+RESULTS=$FLOW/results/ihp-sg13g2/txdac_decoder/base
+NETLIST=$RESULTS/6_final.v
 CELLS="$STDCELL/verilog/sg13g2_stdcell.v $STDCELL/verilog/sg13g2_udp.v"
 LIB=$SYNTH_LIB
 
 LEAD_PERIODS=8
 RECORD_PERIODS=512                         # four passes of the 128-code record
 
-# ---------------------------------------------------------------------------------------------
-# Synthesis with sel buffers
-# ---------------------------------------------------------------------------------------------
-
-synthesise_decoder "$WORK"
+mkdir -p "$WORK"
+for file in 6_final.v 6_final.spef; do
+  test -f "$RESULTS/$file" || { echo "error: $RESULTS/$file is missing; run make flow"; exit 1; }
+done
 
 # ---------------------------------------------------------------------------------------------
 # Activity from the SFDR record
@@ -99,7 +102,7 @@ endmodule
 EOF
 
 iverilog -g2012 -Irtl -s tb_decoder_power -o "$WORK/tb_decoder_power.vvp" \
-  "$WORK/tb_decoder_power.sv" "$WORK/txdac_decoder_syn.v" $CELLS 2> "$WORK/iverilog.log" \
+  "$WORK/tb_decoder_power.sv" "$NETLIST" $CELLS 2> "$WORK/iverilog.log" \
   || { grep -v 'sorry: ifnone' "$WORK/iverilog.log"; exit 1; }
 vvp -n "$WORK/tb_decoder_power.vvp" | tee "$WORK/vvp.log" | grep ' = '
 
@@ -107,12 +110,16 @@ vvp -n "$WORK/tb_decoder_power.vvp" | tee "$WORK/vvp.log" | grep ' = '
 # Power and clock to sel in OpenSTA
 # ---------------------------------------------------------------------------------------------
 
+# The routed block's clock tree, clock gates and wires count: the clock is propagated and the
+# nets carry their extracted parasitics.
 cat > "$WORK/power.tcl" <<EOF
 read_liberty $LIB
-read_verilog $WORK/txdac_decoder_syn.v
+read_verilog $NETLIST
 link_design txdac_decoder_buffered
+read_spef $RESULTS/6_final.spef
 
 create_clock -name clk -period $PERIOD_NS [get_ports clk]
+set_propagated_clock [get_clocks clk]
 set_input_delay 0.0 -clock clk [get_ports {rst_n din[*]}]
 set_output_delay 0.0 -clock clk [get_ports {sel[*]}]
 set_input_transition 0.04 [all_inputs]
@@ -134,10 +141,11 @@ work = sys.argv[1]
 log = open(f"{work}/sta.log", encoding="utf-8").read()
 
 total = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", log, re.MULTILINE)
+clock = re.search(r"^Clock\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", log, re.MULTILINE)
 arrival = re.search(r"^\s*(\S+)\s+data arrival time", log, re.MULTILINE)
 annotated = re.search(r"^vcd\s+(\d+)", log, re.MULTILINE)
 unannotated = re.search(r"^unannotated\s+(\d+)", log, re.MULTILINE)
-if total is None or arrival is None:
+if total is None or clock is None or arrival is None:
     sys.exit(f"no power total or arrival time in {work}/sta.log")
 
 # Pins left out of the VCD would fall back to a default activity
@@ -149,6 +157,7 @@ print(f"decoder_mw = {overall:.4f}")
 print(f"decoder_internal_mw = {internal:.4f}")
 print(f"decoder_switching_mw = {switching:.4f}")
 print(f"decoder_leakage_mw = {leakage:.6f}")
+print(f"decoder_clock_mw = {1e3 * float(clock.group(4)):.4f}")
 print(f"clk_to_sel_ns = {float(arrival.group(1)):.4f}")
 EOF
 

@@ -2,24 +2,27 @@
 # decoder_synth.sh: decoder synthesis with sel buffers, for power and timing
 # =============================================================================================
 
-# Sourced by decoder_power.sh and decoder_timing.sh from the project's root, so that both
-# read one netlist built the same way.
+# Sourced by decoder_power.sh, decoder_timing.sh and decoder_flow.sh from the project's root,
+# so that all three read one view of the decoder. SYNTHESIS selects the kit's clock gate cell
+# in rtl/txdac_decoder.sv, as ORFS's own read_slang does.
 
 STDCELL=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SYNTH_LIB=$STDCELL/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 PERIOD_NS=2.0
 SEL_BUFFER=${SEL_BUFFER:-sg13g2_buf_2}     # drives the wire to the latch row
-# The floorplan's longest sel line is 19 um, 2.2 fF (txdac/floorplan.py). 30 fF bounds it with
-# the latch input and keeps clock to sel and the power estimate on the safe side.
-SEL_LOAD_PF=${SEL_LOAD_PF:-0.030}
+# The floorplan's longest sel line is 19 um, 2.2 fF (txdac/floorplan.py). The latch's sel pin
+# drives 1.9 um of gate (spice/txdac_latch.sp: its input inverter and one write device), 3.3 fF
+# at the kit's sg13g2_inv_1 input capacitance per um of gate (3.27 fF for 1.86 um, the top of
+# its range in the typical Liberty). No clocked device sits on sel.
+SEL_LOAD_PF=${SEL_LOAD_PF:-0.0055}
 
 # abc hangs where TMPDIR is long or TERM is unset
 export TMPDIR=/tmp
 export TERM=${TERM:-xterm}
 
-# synthesise_decoder WORK: writes WORK/txdac_decoder_syn.v (top txdac_decoder_buffered)
-synthesise_decoder() {
+# buffered_view WORK: writes WORK/txdac_decoder_buffered.sv, read by this synthesis and the flow
+buffered_view() {
   local work=$1
   mkdir -p "$work"
 
@@ -40,10 +43,16 @@ module txdac_decoder_buffered (
   end
 endmodule
 EOF
+}
+
+# synthesise_decoder WORK: writes WORK/txdac_decoder_syn.v (top txdac_decoder_buffered)
+synthesise_decoder() {
+  local work=$1
+  buffered_view "$work"
 
   cat > "$work/synth.ys" <<EOF
 read_liberty -lib $SYNTH_LIB
-read_slang -Irtl rtl/txdac_decoder.sv $work/txdac_decoder_buffered.sv --top txdac_decoder_buffered
+read_slang -D SYNTHESIS -Irtl rtl/txdac_decoder.sv $work/txdac_decoder_buffered.sv --top txdac_decoder_buffered
 synth -top txdac_decoder_buffered -flatten
 dfflibmap -liberty $SYNTH_LIB
 abc -liberty $SYNTH_LIB

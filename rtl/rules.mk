@@ -50,8 +50,8 @@ logic_reset: $(DECODER_RTL)
 	$(PYTHON) -m txdac.logic_reset --build $(BUILD)/logic
 
 # ---------------------------------------------------------------------------------------------
-# Power estimate at 500 MHz
+# Power of the routed block at 500 MHz
 # ---------------------------------------------------------------------------------------------
 
-decoder_power: $(DECODER_RTL)
-	BUILD=$(BUILD) flow/decoder_power.sh
+decoder_power: $(BUILD)/flow/results/ihp-sg13g2/txdac_decoder/base/6_final.v
+	BUILD=$(BUILD) FLOW_WORK=$(BUILD)/flow flow/decoder_power.sh

@@ -89,12 +89,67 @@ module txdac_decoder (
   assign select[LSB_2] = code[1];
 
   // ------------------------------------------------------------------------------------------
-  // Output register
+  // Output register, clocked one thermometer row at a time
   // ------------------------------------------------------------------------------------------
 
+  // A sine moves consecutive unary indices, so most thermometer rows (index / 8) hold from one
+  // code to the next. A row's registers are clocked unless the row is full both before and
+  // after the edge, or empty both before and after. Its bits are a thermometer of the column,
+  // so its last bit set means full and its first bit clear means empty.
+  logic [7:0] row_enable;
+  logic [7:0] row_clk;
+
+  for (genvar row = 0; row < 8; row++) begin : row_gate
+    localparam int unsigned FIRST      = row * 8;
+    localparam int unsigned LAST       = row == 7 ? UNARY_CELLS - 1 : row * 8 + 7;
+    localparam int unsigned FIRST_SLOT = 32'(slot_of(FIRST));
+    localparam int unsigned LAST_SLOT  = 32'(slot_of(LAST));
+
+    assign row_enable[row] = !((sel[LAST_SLOT] & unary[LAST]) | (!sel[FIRST_SLOT] & !unary[FIRST]));
+
+    txdac_clock_gate gate (.clk(clk), .enable(row_enable[row]), .gated(row_clk[row]));
+  end
+
   // The flow must place one sg13g2_buf_2 on each sel bit to drive the wire to the latch row.
+  for (genvar index = 0; index < UNARY_CELLS; index++) begin : unary_register
+    localparam int unsigned SLOT = 32'(slot_of(index));
+
+    always_ff @(posedge row_clk[index / 8] or negedge rst_n)
+      if (!rst_n) sel[SLOT] <= SELECT_MIDSCALE[SLOT];
+      else        sel[SLOT] <= select[SLOT];
+  end
+
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) sel <= SELECT_MIDSCALE;
-    else        sel <= select;
+    if (!rst_n) sel[LSB_2:LSB_1] <= SELECT_MIDSCALE[LSB_2:LSB_1];
+    else        sel[LSB_2:LSB_1] <= select[LSB_2:LSB_1];
+
+endmodule
+
+// ============================================================================================
+// Clock gate: the kit's integrated cell in synthesis, its function in simulation
+// ============================================================================================
+
+module txdac_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated
+);
+
+`ifdef SYNTHESIS
+  // The gate's own output is too weak for a row's registers, which the cell map spreads
+  // across the block, so a buffer drives them.
+  logic gate_output;
+
+  sg13g2_lgcp_1 icg    (.CLK(clk), .GATE(enable), .GCLK(gate_output));
+  sg13g2_buf_8  driver (.A(gate_output), .X(gated));
+`else
+  // latch open while clk is low, so gated has no glitch
+  logic enable_latched;
+
+  always_latch
+    if (!clk) enable_latched <= enable;
+
+  assign gated = clk & enable_latched;
+`endif
 
 endmodule

@@ -12,18 +12,23 @@ from txdac import logic_reset, model
 ROOT = Path(__file__).resolve().parent.parent
 RTL  = ROOT / "rtl"
 
-OUTPUT_RESET = """  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) sel <= SELECT_MIDSCALE;
-    else        sel <= select;"""
+UNARY_RESET = """    always_ff @(posedge row_clk[index / 8] or negedge rst_n)
+      if (!rst_n) sel[SLOT] <= SELECT_MIDSCALE[SLOT];
+      else        sel[SLOT] <= select[SLOT];"""
+
+BINARY_RESET = """  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) sel[LSB_2:LSB_1] <= SELECT_MIDSCALE[LSB_2:LSB_1];
+    else        sel[LSB_2:LSB_1] <= select[LSB_2:LSB_1];"""
 
 LSB_2 = "assign select[LSB_2] = code[1];"
 
 
-def copy_rtl(folder, old=None, new=None):
+def copy_rtl(folder, *changes):
+    """A copy of the decoder's RTL with each (old, new) text replaced."""
     folder.mkdir()
     shutil.copy(RTL / "txdac_cell_map.svh", folder)
     text = (RTL / "txdac_decoder.sv").read_text(encoding="utf-8")
-    if old is not None:
+    for old, new in changes:
         assert old in text
         text = text.replace(old, new)
     (folder / "txdac_decoder.sv").write_text(text, encoding="utf-8")
@@ -55,8 +60,9 @@ def test_reset_leaves_no_unknown_output(tmp_path):
 
 
 def test_reset_test_sees_unreset_output_register(tmp_path):
-    rtl = copy_rtl(tmp_path / "rtl", OUTPUT_RESET,
-                   "  always_ff @(posedge clk)\n    sel <= select;")
+    rtl = copy_rtl(tmp_path / "rtl",
+                   (UNARY_RESET, "    always_ff @(posedge row_clk[index / 8])\n      sel[SLOT] <= select[SLOT];"),
+                   (BINARY_RESET, "  always_ff @(posedge clk)\n    sel[LSB_2:LSB_1] <= select[LSB_2:LSB_1];"))
     figures = logic_reset.run(tmp_path, rtl=rtl)
     assert figures["unknown_outputs"] == 65
 
@@ -72,6 +78,6 @@ def test_logic_bench_passes(tmp_path):
 
 
 def test_logic_bench_sees_swapped_binary_bit(tmp_path):
-    rtl = copy_rtl(tmp_path / "rtl", LSB_2, "assign select[LSB_2] = code[0];")
+    rtl = copy_rtl(tmp_path / "rtl", (LSB_2, "assign select[LSB_2] = code[0];"))
     figures = logic_bench(tmp_path, rtl)
     assert figures["failures"] > 0

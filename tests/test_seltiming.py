@@ -51,6 +51,13 @@ def test_arrival_is_read_and_not_its_slack_copy():
     assert seltiming.arrival(report(0.4394)) == pytest.approx(0.4394, abs=1e-6)
 
 
+def test_startpoint_kind_on_its_own_line_is_read():
+    wrapped = report(1.0808).replace("Startpoint: _236_ (", "Startpoint: decoder.sel[39]$_DFF_PN1_\n            (")
+    assert seltiming.arrival(wrapped) == pytest.approx(1.0808, abs=1e-6)
+    with pytest.raises(seltiming.TimingError):
+        seltiming.arrival(wrapped.replace("flip-flop clocked by clk", "primary input port clocked by clk"))
+
+
 @pytest.mark.parametrize("changed", [
     {"start": "primary input port clocked by clk"},
     {"end": "din[3]"},

@@ -1,0 +1,67 @@
+# =============================================================================================
+# decoder.sdc: decoder clock, inputs and sel into the latch row
+# =============================================================================================
+
+# capture latency of the latch row, from txdac/insertion.py in the same run
+source $::env(DECODER_INSERTION)
+
+set clk_period 2.0
+
+# ---------------------------------------------------------------------------------------------
+# Clocks
+# ---------------------------------------------------------------------------------------------
+
+create_clock -name clk -period $clk_period [get_ports clk]
+set_input_transition 0.04 [get_ports clk]
+
+# The latch row captures sel on the falling edge of the analog clock tree, which starts at the
+# same clk pin. The virtual clock shares clk's waveform, and the tree's insertion delay from
+# bench/clktree.sp is its source latency. Setup takes the earlier capture edge of the two slow
+# analog corners (ss_1v14_85C, ss_1v14_m40C), paired with the slow Liberty corner where the
+# decoder is slowest; hold takes the latest capture edge of all three locked corners. One
+# session holds both Liberty corners, so the fast corner is judged against the slow tree too:
+# its own tree (ff_1v26_m40C) lands 0.22 ns earlier, while its sel arrives about 0.6 ns
+# earlier and the latch needs 0.13 ns less setup.
+create_clock -name latch_ck -period $clk_period -waveform [list 0 [expr {$clk_period / 2}]]
+set_clock_latency -source -early $latch_latency_setup [get_clocks latch_ck]
+set_clock_latency -source -late  $latch_latency_hold  [get_clocks latch_ck]
+
+# ---------------------------------------------------------------------------------------------
+# sel into the latch row
+# ---------------------------------------------------------------------------------------------
+
+# Latch setup: the latch bench's setup_ps, 139 ps at ff_1v26_m40C to 268 ps at ss_1v14_m40C.
+# Hold: the bench measures none, so 50 ps is taken; the master closes through one inverter
+# delay of ckb after the falling edge.
+set latch_setup 0.269
+set latch_hold  0.050
+
+set_output_delay -clock latch_ck -clock_fall -max $latch_setup [get_ports {sel[*]}]
+set_output_delay -clock latch_ck -clock_fall -min [expr {-$latch_hold}] [get_ports {sel[*]}]
+
+# Longest sel line of the floorplan (19 um of Metal5, 2.2 fF) and the latch's sel input
+# (3.3 fF of gate), as in flow/decoder_synth.sh
+set_load 0.0055 [get_ports {sel[*]}]
+
+# ---------------------------------------------------------------------------------------------
+# Inputs
+# ---------------------------------------------------------------------------------------------
+
+# din and rst_n come from registers on the same clk through a sg13g2_buf_4 and about 20 fF of
+# wire: clock to output 0.39 ns at the slow Liberty corner and 0.16 ns at the fast one, plus
+# margin for the sender's clock arrival.
+set inputs [get_ports {din[*] rst_n}]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
+set_input_delay -clock clk -max 0.60 $inputs
+set_input_delay -clock clk -min 0.15 $inputs
+
+# Reset assertion clears the registers at any time and sets sel to mid-scale; the latch row
+# takes whichever value it sees then. Release stays timed by recovery and removal.
+set_false_path -from [get_ports rst_n] -to [get_ports {sel[*]}]
+
+# ---------------------------------------------------------------------------------------------
+# Derates
+# ---------------------------------------------------------------------------------------------
+
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
