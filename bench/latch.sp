@@ -1,6 +1,6 @@
 latch: retiming latch and driver at the near and far row's gate wire, on one clock tree leaf
 * =============================================================================================
-* latch.sp: crossing, common-node dip, delay and its spread, energy, feedthrough, setup time
+* latch.sp: crossing, common-node dip, delay and its spread, energy, feedthrough, setup and hold
 * =============================================================================================
 
 .include ../spice/txdac_fsbias.sp
@@ -529,6 +529,94 @@ end
 let setup = 1e12 * lead_pass
 let setup_resolution = 1e12 * (lead_pass - lead_fail)
 
+* ---------------------------------------------------------------------------------------------
+* Hold time
+* ---------------------------------------------------------------------------------------------
+
+* The hold time is the shortest time after the capture edge (50 % at ck24, falling) for which
+* sel (50 % at the latch's sel pin) must stay high, after rising 0.7 ns ahead of the edge, so
+* that the latch still captures the high value with its delay at most 10 % over the delay with
+* an early sel. A negative figure lets sel fall that long ahead of the edge. The search checks
+* that a fall 300 ps after the edge passes, then halves the bracket between it and a fall
+* 500 ps ahead of the edge nine times.
+let hold_pass = 300p
+let hold_fail = -500p
+let failed = 0
+let trial = 0
+* sel's edges reach its pin the sel line after its source starts them (line_s)
+let td_s = tck_s - 0.7n - line_s
+* each run lasts past the latest fall, and is judged at the setup search's point
+let stop_h = tck_s + 400p
+if stop_s > stop_h
+  let stop_h = stop_s
+end
+while trial < 10
+  if trial = 0
+    let hold = hold_pass
+  else
+    let hold = (hold_pass + hold_fail) / 2
+  end
+  let width_s = 0.7n + hold - 40p
+  alter @vsel_setup[pulse] = [ 0 $&supply $&td_s 40p 40p $&width_s 4n ]
+  tran 1p $&stop_h 0 5p
+
+  let t_ck = -1
+  let t_rise = -1
+  let t_fall = -1
+  meas tran t_rise when v(ck24)=$mid_text rise=1
+  meas tran t_ck when v(ck24)=$mid_text fall=1
+  meas tran t_fall when v(sel_setup)=$mid_text fall=1
+  if (t_rise < 0) | (t_ck < t_rise) | (t_fall < 0)
+    echo "error: a hold run lost its capture edge or sel"
+    quit 1
+  end
+  let gap_t = v(gp_setup) - v(gn_setup)
+  let final_t = -10
+  meas tran final_t find gap_t at=$check_text
+  if final_t < -2 * $supply_text
+    echo "error: a hold run's end state not measured"
+    quit 1
+  end
+  let delay_t = 1
+  if final_t > 0
+    let tcross_t = -1
+    meas tran tcross_t when gap_t=0 td=$&t_ck cross=1
+    if tcross_t < t_ck
+      echo "error: a hold run captured without a crossing of gp and gn"
+      quit 1
+    end
+    let delay_t = tcross_t - t_ck
+  end
+  let passed_t = delay_t <= 1.1 * $delay_text
+  let hold_t = t_fall - t_ck
+  set hold_text = "$&hold_t"
+  set passed_text = "$&passed_t"
+  set search = $curplot
+  setplot $main
+  destroy $search
+
+  let hold_t = $hold_text
+  if trial = 0
+    if $passed_text = 0
+      echo "error: sel held 300 ps past the capture edge did not pass"
+      quit 1
+    end
+  end
+  if $passed_text
+    let hold_pass = hold_t
+  else
+    let hold_fail = hold_t
+    let failed = failed + 1
+  end
+  let trial = trial + 1
+end
+if failed = 0
+  echo "error: no hold run failed, so the bracket holds no hold time"
+  quit 1
+end
+let hold = 1e12 * hold_pass
+let hold_resolution = 1e12 * (hold_pass - hold_fail)
+
 * capture edge after the launching edge, less clock to sel, the sel line and the setup time
 let clock_to_sel = 1e12 * launch
 let slack = capture - clock_to_sel - line - setup
@@ -551,6 +639,8 @@ echo "capture_ps = $&capture"
 echo "sel_line_ps = $&line"
 echo "setup_ps = $&setup"
 echo "setup_resolution_ps = $&setup_resolution"
+echo "hold_ps = $&hold"
+echo "hold_resolution_ps = $&hold_resolution"
 echo "sel_slack_ps = $&slack"
 .endc
 

@@ -30,9 +30,9 @@ set_clock_latency -source -late  $latch_latency_hold  [get_clocks latch_ck]
 # sel into the latch row
 # ---------------------------------------------------------------------------------------------
 
-# Latch setup: the latch bench's setup_ps, 139 ps at ff_1v26_m40C to 268 ps at ss_1v14_m40C.
-# Hold: the bench measures none, so 50 ps is taken; the master closes through one inverter
-# delay of ckb after the falling edge.
+# The latch bench's setup_ps runs from 140 ps (ff_1v26_m40C) to 255 ps (ss_1v14_m40C), and its
+# hold_ps from -73 ps (ff_1v26_m40C) to -168 ps (ss_1v14_m40C): sel may fall that long ahead of
+# the edge and the old value is still captured. Both figures here bound them.
 set latch_setup 0.269
 set latch_hold  0.050
 
