@@ -8,19 +8,41 @@ posttrim_txdac: 8-bit 500 MS/s transmit DAC datasheet
 The macro is an 8-bit, 500 MS/s current-steering DAC on IHP SG13G2 that drives a 50 Ω
 differential load from two on-chip 50 Ω rppd loads. Its 6.0 mA full-scale current is set by a
 bias loop that forces vref across a trimmed rppd resistor, and it is trimmed in production by a
-five-step search on the differential output current at code 255. The six MSBs drive 63 unary
-cells and the two LSBs two binary cells, placed in an 8 × 8 array of cascoded NMOS sources
-inside a dummy ring. Unary cells turn on in mirrored pairs (centro-symmetric switching).
-The array's ground is a TopMetal1 grid with the same via stack at every site, so its IR drop
-is common to every cell. The switch pairs stand along the array's switch edge with their
-latches in two rows over them and the clock tree between the rows (Section 9).
+five-step search on the differential output current at code 255 (Section 5). The six MSBs
+drive 63 unary cells and the two LSBs two binary cells, placed in an 8 × 8 array of cascoded
+NMOS sources inside a dummy ring. Unary cells turn on in mirrored pairs (centro-symmetric
+switching), so a linear gradient cancels within each pair. A decoder on sg13g2_stdcell
+registers the code, forms the row and column thermometers and the cell map, and registers the
+65 select bits. A latch in each cell retimes its bit on the falling edge of an analog clock
+tree and drives an NMOS switch pair whose gates cross high, so one switch of each pair always
+conducts.
 
-Every figure in this document comes from transistor-level ngspice runs with the decoder in
-Icarus through d_cosim. The source and cascode array is drawn (txdac/arraylayout.py) and every
-bench that holds it simulates its capacitance-only extraction, reduced to the schematic's
-devices (txdac/pexreduce.py); the other analog blocks are schematics with the kit's junction
-areas and wire loads estimated from the floorplan of Section 9. Each table names the run that
-made it and its view.
+.. code-block:: text
+
+   din[7:0], rst_n ─►┌─────────────────────┐ sel[64:0]  ┌──────────────┐ gp,gn ┌─────────────┐──► outp ◄── 50 Ω ── avdd
+           clk ─┬───►│ txdac_decoder (SV)  │───────────►│ 65 x latch   │──────►│ 65 x switch │──► outn ◄── 50 Ω ── avdd
+                │    │ reg, thermometer,   │            │ and driver   │       │ pair        │
+                │    │ cell map, reg       │            └──────▲───────┘       └──────▲──────┘
+                │    └─────────────────────┘                   │ clk (falling)        │ d[64:0]
+                └──► txdac_clktree ────────────────────────────┘              ┌───────┴────────┐
+   vref, trim[4:0] ► txdac_fsbias ── iref ──► txdac_casbias ── vbn, vcas ────►│ txdac_array    │
+                     (loop, trimmed rppd)                                     │ 8 x 8, dummies │
+                                                                              └────────────────┘
+
+Every figure in this document names the run that made it and its view. The views are:
+
+- extracted array: the source and cascode array drawn by txdac/arraylayout.py, simulated from
+  its capacitance-only extraction reduced to the schematic's devices (txdac/pexreduce.py),
+  with every other analog block as a schematic with the kit's junction areas and wire loads
+  from the floorplan of Section 12;
+- schematic: every analog block as a schematic;
+- model: the real-number SystemVerilog model of Section 9, with parameters from block runs of
+  the extracted array at the same corner;
+- routed block: the decoder after the kit's stock OpenROAD flow, timed and estimated in
+  OpenSTA with its extracted wires.
+
+Whole-circuit benches run with the decoder's RTL in Icarus through d_cosim, at the trim code
+that the search finds at their own corner, and launch sel at the routed decoder's clock to sel.
 
 2 Pins
 ======
@@ -37,11 +59,11 @@ The macro has the pins below. Both supplies run from 1.14 to 1.26 V over -40 to 
      - supply
      - Bias, array and loads. avss leaves the array on two TopMetal1 bars, along its bottom
        edge and along its switch edge. Tie both bars to the avss pad: the grid's figures
-       (Section 8) hold with both tied, and one bar alone raises the site-to-site spread
-       from 47 uV to 78 uV
+       (Section 11) hold with both tied, and one bar alone raises the site-to-site spread
+       from 47 µV to 78 µV
    * - dvdd, dvss
      - supply
-     - Clock tree, retiming latches and drivers (decoder on its own standard-cell supply)
+     - Clock tree, retiming latches and drivers, and the decoder's standard cells
    * - clk
      - input
      - 500 MHz sample clock, CMOS levels on dvdd
@@ -50,7 +72,7 @@ The macro has the pins below. Both supplies run from 1.14 to 1.26 V over -40 to 
      - Asynchronous reset, active low; the output goes to code 128
    * - din[7:0]
      - input
-     - Straight binary code, registered on the rising edge of clk
+     - Straight binary code, registered on the rising edge of clk (Section 4)
    * - trim[4:0]
      - input
      - Static full-scale trim code; 16 is nominal and a higher code gives more current
@@ -59,18 +81,17 @@ The macro has the pins below. Both supplies run from 1.14 to 1.26 V over -40 to 
      - 0.400 V reference from an outside bandgap
    * - outp, outn
      - output
-     - Current outputs with their on-chip loads; v(outn) - v(outp) rises with the code
+     - Current outputs with their on-chip loads; v(outn) - v(outp) rises with the code, and
+       I(outp) - I(outn) at code 255 is the full-scale current
 
-3 Performance
-=============
+3 Electrical characteristics
+============================
 
-The table below gives the specification's rows and the design's own rows with the figure at tt
-and the worst figure over the corners, from the whole CI run of commit cfad661 (`signoff run
-signoff/txdac.toml` in `bash .ci/run`). Every whole-circuit and linearity figure simulates the
-drawn array's reduced extraction (extracted array) with the other blocks as schematics; the
+The table below gives the specification's rows and the design's own rows, with the figure at
+tt and the worst figure over the corners, from the whole CI run of commit 71af626 (`signoff run
+signoff/txdac.toml` in `bash .ci/run`). The view column gives what each bench simulated. The
 bias rows simulate the bias blocks with the extracted array as their load, and the latch and
-clock tree rows their schematics. The whole-circuit benches run at the trim code found at their
-corner.
+clock tree rows their schematics. DNL and INL are the worst of 20 fixed-seed mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -80,156 +101,429 @@ corner.
      - Specification
      - tt_1v20_27C
      - Worst, corner
+     - View
    * - Code error against the endpoint line
      - 500 MS/s, sampled at 90 % of the period
      - at most 0.5 LSB
-     - 0.142 LSB
-     - 0.142 LSB, tt_1v20_27C
+     - 0.143 LSB
+     - 0.143 LSB, tt_1v20_27C
+     - extracted array
    * - Full-scale current after trim
      - five-step search, code 255
      - 5.88 to 6.12 mA
      - 5.988 mA
      - 6.023 mA, ff_1v26_m40C
+     - extracted array
    * - DNL
-     - worst of 20 mismatch samples
+     - 20 samples
      - at most 0.25 LSB
      - 0.102 LSB
-     - 0.123 LSB, ss_1v14_m40C (design)
+     - 0.123 LSB, ss_1v14_m40C (design's row)
+     - extracted array
    * - INL
-     - worst of 20 mismatch samples
+     - 20 samples
      - at most 0.5 LSB
      - 0.328 LSB
-     - 0.407 LSB, ss_1v14_m40C (design)
+     - 0.407 LSB, ss_1v14_m40C (design's row)
+     - extracted array
    * - SFDR
      - bin 13 (50.78 MHz), 128-sample record
      - at least 50 dBc (tt), 46 dBc
      - 55.8 dBc
      - 53.5 dBc, ss_1v14_85C
+     - extracted array
    * - Glitch energy
      - 127 to 128, worse direction
      - at most 1 pV·s
      - 0.299 pV·s
-     - 0.445 pV·s, ss_1v14_85C
+     - 0.488 pV·s, ss_1v14_85C
+     - extracted array
    * - Power
      - full-scale bin-13 tone, 500 MS/s
      - at most 25 mW
-     - 12.08 mW
+     - 11.80 mW
      -
+     - extracted array and routed block (Section 7)
    * - Bias loop phase margin
      - trim codes 0, 16 and 31
      - at least 60°
      - 78.7°
      - 77.1°, ff_1v26_m40C
+     - schematic bias, extracted array
    * - Bias start-up to 1 %
      - supplies ramped in 1 µs, both orders, trim codes 0, 16 and 31
      - at most 5 µs
      - 2.13 µs
      - 2.15 µs, ss_1v14_85C
+     - schematic bias, extracted array
+   * - Model SFDR, bin 13
+     - 128-point record
+     - within 3 dB of the transistors at tt (goal)
+     - 58.3 dBc (2.5 dB above)
+     -
+     - model
+   * - Model SFDR, bin 409 (199.7 MHz)
+     - 1024-point record
+     - at least 55 dBc (stretch)
+     - 64.0 dBc
+     -
+     - model
+   * - Model INL under a 4 % gradient
+     - 0.5 % a site pitch, worst direction
+     - at most 0.25 LSB (stretch)
+     - 0.099 LSB (raster order 1.277 LSB)
+     -
+     - model
+   * - Decoder route, setup and hold
+     - stock OpenROAD flow, slow and fast Liberty, 5 % derate
+     - no violation, no negative slack
+     - 0 violations, 0.104 ns setup, 0.122 ns hold
+     -
+     - routed block
    * - Stack headroom (Vds - Vdsat)
      - over the function run
      - at least 50 mV (design)
      - 89.0 mV
      - 67.6 mV, ss_1v14_m40C
+     - extracted array
+   * - Unary cell output resistance
+     - outputs at avdd and avdd - 0.3 V
+     - at least 2.0 MΩ (design)
+     - 5.76 MΩ
+     - 5.36 MΩ, ss_1v14_85C
+     - extracted array
    * - Glitch energy at 63 to 64 and 191 to 192
      - worse direction
      - at most 1 pV·s (design)
-     - 0.429, 0.438 pV·s
-     - 0.539 pV·s, ss_1v14_m40C; 0.747 pV·s, ss_1v14_85C
+     - 0.431, 0.441 pV·s
+     - 0.538 pV·s, ss_1v14_m40C; 0.791 pV·s, ss_1v14_85C
+     - extracted array
    * - Clock feedthrough, code held
      - codes 0 and 255
      - at most 2 LSB (design)
      - 0.64 LSB
      - 0.75 LSB, ff_1v26_m40C
+     - extracted array
    * - Settling of the full-scale step
      - midpoint to within 0.5 LSB
      -
      - 0.84 ns
      - 1.07 ns, ss_1v14_85C
+     - extracted array
    * - Latency
      - registering edge to output midpoint
      -
      - 3.63 ns
      - 3.86 ns, ss_1v14_85C
+     - extracted array
 
-Power at tt is 9.32 mW from avdd and dvdd in the transistor run and 2.76 mW for the decoder from
-OpenSTA's report_power on its Yosys netlist (sg13g2_stdcell, typical Liberty) at the record's
-activity. The real-number model and the decoder's flow are not built yet, so the model's rows
-and the logic flow's rows have no figure. The settling time and the latency are read by the
-glitch bench; the settling time counts from the output's midpoint crossing until it stays
-within 0.5 LSB of its own waveform two periods later, so the clock's feedthrough at the same
-phase is left out of it.
+The remaining rows of the design were met in the same run: common-node dip at most 24.7 mV
+(ff_1v26_m40C, at most 50), far-to-near latch delay spread at most 7.2 ps (ss_1v14_85C, at
+most 10), sel slack to the latch's setup at least 81.8 ps (ss_1v14_m40C, at least 0), clock
+skew at most 0.27 ps (at most 5), trim step 1.296 to 1.300 % (1.1 to 1.5) and loads 45.2 to
+55.0 Ω. The settling time counts from the output's midpoint crossing until it stays within
+0.5 LSB of its own waveform two periods later, so the clock's feedthrough at the same phase is
+left out of it.
 
-4 Trim
-======
+4 Timing
+========
 
-The search sets one bit per step from trim[4] down and keeps a bit while the differential
-current at code 255 stays at or below 6.039 mA (6.0 mA plus half a nominal step). Each reading
-holds outp and outn at avdd - 150 mV through four-wire forcing, with the sense at the pins and
-1 Ω and 2 Ω of unequal force-path resistance, so the load currents cancel in the difference. A
-reading is a clocked transient from valid latch levels, lengthened until two successive period
-averages agree within 0.1 %, and fails unless every switch pair sits at opposite levels. The
-trim bench reads the final code again after 76 periods (152 ns).
+din is registered on the rising edge of clk. The decoder's output register launches the 65
+select bits one period later, and each cell's latch captures its bit on the falling edge of
+the analog clock tree, half a period after that. The output then follows after the latch,
+driver and switch.
 
-The table below gives the code that the search found and the current read again after 76
-periods in the trim bench of the CI run of commit cfad661 (extracted array).
+The table below gives din's setup and hold times at the pins and the decoder's clock to sel,
+from OpenSTA on the routed decoder with its own clock tree, clock gates and extracted wires
+(`make timing`, flow/decoder_timing.sh, in the CI run of commit 71af626). Clock to sel takes a
+5 % late derate at the slow corner, and din's times take 5 % late and early derates at the
+slow and fast corners. A negative hold time lets din change that long ahead of the edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+   * - din setup to the rising edge of clk
+     - 0.300 ns
+     - 0.567 ns
+     - 0.224 ns
+   * - din hold after the rising edge of clk
+     - -0.145 ns
+     - -0.174 ns
+     - -0.064 ns
+   * - Rising edge of clk to sel at the latch row
+     - 0.695 ns
+     - 1.135 ns
+     - 0.471 ns
+
+The analog clock tree reaches the 65 latches 0.27 ns (ff_1v26_m40C) to 0.51 ns
+(ss_1v14_85C) after clk, with at most 0.27 ps of skew. The latch needs sel 140 to 255 ps
+ahead of its edge (setup) and lets it fall up to 73 to 168 ps ahead of the edge (hold, a
+negative hold time), in the latch bench (schematic, CI run of commit 71af626). The decoder's
+flow (`logic_flow` bench) constrains every sel output against that capture edge with the
+tree's insertion as capture latency, 269 ps of setup and 50 ps of hold; the routed block meets
+it with 0.104 ns of setup and 0.122 ns of hold slack and no route violation. In the latch
+bench, sel launched at the routed block's clock to sel reaches the latch 81.8 ps or more
+ahead of its setup time (ss_1v14_m40C).
+
+The latency from the registering edge of din to the output's midpoint is 3.63 ns at tt and
+3.47 to 3.86 ns over the corners (glitch bench, CI run of commit 71af626, extracted array):
+1.5 periods, the tree, the latch, driver and switch, and the output pole. The full-scale step
+settles to within 0.5 LSB in 0.65 to 1.07 ns from its midpoint crossing.
+
+5 Trim procedure
+================
+
+The full-scale current is trimmed once, in production, by `python3 -m txdac.trim`. The program
+calls the tester's reading as a function of the trim code and sets one bit per step from
+trim[4] down: a bit is kept while the reading stays at or below 6.039 mA (6.0 mA plus half a
+nominal step of 1.3 %). After five readings it reads the final code again and prints each
+step, the final code, the final reading and the residual in mA, % and nominal steps. It stops
+with an error on a missing or non-finite reading, on a reading that falls as the code rises,
+and on a part whose residual at code 0 or 31 lies outside half a step (out of the trim range).
+
+Each reading is taken as follows:
+
+1. Set trim[4:0] to the trial code and hold din at 255 with clk running at 500 MHz.
+2. Force outp and outn each to avdd - 150 mV through a four-wire force and sense, so that the
+   load currents cancel in the difference and path resistance does not enter the reading.
+3. Wait for the current to settle, then read I(outp) - I(outn) averaged over at least one
+   clock period. In the simulated tester the average over a period agreed with the one
+   before it within 0.1 % after 5 periods (10 ns) at every corner, and the final code read
+   again after 76 periods (152 ns) moved by less than 0.01 %.
+
+The procedure takes six readings in all. The table below gives the search at each corner
+from the trim bench of the CI run of commit 71af626 (extracted array, the whole circuit as
+the tester).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Code
-     - Current after trim
+     - Readings (code: mA; kept codes in bold)
+     - Final code
+     - Final reading
+     - Residual
    * - tt_1v20_27C
+     - 16: 6.0667, **8**: 5.4393, **12**: 5.7530, **14**: 5.9098, **15**: 5.9882
      - 15
-     - 5.988 mA
+     - 5.9882 mA
+     - -0.20 % (-0.15 steps)
    * - ss_1v14_85C
+     - **16**: 5.4571, **24**: 6.0213, 28: 6.3028, 26: 6.1620, 25: 6.0916
      - 24
-     - 6.021 mA
+     - 6.0213 mA
+     - +0.36 % (+0.27 steps)
    * - ss_1v14_m40C
+     - **16**: 5.5211, 24: 6.0921, **20**: 5.8065, **22**: 5.9492, **23**: 6.0204
      - 23
-     - 6.020 mA
+     - 6.0204 mA
+     - +0.34 % (+0.26 steps)
    * - ff_1v26_m40C
+     - 16: 6.8149, 8: 6.1113, **4**: 5.7591, **6**: 5.9351, **7**: 6.0231
      - 7
+     - 6.0231 mA
+     - +0.39 % (+0.30 steps)
+
+The plot below gives the full-scale current against trim code at the four corners, from
+operating points of the bias loop, cascode bias, array and switches with both outputs at
+avdd - 150 mV (`make plots`, txdac/trimtransfer.py, schematic, on the sources of commit
+39e71b5). Code 0 gives -20.7 % and code 31 +19.4 % of code 16 at every corner, in steps of
+1.29 to 1.30 %, so the range covers the ±10 % of rppd's sheet resistance and its drift over temperature.
+
+.. image:: trim_transfer.png
+
+6 Offsets after trim
+====================
+
+The table below gives the full-scale error after trim at each corner and the differential
+output halfway between codes 127 and 128 (ideally zero), from the trim and function benches
+of the CI run of commit 71af626 (extracted array, no mismatch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Full scale after trim (recheck at 76 periods)
+     - Error
+     - Differential output at mid-scale
+   * - tt_1v20_27C
+     - 5.988 mA
+     - -0.20 %
+     - 0.000 mV
+   * - ss_1v14_85C
+     - 6.021 mA
+     - +0.35 %
+     - 0.001 mV
+   * - ss_1v14_m40C
+     - 6.020 mA
+     - +0.34 %
+     - 0.000 mV
+   * - ff_1v26_m40C
      - 6.023 mA
+     - +0.38 %
+     - 0.000 mV
 
-The trim step at mid-range is 1.296 to 1.300 % at the four corners, and the range runs from
--20.8 % to +19.5 % of code 16 at tt (bench trim_steps, each bias loop copy loading its own
-cascode bias and extracted array, CI run of commit cfad661).
+The residual of the search is within half a nominal step (±0.65 %) by construction. Mismatch
+of the two loads (rppd, 1.5 % relative sigma of sheet resistance) adds a differential offset
+that these runs leave out: with the loads 1 % apart, half the full scale (3 mA) through each
+gives 1.5 mV, or 0.64 LSB, at mid-scale.
 
-5 Operation
-===========
+7 Power by supply
+=================
 
-The decoder registers din on the rising edge of clk and its output register launches the 65
-select bits one period later. OpenSTA on the decoder's netlist gives its clock to sel as 0.279 ns
-at the typical Liberty corner, 0.461 ns at the slow corner with a 5 % late derate and 0.190 ns at
-the fast corner (`make timing`), and the benches launch sel at the figure that matches their
-corner. Each cell's latch captures its bit on the falling edge of the tree clock, which arrives
-0.27 to 0.51 ns after clk with 0.19 to 0.27 ps of skew and 30.5 to 50.0 ps edges (20 to 80 %).
-The latch needs sel 140 to 269 ps ahead of that edge, which leaves 742 to 920 ps of slack. Its
-driver crosses the switch gates high (1.108 V at ss_1v14_m40C to 1.219 V at ff_1v26_m40C), so
-that one switch of each pair always conducts, and the far latch row's longer gate wires cost 3.3
-to 7.8 ps. These figures come from the clktree and latch benches in the CI run of commit cfad661
-(schematic). The latency from the registering edge to the output's midpoint is 3.63 ns at tt
-and 3.47 to 3.86 ns over the corners (glitch bench, same CI run, extracted array): 1.5 periods,
-the tree and the cell.
+The table below gives the power at 500 MS/s with the full-scale bin-13 tone at tt, from the
+sfdr bench of the CI run of commit 71af626. avdd and dvdd come from the transistor-level run
+(extracted array); the decoder's standard cells are estimated by OpenSTA's report_power on the
+routed block with its extracted wires, at the activity of the same record simulated on its
+netlist in Icarus (flow/decoder_power.sh).
 
-6 Spectrum
-==========
+.. list-table::
+   :header-rows: 1
 
-The plot below is the output spectrum of the sfdr bench at tt_1v20_27C.
+   * - Supply
+     - Part
+     - tt_1v20_27C
+     - Range over the corners
+   * - avdd
+     - Output current, bias loop and cascode bias
+     - 7.88 mW
+     - 7.52 to 8.34 mW
+   * - dvdd
+     - Clock tree, latches and drivers
+     - 1.46 mW
+     - 1.28 to 1.68 mW
+   * - dvdd
+     - Decoder (routed block, typical Liberty)
+     - 2.45 mW
+     - not run at other corners
+   * - Total
+     -
+     - 11.80 mW
+     -
+
+The decoder's line exceeds its 2.0 mW line of the power budget; 0.79 mW of it is its clock
+tree and clock gates (failure note 4.2, signoff/pending). The power row sets 25 mW at tt.
+
+8 Area
+======
+
+The drawn source and cascode array takes 193.4 µm by 190.0 µm, 36,752 µm² (LVS in
+`signoff run signoff/txdac_array.toml`). The macro's estimate from the floorplan of Section
+12, with the switch row, two latch rows, the clock tree, the decoder (5,646 µm² of cells at
+70 % utilisation, 148 µm by 57 µm), the bias blocks and the loads, is 278 µm by 289 µm, about
+0.080 mm². The decoder's routed block is 150.2 µm by 59.2 µm (flow/decoder_config.mk).
+
+9 Real-number model
+===================
+
+rtl/txdac_model.sv is a real-number SystemVerilog model of the converter for an SoC's own
+simulations. It takes clk and the decoder's sel[64:0] and gives v(outp) and v(outn). Each cell
+draws its current with the output conductance of its side, I = I0 - g (avdd - V), and moves
+from one side to the other at its own latch's edge (clk plus its tree insertion) as two
+linear ramps: the side turning on with its own delay and duration, the side turning off with
+its own. At every clock edge each cell draws its feedthrough charge from its sides, and each
+output obeys C dV/dt = (avdd - V)/R - I, stepped exactly over 1/256 of a period. The model
+runs in Icarus (`iverilog -g2012`), uses no continuous-time construct, and writes the
+differential output at a fixed number of points a period.
+
+Its parameters are a text file of the period, avdd, each load's R and C, the delays and
+durations of the two ramps, the four feedthrough charges and their width, and each cell's
+current, conductance and insertion. The model bench (`model`) makes them at its corner from
+three block runs of the extracted array: each cell's current with its output at avdd and
+at avdd - 0.3 V, the loads at 3 mA, and a short run of the whole circuit in which one unary
+cell switches alone (128 to 132 and back) and codes 0 and 255 are held. A missing or garbled
+file stops the model. An SoC team compiles rtl/txdac_model.sv with its own bench, drives
+clk and the decoder's sel (or rtl/txdac_decoder.sv with din), and passes the parameter file
+with +model_params=FILE; `python3 -m txdac.model --ideal --out FILE` writes an ideal set.
+
+The table below gives the model's figures at tt from the model bench of the CI run of commit
+71af626, beside the transistors' SFDR in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors
+   * - SFDR, bin 13 of the 128-point record
+     - 58.28 dBc
+     - 55.83 dBc (sfdr bench, extracted array); gap 2.45 dB, goal at most 3 dB
+   * - SFDR, bin 409 of the 1024-point record
+     - 64.02 dBc (at least 55)
+     - not run
+   * - INL under a 4 % gradient, cell map
+     - 0.099 LSB (at most 0.25)
+     -
+   * - INL under the same gradient, raster order
+     - 1.277 LSB
+     -
+
+The parameters at tt were: on and off delays 212.6 and 152.0 ps after the latch's edge, ramps
+of 191.8 and 208.6 ps, an output time constant of 82.5 ps (1.65 pF on each 50.0 Ω load), tree
+insertion 371.5 ps with 0.21 ps of spread, unary cell output resistance 5.76 MΩ, and clock
+feedthrough charges under 0.001 fC a cell (the feedthrough is a doublet of nearly zero net
+charge).
+
+The model holds the quantisation, the output pole, each cell's own switching and the cells'
+currents and conductances. Its SFDR is within 0.1 dB of the record's quantisation ceiling
+(58.2 dBc) at all four corners (model bench in the CI run of commit 71af626), while the
+transistors read 2.45 dB less at tt and 4.75 dB less at ss_1v14_85C, where their largest spur
+is the third harmonic (Section 10). A probe comparison outside CI, of the sfdr bench's output
+at tt (a run on the sources of commit 39e71b5) against the model with the same corner's
+parameters, put the difference in the third harmonic at -63.4 dBc and found it to follow the
+code times the number of cells that switch in a period. The model has no such term, so its
+SFDR against frequency (Section 10) is the ceiling from quantisation and the pole, not the
+circuit's own distortion, and it is optimistic at the slow corners.
+
+Records too long for CI were run on the model (`make model_sweep`, `make model_montecarlo`
+and `make model_tone6`, with the model bench's parameter files at tt and ss_1v14_85C from runs
+on the sources of commit 39e71b5). The SFDR of the 128-point record stays at or above
+54.1 dBc for every odd carrier bin from 1 to 63 at both corners. Over 1,000 mismatch
+samples at the unit sigma of the 20-sample linearity run at tt (1.27 % a unit source), INL reads at most 0.367 LSB (median
+0.167, 99th percentile 0.317) and DNL at most 0.138 LSB; the worst of 20 samples has a median
+INL of 0.285 LSB. The -6 dBFS bin-13 tone reads 52.52 dBc, against 52.50 dBc for the ideal parameter set.
+
+10 Plots
+========
+
+The plots below come from committed scripts. Their runs are named under each.
+
+The output spectrum of the sfdr bench at tt_1v20_27C:
 
 .. image:: spectrum_tt.png
 
-The spectrum was drawn by the main job (`make sim`, the sfdr bench at tt with trim code 15 on
-commit ed7f6e4), which simulates the schematic array: it reads 55.7 dBc there, against 55.8 dBc
-with the extracted array in the CI run of commit cfad661. The largest spur is the third harmonic
-in bin 39. That run took 15 minutes while other runs shared the machine.
+It was drawn by the main job (`make sim`, the sfdr bench at tt with trim code 15 on commit
+ed7f6e4), which simulates the schematic array: it reads 55.7 dBc there, against 55.8 dBc with
+the extracted array in the CI run of commit 71af626. The largest spur is the third harmonic in
+bin 39.
 
-7 Array layout
-==============
+INL and DNL of the sample with the largest INL of the 40 mismatch samples of the CI run of
+commit 71af626 (sample 2 at ss_1v14_m40C, extracted array, `python3 -m txdac.nonlinplot`):
 
-The plot below is the drawn source and cascode array, 193.4 um by 190.0 um (36,752 um2 from
-LVS). It holds the 8 x 8 sites of 18.5 um by 18.7 um inside a ring of dummy sites tied to avss
+.. image:: inl_dnl.png
+
+The differential output around the 127 to 128 step at tt, the worse of the run's two such
+steps, from the glitch bench of the CI run of commit 71af626 (extracted array, `python3 -m
+txdac.glitchplot`):
+
+.. image:: glitch_127_128.png
+
+SFDR of the 128-point record against output frequency from the model with the model bench's
+parameters at tt_1v20_27C and ss_1v14_85C (runs on the sources of commit 39e71b5, `make model_plot`), with the
+transistors' bin-13 figures of the CI run of commit 71af626 marked. The two model curves lie
+on each other: they are the quantisation and pole ceiling of Section 9.
+
+.. image:: model_sfdr.png
+
+The drawn source and cascode array:
+
+.. image:: array_layout.png
+
+It is 193.4 µm by 190.0 µm (36,752 µm² from LVS) and holds the 8 x 8 sites of 18.5 um by 18.7 um inside a ring of dummy sites tied to avss
 and a substrate tap ring. Every unit device (W 15 um, L 1.25 um in two fingers) has the same
 orientation, vbn and vcas run along the rows and are strapped from both sides, and each cell's
 drain runs on Metal3 to the switch edge with the same length (170.3 um) between equal
@@ -238,12 +532,10 @@ cells) in the reduced extraction. The array passes the kit's KLayout DRC deck wi
 and matches its schematic in LVS (Magic and netgen), in `signoff run
 signoff/txdac_array.toml`.
 
-.. image:: array_layout.png
-
 The plot was drawn by `python3 -m txdac.layoutplot` from build/gds/txdac_array.gds.
 
-8 Ground grid
-=============
+11 Ground grid
+==============
 
 All 6.0 mA of full scale flow into the array's avss grid at every code, so its drop is a static
 error of each cell. Each site, dummies included, has the same via stack from its Metal1 rail
@@ -275,8 +567,8 @@ table below gives its figures with both bars tied, at full scale.
      - 0.14 to 0.21 %
      - at most 1 %
 
-9 Floorplan
-===========
+12 Floorplan
+============
 
 The floorplan below places the blocks of the macro and gives every wire load that the
 netlists estimate (txdac/floorplan.py, `make floorplan`). It is a figure, not a layout. The 65

@@ -38,8 +38,9 @@ reading of the whole circuit at tt_1v20_27C, on the schematic.
      - A reading is a clocked transient with din at 255, averaged over its last period, and
        fails unless every gp and gn pair sits at opposite levels with gp high. The latches
        start from the reset code's state by initial conditions.
-     - trim.check_levels in every reading; tests/test_trim.py (five readings, residual within
-       half a step, non-monotonic and missing readings fail, unequal latch levels fail).
+     - trim.check_levels in every reading; tests/test_trim.py (five readings and the final one,
+       residual within half a step, non-monotonic and missing readings fail, codes at both
+       ends of the range, unequal latch levels fail).
    * - DR-3
      - At ss_1v14_m40C the switch's Vgs with body effect leaves 0.42 to 0.49 V below the
        common node, so the cascode has no margin in the first plan.
@@ -59,9 +60,13 @@ reading of the whole circuit at tt_1v20_27C, on the schematic.
    * - DR-5
      - The decoder-to-latch path is unconstrained at the slow Liberty corner.
      - Serious
-     - The SDC will constrain sel against the falling edge with the tree's insertion delay as
-       capture latency. The decoder's flow is not built yet.
-     - Rows logic_setup and logic_hold, pending until the flow exists.
+     - flow/decoder.sdc constrains every sel output against a virtual clock on clk's falling
+       edge, with the analog tree's insertion at the slow and fast corners (clktree runs in
+       the same job, txdac/insertion.py) as capture latency and the latch bench's setup and
+       hold as output delay; the sel buffers stay as synthesised. Clock to sel for the
+       benches is timed on the routed block with its clock tree (failure note 4.1).
+     - Bench logic_flow: rows logic_route, logic_setup and logic_hold at the slow and fast
+       Liberty corners with a 5 % derate.
    * - DR-6
      - -55 dBc of the tone is 0.53 mV, near the default tolerance's error per solve, while a
        whole-circuit run of about 2,000 PSP devices costs tens of minutes.
@@ -91,8 +96,8 @@ reading of the whole circuit at tt_1v20_27C, on the schematic.
        specification's 1.3 LSB.
      - Low
      - The gradient is 0.5 % per site pitch over the array's full width.
-     - tests/test_cellmap.py (raster 1.28 LSB, map under 0.15 LSB); the model bench, not built
-       yet.
+     - tests/test_cellmap.py (raster 1.28 LSB, map under 0.15 LSB); tests/test_model.py; the
+       model bench's inl_gradient_lsb (row model_inl_gradient) and its raster figure.
    * - 1.10
      - The trim reading ends before the array's gate bias has settled: 256 units put about
        27 pF on vbn, and undecided latches push the units into triode before the first edges.
@@ -330,3 +335,63 @@ blocks as schematics.
        the output overshoots by about 3.8 LSB and returns with a time constant near 300 ps
        (a probe run of the glitch deck at tt on commit 3cd9ef8, schematic array).
      - glitch.settle_ns at every corner in CI; tests/test_measure.py.
+
+4 Model, decoder flow and trim program
+======================================
+
+The model, the decoder's flow, the production trim program and the datasheet were checked
+against the whole CI run of commit 71af626 and the runs named below. The table keeps what was
+found, with its fix or the reason it stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 34 24
+
+   * - Id
+     - Finding
+     - Fix or status
+     - Covered by
+   * - M1
+     - The benches launched sel at clock to sel from the synthesised decoder with an ideal
+       clock (0.461 ns at the slow corner), while the routed block's clock tree and clock
+       gates put it at 1.135 ns. The latch bench's sel slack read 742 ps for 82 ps.
+     - `make timing` times the routed block (failure note 4.1).
+     - latch.sel_slack_ps (row sel_setup_slack); logic_flow.setup_slack_ns.
+   * - M2
+     - The decoder's SDC took a latch hold time of 50 ps that no run measured.
+     - The latch bench searches the hold time: -73 ps (ff_1v26_m40C) to -168 ps
+       (ss_1v14_m40C), so 50 ps bounds it.
+     - latch.hold_ps at every corner in CI.
+   * - M3
+     - One OpenROAD session holds both Liberty corners, so the fast corner is judged against
+       the slow analog tree's capture latency.
+     - Kept: with its own tree (271 ps) the fast corner's setup slack would fall from 0.747
+       to about 0.65 ns and its hold slack grow; the slow corner binds setup.
+     - flow/decoder.sdc comment; logic_flow.
+   * - M4
+     - The row clock gate sg13g2_lgcp_1 is on the platform's default don't-use list. It is
+       instantiated and routed with no violation, but no DRC or LVS of the decoder's block
+       was run.
+     - Open; the converter's sign-off does not judge the decoder's layout.
+     - none
+   * - M5
+     - The model's SFDR is the quantisation ceiling at every corner (58.27 to 58.29 dBc),
+       2.45 dB over the transistors at tt and 4.75 dB at ss_1v14_85C. The transistors'
+       third harmonic, which the model leaves out, followed the code times the number of
+       cells switching in a period in a probe comparison at tt.
+     - Open; stated in the datasheet (Section 9). The goal model_sfdr_gap_db is met at tt.
+     - model bench; goal model_sfdr_gap_db.
+   * - M6
+     - The planted vcas fault (triode device at a quarter width) must move a figure of the
+       model.
+     - A model bench run of the faulted copy at tt (sources of commit 39e71b5, extracted
+       array) read cell_rout_kohm 1305 against 5763, model.inl_gradient_lsb 0.1023
+       against 0.0991 and model.sfdr_dbc 58.314 against 58.278 dBc. The differential
+       output cancels most of the effect, so the row on the cell's output resistance
+       catches it.
+     - Row cell_output_resistance; fault tests/faults/vcas_triode_quarter.patch.
+   * - M7
+     - The decoder's power is over its 2.0 mW line of the budget: 2.45 mW on the routed
+       block.
+     - Open in signoff/pending with the attempts (failure note 4.2). The power row is met.
+     - sfdr.decoder_mw (flow/decoder_power.sh).

@@ -627,3 +627,69 @@ setup time, about 50 s a corner, and the cold linearity rows add 20 samples of a
 each.
 On a machine with 2 cores the whole-circuit benches alone would take about 66 minutes of CI's
 120.
+
+7.2 The model, the decoder's flow and the trim program
+------------------------------------------------------
+
+The design with the row-gated decoder, its routed block and the model bench was run in one
+whole CI run, of commit 71af626 (`bash .ci/run` on a clean clone, empty HOME, nothing else on
+the 8-core machine). Both configurations ended SIGNOFF PASS. The table gives each bench's
+wall-clock time as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt_1v20_27C
+     - ss_1v14_85C
+     - ss_1v14_m40C
+     - ff_1v26_m40C
+     - Sum (min)
+   * - trim
+     - 6 min 1 s
+     - 5 min 45 s
+     - 6 min 34 s
+     - 6 min 46 s
+     - 25.1
+   * - function
+     - 4 min 50 s
+     - 4 min 28 s
+     - 5 min 10 s
+     - 5 min 39 s
+     - 20.2
+   * - sfdr
+     - 11 min 50 s
+     - 10 min 34 s
+     - 11 min 44 s
+     - 12 min 9 s
+     - 46.3
+   * - glitch
+     - 4 min 11 s
+     - 3 min 47 s
+     - 4 min 37 s
+     - 4 min 59 s
+     - 17.6
+   * - model
+     - 2 min 12 s
+     - 2 min 1 s
+     - 2 min 5 s
+     - 2 min 17 s
+     - 8.6
+   * - Total
+     -
+     -
+     -
+     -
+     - 117.8
+
+The whole-circuit benches took 109.2 core-minutes, 23 less than in the run of Section 7.1 with
+the same netlists and settings; the machine was the same, and no cause was looked for. The
+model bench spends about 2 minutes a corner in its one-cell step run of the whole circuit and
+seconds in Icarus. The decoder's flow bench (logic_flow) took 4 min 18 s, of which the three
+clock tree runs for its SDC take about 2.7 minutes and the stock flow 1.3 minutes on 2 cores;
+`make all` runs the same flow once more for the routed block's timing and power (4.3 minutes
+of wall time). The planted faults took 4 minutes on 8 cores, most of it the model bench at
+four corners for the vcas replica fault. The whole run took 26 minutes; its user CPU time was
+not recorded. By the run folders, the benches and faults come to about 145 core-minutes, so on
+a machine with 2 cores the run is estimated at 85 to 95 minutes with the build and the tests,
+inside the 120-minute limit. It was not run on 2 cores.

@@ -16,30 +16,34 @@ vref, trim[4:0] ► txdac_fsbias ── iref ──► txdac_casbias ── vbn,
 
 ## 1 Results
 
-Every figure comes from transistor-level ngspice runs with the decoder in Icarus through d_cosim. The source and cascode array is drawn by txdac/arraylayout.py (36,752 µm², DRC clean, LVS matched, its avss a TopMetal1 grid) and every bench that holds it simulates its capacitance-only extraction, reduced to the schematic's devices; the other analog blocks are schematics with wire loads from the floorplan (doc/floorplan.png). The whole-circuit benches run at the trim code that the search finds at their own corner (15 at tt, 24 at ss_1v14_85C, 23 at ss_1v14_m40C, 7 at ff_1v26_m40C) and launch sel at the decoder's clock to sel from OpenSTA at the matching Liberty corner.
+Every figure comes from transistor-level ngspice runs with the decoder in Icarus through d_cosim, unless it names the model or the routed decoder. The source and cascode array is drawn by txdac/arraylayout.py (36,752 µm², DRC clean, LVS matched, its avss a TopMetal1 grid) and every bench that holds it simulates its capacitance-only extraction, reduced to the schematic's devices; the other analog blocks are schematics with wire loads from the floorplan (doc/floorplan.png). The whole-circuit benches run at the trim code that the search finds at their own corner (15 at tt, 24 at ss_1v14_85C, 23 at ss_1v14_m40C, 7 at ff_1v26_m40C) and launch sel at the clock to sel of the routed decoder at the matching Liberty corner. The decoder goes through the kit's stock OpenROAD flow to a routed block.
 
-The figures below come from the whole CI run of commit cfad661 (`bash .ci/run` on a clean clone with an empty HOME, 22 minutes on 8 cores), each the worst over the corners or samples that its row names.
+The figures below come from the whole CI run of commit 71af626 (`bash .ci/run` on a clean clone with an empty HOME, 26 minutes on 8 cores), each the worst over the corners or samples that its row names. Both configurations ended `SIGNOFF PASS`.
 
 | Row | Specification | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_tt, function_corners | code error at most 0.5 LSB | 0.142 LSB | tt_1v20_27C | met, extracted array |
+| function_tt, function_corners | code error at most 0.5 LSB | 0.143 LSB | tt_1v20_27C | met, extracted array |
 | ifs_trimmed | 5.88 to 6.12 mA after trim | 5.988 to 6.023 mA | tt, ff_1v26_m40C | met, extracted array |
 | dnl | at most 0.25 LSB, worst of 20 samples | 0.102 LSB | tt, sample 10 | met, extracted array |
 | inl | at most 0.5 LSB, worst of 20 samples | 0.328 LSB | tt, sample 2 | met, extracted array |
 | array_dnl | at most 0.25 LSB, the array alone | 0.108 LSB | tt, sample 6 | met, extracted array (txdac_array.toml) |
 | sfdr_tt | at least 50 dBc, bin 13, tt | 55.8 dBc | tt_1v20_27C | met, extracted array |
 | sfdr_corners | at least 46 dBc, bin 13 | 53.5 dBc | ss_1v14_85C | met, extracted array |
-| glitch | at most 1 pV·s at 127 to 128 | 0.445 pV·s | ss_1v14_85C | met, extracted array |
-| power_tt | at most 25 mW, tt | 12.08 mW (9.32 analog, 2.76 decoder) | tt_1v20_27C | met |
+| glitch | at most 1 pV·s at 127 to 128 | 0.488 pV·s | ss_1v14_85C | met, extracted array |
+| power_tt | at most 25 mW, tt | 11.80 mW (7.88 avdd, 1.46 dvdd, 2.45 decoder) | tt_1v20_27C | met, extracted array and routed decoder |
 | bias_phase_margin | at least 60°, trim codes 0, 16, 31 | 77.1° | ff_1v26_m40C | met |
 | bias_startup | at most 5 µs, trim codes 0, 16, 31 | 2.15 µs | ss_1v14_85C | met |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | RTL in Icarus | met; the bench checks against a map reference, not yet the model |
-| logic_route, logic_setup, logic_hold | flow clean, no negative slack | none | | not built: the decoder's OpenROAD flow is pending |
-| model rows and model_sfdr_gap_db | stretch rows and the model's agreement | none | | not built: the real-number model is pending |
+| model_sfdr_gap_db (goal) | model within 3 dB of sfdr_tt | 2.45 dB (model 58.28 dBc) | tt_1v20_27C | met, model |
+| model_sfdr_bin409 (stretch) | at least 55 dBc, bin 409 of 1024 | 64.0 dBc | tt_1v20_27C | met, model |
+| model_inl_gradient (stretch) | at most 0.25 LSB under a 4 % gradient | 0.099 LSB (raster order 1.277 LSB) | tt_1v20_27C | met, model |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | RTL and model in Icarus | met |
+| logic_route, logic_setup, logic_hold | no route violation, no negative slack, slow and fast, 5 % derate | 0 violations, 0.104 ns setup, 0.122 ns hold | routed decoder | met |
 
-The design's own rows were met in the same run: INL and DNL at ss_1v14_m40C 0.407 and 0.123 LSB (worst of 20 samples, at most 0.5 and 0.25), stack headroom 67.6 mV (at least 50, ss_1v14_m40C), common-node dip 24.7 mV (at most 50, ff_1v26_m40C), far-to-near latch delay spread 7.8 ps (at most 10, ss_1v14_85C), sel slack to the latch's setup 742 ps (at least 0, ss_1v14_m40C), clock skew 0.27 ps (at most 5), trim step 1.296 to 1.300 % (1.1 to 1.5), loads 45.2 to 55.0 Ω, glitch at 63 to 64 0.539 pV·s and at 191 to 192 0.747 pV·s (at most 1), clock feedthrough at codes 0 and 255 at most 0.75 LSB (at most 2, ff_1v26_m40C). The full-scale step settles to 0.5 LSB in 0.65 to 1.07 ns from its midpoint. The array's avss grid spreads the sites' drops by 47 µV at full scale (doc/irdrop.rst, an analysis of the drawn geometry). The block benches were also run at the eight range crossings and the function bench at the four supply splits (`make crossings` on commit ed7f6e4, doc/crossings.rst), with every row met there.
+The design's own rows were met in the same run: INL and DNL at ss_1v14_m40C 0.407 and 0.123 LSB (worst of 20 samples, at most 0.5 and 0.25), stack headroom 67.6 mV (at least 50, ss_1v14_m40C), unary cell output resistance 5.36 MΩ (at least 2.0, ss_1v14_85C), common-node dip 24.7 mV (at most 50, ff_1v26_m40C), far-to-near latch delay spread 7.2 ps (at most 10, ss_1v14_85C), sel slack to the latch's setup 81.8 ps (at least 0, ss_1v14_m40C), clock skew 0.27 ps (at most 5), trim step 1.296 to 1.300 % (1.1 to 1.5), loads 45.2 to 55.0 Ω, glitch at 63 to 64 0.538 pV·s and at 191 to 192 0.791 pV·s (at most 1), clock feedthrough at codes 0 and 255 at most 0.75 LSB (at most 2, ff_1v26_m40C). All three planted faults of txdac.toml were caught, among them the vcas replica's triode device at a quarter of its width, which the cell output resistance row catches (1.30 MΩ at tt). The full-scale step settles to 0.5 LSB in 0.65 to 1.07 ns from its midpoint. The array's avss grid spreads the sites' drops by 47 µV at full scale (doc/irdrop.rst, an analysis of the drawn geometry). The block benches were also run at the eight range crossings and the function bench at the four supply splits (`make crossings` on commit ed7f6e4, doc/crossings.rst), with every row met there.
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows stand in signoff/pending the verdict is `SIGNOFF OPEN`; that list is printed at the end of every CI run.
+The model's SFDR is the quantisation ceiling of the record at every corner; it leaves out the transistors' third harmonic (doc/datasheet.rst, Section 9). One item stays open in signoff/pending: the routed decoder takes 2.45 mW against its 2.0 mW line of the power budget (the power row is met).
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Items in signoff/pending are printed at the end of every CI run.
 
 ## 2 Use
 
@@ -55,10 +59,15 @@ and pass the tests:
 
 | Target | What it does |
 |---|---|
-| `make` | Sizing tables, decoder image for d_cosim, generated netlists, the array's GDS and its reduced extraction, the decoder's clock to sel at three Liberty corners |
+| `make` | Sizing tables, decoder image for d_cosim, generated netlists, the array's GDS and its reduced extraction, the decoder's routed block and its clock to sel at three Liberty corners |
 | `make layout` | build/gds/txdac_array.gds from txdac/arraylayout.py, Magic's extraction through `signoff extract`, reduced by txdac/pexreduce.py |
 | `make tables` | gm/ID, Vdsat, gds and fT tables of sg13_lv_nmos and sg13_lv_pmos at the four corners, inverter and latch delay against fanout, in build/tables |
-| `make timing` | The decoder's clock to sel from OpenSTA at the typical, slow (5 % late derate) and fast Liberty corners, in build/timing, from which the benches launch sel |
+| `make flow` | The decoder through the kit's stock OpenROAD flow to a routed block (flow/decoder_flow.sh), in build/flow |
+| `make timing` | The routed decoder's clock to sel and din setup and hold from OpenSTA at the typical, slow and fast Liberty corners (5 % derate), in build/timing, from which the benches launch sel |
+| `make decoder_power` | The routed decoder's power at 500 MHz from OpenSTA at the activity of the SFDR record |
+| `make trim` | The production trim program (`python3 -m txdac.trim`) at CORNER with the whole circuit as the tester; `python3 -m txdac.trim --table FILE` runs it on a table of tester readings |
+| `make model_sweep`, `make model_montecarlo`, `make model_tone6` | Long records of the real-number model from a parameter file (PARAMS=, written by the model bench in its folder): SFDR against the carrier bin, INL and DNL over 1,000 mismatch samples (UNIT_SIGMA=, LSB_SIGMA=), the -6 dBFS tone |
+| `make plots` | The datasheet's trim transfer, INL and DNL, glitch and model SFDR plots from their runs |
 | `make irdrop` | The array's avss grid solved from its drawn geometry at the four corners; writes doc/irdrop.rst |
 | `make floorplan` | doc/floorplan.png, the floorplan from which every estimated wire load comes |
 | `make sim` | sfdr bench at tt with spectrum plot |
@@ -74,8 +83,9 @@ The project needs these tools, as installed on the machine:
 |---|---|
 | signoff | The project's sign-off: runs every bench at every corner and holds each figure to the specification |
 | ngspice 45 with the Icarus shim (ivlng) | All circuit simulation; d_cosim for the decoder |
-| Icarus Verilog 13 | Decoder in d_cosim, logic bench, reset test |
-| Yosys with read_slang, OpenSTA | Decoder synthesis, its power at the run's activity and its clock to sel at three Liberty corners |
+| Icarus Verilog 13 | Decoder in d_cosim, the real-number model, logic bench, reset test |
+| OpenROAD-flow-scripts under $FLOW_HOME (Yosys with read_slang, OpenROAD) | The decoder's stock flow to a routed block |
+| OpenSTA | The routed decoder's timing and power |
 | IHP SG13G2 0.3.0 under $PDK_ROOT | Device models and standard cells |
 | Python 3.11 with numpy, matplotlib, pytest, gdstk | Tables, benches, measurements, plots, tests, the array's layout |
 | KLayout, Magic, netgen | DRC, extraction and LVS of the drawn array, through signoff |
@@ -85,14 +95,14 @@ The project needs these tools, as installed on the machine:
 | Folder | Contents |
 |---|---|
 | spice/ | One analog block a file; txdac_array.sp, txdac_analog.sp and txdac_clktree.sp are generated by txdac/arraynet.py, txdac/analognet.py and txdac/clktreenet.py |
-| rtl/ | Decoder, its d_cosim wrapper, its bench and the generated cell map |
+| rtl/ | Decoder, its d_cosim wrapper, the real-number model, the logic bench around both and the generated cell map |
 | bench/ | ngspice decks of the block benches |
-| txdac/ | Tables, cell map, floorplan, whole-circuit decks, trim search, measurements, command benches, the array's layout script, IR-drop solver and extraction reduction, the crossing runs |
-| flow/ | Decoder synthesis, power estimate and clock to sel |
+| txdac/ | Tables, cell map, floorplan, whole-circuit decks, the trim program, measurements, command benches, the model's runner, parameters and records, the array's layout script, IR-drop solver and extraction reduction, the crossing runs, the plots |
+| flow/ | The decoder's stock-flow script, its configuration and SDC, its timing and power from the routed block |
 | signoff/ | Configurations of the converter (txdac.toml) and of the drawn array (txdac_array.toml), the copied locked limits, the pending list |
 | tests/ | pytest; faults/ holds the planted-fault patches |
 | doc/ | Datasheet, design review, design failures, simulation cost, crossings, IR drop, floorplan and layout plots |
 
 ## 5 CI time
 
-The whole CI run of commit cfad661 took 22 minutes on this 8-core machine with an empty HOME and ended `SIGNOFF OPEN` for signoff/txdac.toml and `SIGNOFF PASS` for signoff/txdac_array.toml. Its whole-circuit benches took 132 core-minutes, against the 150 aimed at, and would take about 66 minutes on a machine with 2 cores. The whole run used 148 minutes of user CPU time, about 75 minutes on 2 cores. Earlier runs of the design before its floorplan, grid and larger unit took 115 to 157 core-minutes (doc/simulation_cost.rst, Section 7).
+The whole CI run of commit 71af626 took 26 minutes on this 8-core machine with an empty HOME and ended `SIGNOFF PASS` for both configurations. Its benches took 135 core-minutes by their run folders' file times, 109 of them in the whole-circuit benches (sfdr 46, trim 25, function 20, glitch 18), 9 in the model bench at four corners and 4 in the decoder's flow; the planted faults took 4 minutes more on 8 cores. On a machine with 2 cores that is about 75 minutes of benches, and with the build (the tables, the layout and the decoder's flow) and the tests the run is estimated at 85 to 95 minutes, inside the 120-minute limit; it was not run on 2 cores (doc/simulation_cost.rst, Section 7).
