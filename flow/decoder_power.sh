@@ -11,10 +11,6 @@ source flow/decoder_synth.sh
 
 BUILD=${BUILD:-build}
 WORK=$BUILD/decoder_power
-# the routed block of `make flow`, which the benches find beside the sources
-FLOW=${FLOW_WORK:-$ROOT/build/flow}
-RESULTS=$FLOW/results/ihp-sg13g2/txdac_decoder/base
-NETLIST=$RESULTS/6_final.v
 CELLS="$STDCELL/verilog/sg13g2_stdcell.v $STDCELL/verilog/sg13g2_udp.v"
 LIB=$SYNTH_LIB
 
@@ -22,9 +18,9 @@ LEAD_PERIODS=8
 RECORD_PERIODS=512                         # four passes of the 128-code record
 
 mkdir -p "$WORK"
-for file in 6_final.v 6_final.spef; do
-  test -f "$RESULTS/$file" || { echo "error: $RESULTS/$file is missing; run make flow"; exit 1; }
-done
+# the routed block of `make flow`, which the benches find beside the sources
+routed_block "${FLOW_WORK:-$ROOT/build/flow}"
+NETLIST=$RESULTS/6_final.v
 
 # ---------------------------------------------------------------------------------------------
 # Activity from the SFDR record
@@ -112,11 +108,7 @@ vvp -n "$WORK/tb_decoder_power.vvp" | tee "$WORK/vvp.log" | grep ' = '
 
 # The routed block's clock tree, clock gates and wires count: the clock is propagated and the
 # nets carry their extracted parasitics.
-cat > "$WORK/power.tcl" <<EOF
-read_liberty $LIB
-read_verilog $NETLIST
-link_design txdac_decoder_buffered
-read_spef $RESULTS/6_final.spef
+{ routed_design "$LIB"; cat <<EOF; } > "$WORK/power.tcl"
 
 create_clock -name clk -period $PERIOD_NS [get_ports clk]
 set_propagated_clock [get_clocks clk]

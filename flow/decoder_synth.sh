@@ -1,10 +1,11 @@
 # =============================================================================================
-# decoder_synth.sh: decoder synthesis with sel buffers, for power and timing
+# decoder_synth.sh: decoder's synthesis view with sel buffers, and its routed block
 # =============================================================================================
 
-# Sourced by decoder_power.sh, decoder_timing.sh and decoder_flow.sh from the project's root,
-# so that all three read one view of the decoder. SYNTHESIS selects the kit's clock gate cell
-# in rtl/txdac_decoder.sv, as ORFS's own read_slang does.
+# Sourced by decoder_flow.sh, which synthesises the buffered view in the stock flow, and by
+# decoder_timing.sh and decoder_power.sh, which read the routed block, from the project's root.
+# The flow's read_slang defines SYNTHESIS, which selects the kit's clock gate cell in
+# rtl/txdac_decoder.sv.
 
 STDCELL=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SYNTH_LIB=$STDCELL/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -21,7 +22,7 @@ SEL_LOAD_PF=${SEL_LOAD_PF:-0.0055}
 export TMPDIR=/tmp
 export TERM=${TERM:-xterm}
 
-# buffered_view WORK: writes WORK/txdac_decoder_buffered.sv, read by this synthesis and the flow
+# buffered_view WORK: writes WORK/txdac_decoder_buffered.sv, which the flow synthesises
 buffered_view() {
   local work=$1
   mkdir -p "$work"
@@ -45,23 +46,22 @@ endmodule
 EOF
 }
 
-# synthesise_decoder WORK: writes WORK/txdac_decoder_syn.v (top txdac_decoder_buffered)
-synthesise_decoder() {
-  local work=$1
-  buffered_view "$work"
+# routed_block FLOW: sets RESULTS to the routed decoder under FLOW; fails where the flow has
+# not run
+routed_block() {
+  RESULTS=$1/results/ihp-sg13g2/txdac_decoder/base
+  local file
+  for file in 6_final.v 6_final.spef; do
+    test -f "$RESULTS/$file" || { echo "error: $RESULTS/$file is missing; run make flow"; exit 1; }
+  done
+}
 
-  cat > "$work/synth.ys" <<EOF
-read_liberty -lib $SYNTH_LIB
-read_slang -D SYNTHESIS -Irtl rtl/txdac_decoder.sv $work/txdac_decoder_buffered.sv --top txdac_decoder_buffered
-synth -top txdac_decoder_buffered -flatten
-dfflibmap -liberty $SYNTH_LIB
-abc -liberty $SYNTH_LIB
-hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
-opt_clean -purge
-check -assert
-tee -o $work/cells.txt stat -liberty $SYNTH_LIB
-write_verilog -noattr -noexpr $work/txdac_decoder_syn.v
+# routed_design LIBERTY: OpenSTA lines that load the routed block with its extracted wires
+routed_design() {
+  cat <<EOF
+read_liberty $1
+read_verilog $RESULTS/6_final.v
+link_design txdac_decoder_buffered
+read_spef $RESULTS/6_final.spef
 EOF
-
-  yosys -q -l "$work/yosys.log" "$work/synth.ys"
 }

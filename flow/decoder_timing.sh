@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # =============================================================================================
-# decoder_timing.sh: routed decoder's clock to sel at three Liberty corners
+# decoder_timing.sh: routed decoder's clock to sel and din timing at three Liberty corners
 # =============================================================================================
 
 set -euo pipefail
@@ -11,36 +11,33 @@ source flow/decoder_synth.sh
 
 BUILD=${BUILD:-build}
 WORK=$BUILD/timing
-FLOW=${FLOW_WORK:-$BUILD/flow}
-RESULTS=$FLOW/results/ihp-sg13g2/txdac_decoder/base
 
 # a failed run must leave no earlier figures behind
-rm -f "$WORK/sel_launch.json" "$WORK/sel_launch.sp"
+rm -f "$WORK/sel_launch.json" "$WORK/sel_launch.sp" "$WORK/din_timing.txt"
 mkdir -p "$WORK"
-
-for file in 6_final.v 6_final.spef; do
-  test -f "$RESULTS/$file" || { echo "error: $RESULTS/$file is missing; run flow/decoder_flow.sh"; exit 1; }
-done
+routed_block "${FLOW_WORK:-$BUILD/flow}"
 
 # ---------------------------------------------------------------------------------------------
-# Latest sel arrival at each corner, clock network included
+# Latest sel arrival, and din setup and hold at the pins, at each corner
 # ---------------------------------------------------------------------------------------------
 
 # The routed block's own clock tree and clock gates lie between the clk pin and the output
-# registers, so the clock is propagated and the wires carry their extracted parasitics. Only
-# clk is constrained: rst_n and din reach sel through a register alone.
+# registers, so the clock is propagated and the wires carry their extracted parasitics. For
+# sel only clk is constrained: rst_n and din reach sel through a register alone. Clock to sel
+# takes the late derate of the slow corner alone.
+#
+# With din arriving at the clk edge (input delay 0), din must arrive one period less the setup
+# slack ahead of the edge, and may change the hold slack after it; a negative hold time lets
+# din change before the edge. The late derate holds for setup and the early one for hold, at
+# the slow and fast corners.
 for corner in typical slow fast; do
   case $corner in
-    typical) lib=typ_1p20V_25C;   derate=1.0  ;;
-    slow)    lib=slow_1p08V_125C; derate=1.05 ;;
-    fast)    lib=fast_1p32V_m40C; derate=1.0  ;;
+    typical) lib=typ_1p20V_25C;   derate=1.0;  late=1.0;  early=1.0  ;;
+    slow)    lib=slow_1p08V_125C; derate=1.05; late=1.05; early=0.95 ;;
+    fast)    lib=fast_1p32V_m40C; derate=1.0;  late=1.05; early=0.95 ;;
   esac
 
-  cat > "$WORK/sta_$corner.tcl" <<EOT
-read_liberty $STDCELL/lib/sg13g2_stdcell_$lib.lib
-read_verilog $RESULTS/6_final.v
-link_design txdac_decoder_buffered
-read_spef $RESULTS/6_final.spef
+  { routed_design "$STDCELL/lib/sg13g2_stdcell_$lib.lib"; cat <<EOT; } > "$WORK/sta_$corner.tcl"
 
 create_clock -name clk -period $PERIOD_NS [get_ports clk]
 set_propagated_clock [get_clocks clk]
@@ -53,6 +50,14 @@ report_checks -path_delay max -to [get_ports {sel[*]}] -format full -digits 4
 set_timing_derate -late $derate
 puts "report derated"
 report_checks -path_delay max -to [get_ports {sel[*]}] -format full -digits 4
+
+set_input_delay 0.0 -clock clk [get_ports {din[*]}]
+set_timing_derate -late $late
+set_timing_derate -early $early
+set setup [get_property [lindex [find_timing_paths -from [get_ports {din[*]}] -path_delay max] 0] slack]
+set hold  [get_property [lindex [find_timing_paths -from [get_ports {din[*]}] -path_delay min] 0] slack]
+puts [format "din_setup_${corner}_ns = %.4f" [expr {$PERIOD_NS - \$setup}]]
+puts [format "din_hold_${corner}_ns = %.4f" [expr {-\$hold}]]
 EOT
 
   sta -no_init -no_splash -exit "$WORK/sta_$corner.tcl" > "$WORK/sta_$corner.log" 2>&1
@@ -60,44 +65,10 @@ done
 
 python3 -m txdac.seltiming --logs "$WORK" --out "$WORK" --sel-buffer "$SEL_BUFFER" --sel-load-pf "$SEL_LOAD_PF"
 
-# ---------------------------------------------------------------------------------------------
-# din setup and hold at the pins, for the datasheet
-# ---------------------------------------------------------------------------------------------
-
-# With din arriving at the clk edge (input delay 0), din must arrive one period less the setup
-# slack ahead of the edge, and may change the hold slack after it; a negative hold time lets
-# din change before the edge. The late derate holds for setup and the early one for hold.
-rm -f "$WORK/din_timing.txt"
 for corner in typical slow fast; do
-  case $corner in
-    typical) lib=typ_1p20V_25C;   late=1.0;  early=1.0  ;;
-    slow)    lib=slow_1p08V_125C; late=1.05; early=0.95 ;;
-    fast)    lib=fast_1p32V_m40C; late=1.05; early=0.95 ;;
-  esac
-
-  cat > "$WORK/din_$corner.tcl" <<EOT
-read_liberty $STDCELL/lib/sg13g2_stdcell_$lib.lib
-read_verilog $RESULTS/6_final.v
-link_design txdac_decoder_buffered
-read_spef $RESULTS/6_final.spef
-
-create_clock -name clk -period $PERIOD_NS [get_ports clk]
-set_propagated_clock [get_clocks clk]
-set_input_delay 0.0 -clock clk [get_ports {din[*]}]
-set_input_transition 0.04 [all_inputs]
-set_timing_derate -late $late
-set_timing_derate -early $early
-
-set setup [get_property [lindex [find_timing_paths -from [get_ports {din[*]}] -path_delay max] 0] slack]
-set hold  [get_property [lindex [find_timing_paths -from [get_ports {din[*]}] -path_delay min] 0] slack]
-puts [format "din_setup_${corner}_ns = %.4f" [expr {$PERIOD_NS - \$setup}]]
-puts [format "din_hold_${corner}_ns = %.4f" [expr {-\$hold}]]
-EOT
-
-  sta -no_init -no_splash -exit "$WORK/din_$corner.tcl" > "$WORK/din_$corner.log" 2>&1
   for name in setup hold; do
-    grep -E "^din_${name}_${corner}_ns = -?[0-9]+\.[0-9]+$" "$WORK/din_$corner.log" >> "$WORK/din_timing.txt" \
-      || { echo "error: no din $name time at the $corner corner, see $WORK/din_$corner.log"; exit 1; }
+    grep -E "^din_${name}_${corner}_ns = -?[0-9]+\.[0-9]+$" "$WORK/sta_$corner.log" >> "$WORK/din_timing.txt" \
+      || { echo "error: no din $name time at the $corner corner, see $WORK/sta_$corner.log"; exit 1; }
   done
 done
 cat "$WORK/din_timing.txt"

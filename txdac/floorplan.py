@@ -210,9 +210,9 @@ LATCH_WIDTH = 3.6
 GATE_METAL, GATE_WIDTH, GATE_SPACING = "Metal3", 0.2, 1.0
 GATE_NEAR, GATE_FAR = 6.0, 22.0
 
-# decoder: Yosys's cell area of the decoder with its 65 sel buffers and row clock gates as
-# flow/decoder_power.sh synthesises it (cells.txt, 293 cells), at 70 % utilisation and as wide
-# as the latch rows
+# decoder: Yosys's cell area of the decoder with its 65 sel buffers and row clock gates, 293
+# cells from synth -flatten and abc on the typical Liberty (flow/decoder_power.sh's synthesis
+# as of commit d8c225f), at 70 % utilisation and as wide as the latch rows
 DECODER_CELL_AREA = 5646.262
 DECODER_UTILISATION = 0.70
 

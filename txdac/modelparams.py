@@ -179,6 +179,9 @@ def step_figures(run, columns, digital, resistance):
 
     current_p = numpy.asarray(columns[switch_current(cell, "p")])
     current_n = numpy.asarray(columns[switch_current(cell, "n")])
+    output = outn - outp
+    grid, difference = resample(time, output)
+    cell_difference = current_p - current_n
     timing = {"on": [], "off": []}
     taus = []
     for index, direction in STEPS:
@@ -192,11 +195,10 @@ def step_figures(run, columns, digital, resistance):
         timing["off"].append((middle_off - edge, ramp_off))
 
         # the output step against the same phase one period earlier, where the code held
-        grid, difference = resample(time, outn - outp)
         window = (grid >= start) & (grid <= edge + FIT_WINDOW)
-        earlier = numpy.interp(grid[window] - PERIOD, time, outn - outp)
-        step_voltage = difference[window] - earlier
-        cell_current = numpy.interp(grid[window], time, current_p - current_n) - numpy.interp(grid[window] - PERIOD, time, current_p - current_n)
+        step_voltage = difference[window] - numpy.interp(grid[window] - PERIOD, time, output)
+        cell_current = (numpy.interp(grid[window], time, cell_difference)
+                        - numpy.interp(grid[window] - PERIOD, time, cell_difference))
         taus.append(fit_tau(grid[window], cell_current, step_voltage, 0.5 * (resistance[0] + resistance[1])))
 
     delay = [float(numpy.mean([pair[0] for pair in timing[side]])) for side in ("on", "off")]
