@@ -5,6 +5,13 @@
 
 set -euo pipefail
 
+# the stock flow and its platform for the kit
+if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ] || [ ! -f "$FLOW_HOME/platforms/ihp-sg13g2/config.mk" ]; then
+  echo "error: the stock OpenROAD flow is missing: FLOW_HOME must name an OpenROAD-flow-scripts flow folder" \
+       "with Makefile and platforms/ihp-sg13g2/config.mk (FLOW_HOME='${FLOW_HOME:-}')" >&2
+  exit 1
+fi
+
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 cd "$ROOT"
 source flow/decoder_synth.sh

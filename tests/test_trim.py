@@ -288,6 +288,26 @@ def test_command_fails_out_of_range_after_its_report(tmp_path, capsys):
     assert "final code 0" in printed and "out of the trim range" in printed
 
 
+@pytest.mark.parametrize("scale", [1e3, 1e-3])
+def test_command_fails_on_readings_in_another_unit(tmp_path, capsys, scale):
+    path = tmp_path / "unit.txt"
+    path.write_text("".join(f"{code} {(4.9e-3 + code * STEP) * scale:.6e}\n" for code in range(32)))
+    with pytest.raises(SystemExit) as stop:
+        trim.main(["--table", str(path)])
+    assert stop.value.code == 1
+    error = capsys.readouterr().err
+    assert "readings are in amperes" in error and "outside 1 to 20 mA" in error
+
+
+@pytest.mark.parametrize("current, passes", [(0.99e-3, False), (1.0e-3, True), (20e-3, True), (20.1e-3, False)])
+def test_reading_plausible_span_edges(current, passes):
+    if passes:
+        assert trim.checked(current, 16) == current
+    else:
+        with pytest.raises(trim.TrimError, match="amperes"):
+            trim.checked(current, 16)
+
+
 def test_command_refuses_an_unknown_corner(capsys):
     with pytest.raises(SystemExit) as stop:
         trim.main(["--corner", "tt_1v30_27C"])

@@ -17,6 +17,9 @@ TARGET = 6.0e-3
 STEP_NOMINAL = 0.013 * TARGET
 THRESHOLD = TARGET + STEP_NOMINAL / 2
 FLOOR = TARGET - STEP_NOMINAL / 2
+# Readings are in amperes. No part's full scale lies outside this span over the trim range
+# and the corners, so a reading beyond it is a unit slip (mA read as A) or a broken contact.
+PLAUSIBLE = (1e-3, 20e-3)
 BITS = 5
 # a reading is settled once two successive period averages agree this closely
 AGREEMENT = 1e-3
@@ -98,6 +101,9 @@ def checked(current, code):
         raise TrimError(f"no reading at code {code}")
     if not math.isfinite(current):
         raise TrimError(f"the reading at code {code} is not a number ({current})")
+    if not PLAUSIBLE[0] <= current <= PLAUSIBLE[1]:
+        raise TrimError(f"the reading at code {code} is {current:.6g} A, outside {PLAUSIBLE[0] * 1e3:g} to "
+                        f"{PLAUSIBLE[1] * 1e3:g} mA: readings are in amperes (6.0 mA is 6.0e-3)")
     return float(current)
 
 
