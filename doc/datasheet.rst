@@ -57,10 +57,11 @@ The macro has the pins below. Both supplies run from 1.14 to 1.26 V over -40 to 
      - Description
    * - avdd, avss
      - supply
-     - Bias, array and loads. avss leaves the array on two TopMetal1 bars, along its bottom
-       edge and along its switch edge. Tie both bars to the avss pad: the grid's figures
-       (Section 11) hold with both tied, and one bar alone raises the site-to-site spread
-       from 47 µV to 78 µV
+     - Bias, array and loads. avss is two TopMetal2 straps, one over the array's bottom edge
+       and one over its switch edge, each on the TopMetal1 bar below it through 950 TopVia2
+       cuts. The chip's ground must land on both ends of both straps (the array's four
+       corners). The grid's figures (Section 11) hold with that tie, and with one strap alone
+       tied at its ends the site-to-site spread rises from 59 µV to 86 µV
    * - dvdd, dvss
      - supply
      - Clock tree, retiming latches and drivers, and the decoder's standard cells
@@ -540,10 +541,12 @@ The plot was drawn by `python3 -m txdac.layoutplot` from build/gds/txdac_array.g
 All 6.0 mA of full scale flow into the array's avss grid at every code, so its drop is a static
 error of each cell. Each site, dummies included, has the same via stack from its Metal1 rail
 and Metal2 strap to a 16.5 um TopMetal1 strap over its column (48 cuts a level from Via1 to
-Via4 and 14 TopVia1 cuts), and the straps end on the two avss bars. The capacitance-only
-extraction does not see this grid, so it is solved from the drawn geometry with the kit's
-typical sheet and via resistances by txdac/irdrop.py (`make irdrop`, doc/irdrop.rst). The
-table below gives its figures with both bars tied, at full scale.
+Via4 and 14 TopVia1 cuts), and the straps end on the two avss bars. A TopMetal2 strap over each
+bar, on 950 TopVia2 cuts, is the macro's avss pin, and the chip's ground lands on its two ends.
+The capacitance-only extraction does not see this grid, so it is solved from the drawn geometry
+with the kit's typical sheet and via resistances by txdac/irdrop.py (`make irdrop`,
+doc/irdrop.rst), with each pin strap held at 0 V at its two ends alone. The table below gives
+its figures with both straps tied, at full scale.
 
 .. list-table::
    :header-rows: 1
@@ -552,19 +555,19 @@ table below gives its figures with both bars tied, at full scale.
      - Value
      - Target
    * - Site-to-site spread of the drop
-     - 46.8 uV
+     - 58.9 uV
      - at most 0.1 mV
    * - Mean drop
-     - 120 uV
+     - 153 uV
      -
    * - Cell current spread, four corners
-     - 0.06 to 0.08 %
+     - 0.07 to 0.11 %
      -
    * - INL and DNL from the grid alone
-     - at most 0.0067 and 0.0026 LSB
+     - at most 0.0074 and 0.0034 LSB
      - at most 0.02 LSB each
    * - Full scale lost to the mean drop
-     - 0.14 to 0.21 %
+     - 0.18 to 0.27 %
      - at most 1 %
 
 12 Floorplan

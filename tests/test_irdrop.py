@@ -211,3 +211,17 @@ def test_gm_id_fails_without_a_length_on_each_side(tmp_path, monkeypatch):
 
 def test_the_unit_size_is_read_from_the_netlist():
     assert (irdrop.UNIT_WIDTH_UM, irdrop.UNIT_LENGTH_UM) == (15.0, 1.25)
+
+
+def test_a_bar_without_topvia2_cuts_fails(monkeypatch):
+    monkeypatch.setattr(arraylayout, "bar_cuts", lambda bar: [])
+    with pytest.raises(irdrop.IRDropError, match="no TopVia2 cut"):
+        irdrop.read_geometry()
+
+
+def test_strap_tied_at_its_ends_spreads_more_than_a_bar_held_whole(drops):
+    # the pin strap is tied at its two ends, so the drop along it adds to the spread of a bar
+    # held at 0 V over its whole area (46.8 uV at the last grid without the pin straps)
+    solved, geometry = drops
+    spread = irdrop.figures(solved["both"], geometry, 14.0)["spread_mv"]
+    assert 0.0468 < spread < 0.1

@@ -21,8 +21,8 @@ from txdac.arraynet import unary_sites
 # ---------------------------------------------------------------------------------------------
 
 SHEET = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088,
-         "TopMetal1": 0.018}
-CUT = {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2}
+         "TopMetal1": 0.018, "TopMetal2": 0.011}
+CUT = {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2, "TopVia2": 1.1}
 
 # ---------------------------------------------------------------------------------------------
 # Currents, operating point and targets
@@ -216,6 +216,7 @@ class Geometry:
     upper_rows: list                 # (y, cuts) of each row of TopVia1 cuts
     top_strap: tuple                 # TopMetal1 strap, x span in the site
     bars: dict                       # bottom and top bar: x0, y0, x1, y1
+    bar_cuts: dict                   # TopVia2 cut centres onto the TopMetal2 strap over each bar
     shields: list                    # (x, width) of each Metal3 avss shield
 
     @property
@@ -255,6 +256,7 @@ def read_geometry(layout=arraylayout):
         stack_x=float(numpy.mean([x for x, _ in lower])), pad=pad, top_pad=top_pad,
         lower_rows=rows_of(lower), upper_rows=rows_of(upper),
         top_strap=tuple(_constant(layout, "TOP_STRAP_X")), bars={"bottom": tuple(bottom), "top": tuple(top)},
+        bar_cuts={"bottom": _constant(layout, "bar_cuts")(bottom), "top": _constant(layout, "bar_cuts")(top)},
         shields=shields)
     check(geometry, upper, _constant(layout, "TOP_CUT"))
     return geometry
@@ -293,6 +295,12 @@ def check(geometry, top_cuts, top_cut):
             raise IRDropError(f"the {name} bar is empty")
     if not bottom[3] < top[1]:
         raise IRDropError("the bottom bar does not lie below the top bar")
+    for name, cuts in geometry.bar_cuts.items():
+        left, low, right, high = geometry.bars[name]
+        if not cuts:
+            raise IRDropError(f"the {name} bar has no TopVia2 cut onto its TopMetal2 strap")
+        if any(not (left < x < right and low < y < high) for x, y in cuts):
+            raise IRDropError(f"a TopVia2 cut lies outside the {name} bar")
 
 
 # ---------------------------------------------------------------------------------------------
@@ -394,6 +402,19 @@ def network(geometry, tied):
         for column in range(sites):
             grid.join(tops[column][bar_y[edge]], bars[edge][column * pitch_x + top_strap_x])
 
+    # TopMetal2 strap over each bar, the macro's avss pin, on its TopVia2 cuts. Each cut lands on
+    # the bar's nearest node, and the strap is tied to the chip's ground at its two ends.
+    pins = {}
+    for edge, bar in geometry.bars.items():
+        bar_xs = [column * pitch_x + top_strap_x for column in range(sites)]
+        pins[edge] = grid.line(("TopMetal2 strap", edge), SHEET["TopMetal2"], bar[3] - bar[1], bar_xs + [bar[0], bar[2]])
+        counts = {}
+        for x, _ in geometry.bar_cuts[edge]:
+            nearest = min(bar_xs, key=lambda at: abs(at - x))
+            counts[nearest] = counts.get(nearest, 0) + 1
+        for x, count in counts.items():
+            grid.resistor(bars[edge][x], pins[edge][x], CUT["TopVia2"] / count)
+
     # via stack at every site, dummies included: a pad on each metal along the stack, joined
     # to the strap and shield that it widens, and each row of cuts between two pads
     pad_width, top_pad_width = geometry.pad[2] - geometry.pad[0], geometry.top_pad[2] - geometry.top_pad[0]
@@ -431,10 +452,7 @@ def network(geometry, tied):
 
     grounded = set()
     for edge in tied:
-        low, high = geometry.bars[edge][1], geometry.bars[edge][3]
-        grounded.update(bars[edge].keys())
-        for strap in tops:
-            grounded.update(strap.within(low, high))
+        grounded.update((pins[edge][geometry.bars[edge][0]], pins[edge][geometry.bars[edge][2]]))
     return grid, grounded, units
 
 
@@ -587,9 +605,10 @@ def document(results, gm_ids, geometry):
         "is a static error of every cell. Each unit source's two source columns land on its site's "
         "Metal1 rail, and every site, dummies included, carries the same via stack from the crossing "
         "of its rail and its Metal2 strap up to a TopMetal1 strap over its column. The straps end on "
-        "two TopMetal1 bars over the dummy rows at the bottom edge and at the top (switch) edge, and "
-        "avss leaves the array on these bars, each labelled avss. The grid as txdac/arraylayout.py "
-        "draws it is listed below.",
+        "two TopMetal1 bars over the dummy rows at the bottom edge and at the top (switch) edge. A "
+        "TopMetal2 strap lies over each bar on a field of TopVia2 cuts and is the macro's avss pin, "
+        "labelled avss. The chip's ground must land on both ends of each TopMetal2 strap, at the "
+        "array's four corners. The grid as txdac/arraylayout.py draws it is listed below.",
         "",
     ]
     lines += table(["Part", "Metal", "Geometry"], [
@@ -607,6 +626,8 @@ def document(results, gm_ids, geometry):
                                       f"site column, {pitch_x - geometry.top_strap[1] + geometry.top_strap[0]:.2f} um apart"],
         ["Bars", "TopMetal1", f"{bottom[2] - bottom[0]:.1f} um long, {bottom[3] - bottom[1]:.1f} um (bottom) and "
                               f"{top[3] - top[1]:.1f} um (top) high"],
+        ["Pin straps", "TopVia2 and TopMetal2",
+         f"{len(geometry.bar_cuts['bottom'])} TopVia2 cuts under each strap, strap as large as its bar"],
         ["Tap ring", "Metal1", f"{geometry.ring_tap:g} um wide, one Via1 onto each Metal2 strap at both ends"],
     ])
     lines += [
@@ -620,8 +641,9 @@ def document(results, gm_ids, geometry):
         "at every row of its cuts, and its pads widen the strap and shield that run through them. A "
         f"unary site carries four unit sources of {UNIT_CURRENT * 1e6:.2f} uA "
         f"({4 * UNIT_CURRENT * 1e6:.2f} uA), the binary site three ({3 * UNIT_CURRENT * 1e6:.1f} uA) and "
-        "the dummies nothing. A tied bar is held at 0 V over its whole area, as the macro's avss above "
-        "it would hold it.",
+        "the dummies nothing. Each TopVia2 cut joins its bar to the TopMetal2 strap at the bar's node "
+        "nearest to it, and a tied strap is held at 0 V at its two ends alone, which is the tie that "
+        "the pin table of the datasheet asks for.",
         "",
     ]
     lines += table(["Layer", "Resistance"],
@@ -644,7 +666,7 @@ def document(results, gm_ids, geometry):
         "3 Both bars tied",
         "================",
         "",
-        "With avss tied along both bars the grid gives the figures below. The drops are the same at "
+        "With both TopMetal2 straps tied at their ends the grid gives the figures below. The drops are the same at "
         "every corner, and each corner's gm/ID scales the errors.",
         "",
     ]
@@ -655,11 +677,12 @@ def document(results, gm_ids, geometry):
               "This edge effect, more than the length of the TopMetal1 straps, sets the spread."]
     sections = (("bottom", "bottom edge"), ("top", "top (switch) edge"))
     lines += ["", "4 One bar tied", "==============", "",
-              "With avss tied along one bar alone the other bar still ties the straps' far ends together. "
+              "With one TopMetal2 strap tied at its ends and the other left open, the open bar still ties "
+              "the TopMetal1 straps' far ends together. "
               "The drop rises away from the tied bar, and the outermost rows and columns again sit lower."]
     for number, (tying, edge) in enumerate(sections, start=1):
-        title = f"4.{number} Tied along the {edge}"
-        lines += ["", title, "-" * len(title), "", f"Tied along the {edge} alone, the grid gives these figures.", ""]
+        title = f"4.{number} Tied at the {edge}"
+        lines += ["", title, "-" * len(title), "", f"With the strap at the {edge} tied alone, the grid gives these figures.", ""]
         lines += corner_table(results[tying], gm_ids)
         lines += [""] + map_lines(results[tying], geometry)
     targets = missed(results)
@@ -668,7 +691,7 @@ def document(results, gm_ids, geometry):
         "5 Targets",
         "=========",
         "",
-        "With both bars tied the grid must hold the spread to 0.1 mV, the INL and DNL that the grid "
+        "With both straps tied the grid must hold the spread to 0.1 mV, the INL and DNL that the grid "
         "alone gives to 0.02 LSB each and the full scale lost to the mean drop to 1 %. "
         + ("Every target is met at every corner." if not targets else "It misses " + ", ".join(targets) + "."),
         "",
@@ -680,8 +703,8 @@ def document(results, gm_ids, geometry):
         "corner is solved with the typical interconnect. Every wire is taken as a line of its drawn "
         "width, so the spreading across a pad, across the TopMetal1 strap from the stack at its edge "
         "and across a bar is left out. The source columns above the rail and the branches that tie "
-        "the dummies' gates and drains to avss carry no current and are not modelled. The drop from "
-        "the bars to the macro's avss pin is common to every cell and is not counted.",
+        "the dummies' gates and drains to avss carry no current and are not modelled. The chip's "
+        "ground beyond the four tie points is common to every cell and is not counted.",
         "",
     ]
     return "\n".join(lines)
