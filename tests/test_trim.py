@@ -142,12 +142,6 @@ def test_short_reading_with_swapped_sense_fails(monkeypatch, tmp_path):
         trim.find_code_static(CORNER, tmp_path)
 
 
-def test_short_reading_with_an_undecided_latch_fails(monkeypatch, tmp_path):
-    use_table(monkeypatch, table(0.0), stuck=(64,))
-    with pytest.raises(trim.TrimError):
-        trim.find_code_static(CORNER, tmp_path)
-
-
 def test_short_reading_without_its_current_fails(monkeypatch, tmp_path):
     def operating_point(code, trim_code, corner, folder):
         columns = static_columns(6e-3)
@@ -159,14 +153,28 @@ def test_short_reading_without_its_current_fails(monkeypatch, tmp_path):
         trim.find_code_static(CORNER, tmp_path)
 
 
-def test_static_deck_holds_every_latch_at_code_255_and_forces_the_pins():
+def test_static_deck_sets_every_gate_pair_at_code_255_and_forces_the_pins():
     text, saves = trim.circuit.static_deck(255, 15, CORNER | {"process": "tt", "temp": 27})
-    assert text.count(".ic ") == 65
-    assert "v(xdut.gp64)=1.2 v(xdut.gn64)=0" in text
-    assert all(f"vsel{index} sel{index} 0 1.2" in text for index in range(65))
-    assert "d_cosim" not in text
+    assert all(f"vgp{index} gp{index} 0 1.2" in text and f"vgn{index} gn{index} 0 0" in text for index in range(65))
+    top = text.split("* blocks of txdac_analog")[1]
+    assert top.count("\nxswitch") == 65 and "\nxarray " in top and "\nxfsbias " in top
+    assert "\nxlatch" not in top and "\nxclktree" not in top and "d_cosim" not in text
+    assert " avss" not in top
     assert "vtrim0 trim0 0 1.2" in text and "vtrim4 trim4 0 0" in text
     assert text.count("bforce") == 2 and "i(vsensep)" in saves
+
+
+def test_static_deck_at_code_0_turns_every_gate_pair_the_other_way():
+    text, _ = trim.circuit.static_deck(0, 15, CORNER | {"process": "tt", "temp": 27})
+    assert all(f"vgp{index} gp{index} 0 0" in text and f"vgn{index} gn{index} 0 1.2" in text for index in range(65))
+
+
+def test_static_deck_fails_on_a_parent_without_its_switches(tmp_path, monkeypatch):
+    parent = (trim.circuit.NETLIST_FOLDER / "txdac_analog.sp").read_text()
+    (tmp_path / "txdac_analog.sp").write_text("\n".join(line for line in parent.splitlines() if "xswitch64" not in line))
+    monkeypatch.setattr(trim.circuit, "NETLIST_FOLDER", tmp_path)
+    with pytest.raises(trim.spice.SimulationError, match="65 switch pairs"):
+        trim.circuit.static_blocks()
 
 
 # ---------------------------------------------------------------------------------------------

@@ -381,40 +381,56 @@ def simulate(run, corner, folder, minutes=60):
 # Static reading
 # ---------------------------------------------------------------------------------------------
 
-# An operating point from nodesets alone fell back to gmin stepping and left every latch
-# undecided, so the latch nodes are held by initial conditions at the operating point and
-# released for a short transient with the clock and sel static.
-STATIC_STOP = 200e-12
+# The short reading needs only the DC current at code 255, which the latches set by their
+# drivers' static levels: gp at dvdd through the on pull-up and gn at 0 V through the pull-down,
+# with no DC load on either. So the deck holds the bias, the array, the loads and the switch
+# pairs of txdac_analog, with each gate at that level, and takes a plain operating point. The
+# latches and clock tree, which made it bistable and slow (about 12 s a reading at tt against 3 s),
+# stay in the clocked readings, and the trim bench fails where the two searches pick different codes.
+STATIC_BLOCKS = ("xfsbias", "xcasbias", "xarray", "xload", "xswitch")
+
+
+def static_blocks():
+    """The instance lines of txdac_analog that carry DC current, at top level with avss at 0."""
+    text = (Path(NETLIST_FOLDER) / "txdac_analog.sp").read_text()
+    body = text[text.lower().index(".subckt txdac_analog"):]
+    body = body[:body.lower().index(".ends")]
+    kept = []
+    for line in body.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith(STATIC_BLOCKS):
+            kept.append(" ".join("0" if word in ("avss", "dvss") else word for word in words))
+    switches = [line for line in kept if line.lower().startswith("xswitch")]
+    if len(switches) != CELLS or not all(any(line.lower().startswith(name) for line in kept) for name in STATIC_BLOCKS):
+        raise spice.SimulationError("txdac_analog.sp does not hold the bias, array, loads and 65 switch pairs")
+    return kept
 
 
 def static_deck(code, trim, corner):
-    """Operating point at a code with sel driven directly and the clock held low, every latch
-    held in the code's state; pins forced four-wire as in the clocked reading."""
+    """Operating point at a code of the bias, array, loads and switch pairs, each switch gate at
+    its driver's static level; pins forced four-wire as in the clocked reading."""
     digital = digital_supply(corner)
-    lines = ["* txdac whole circuit, operating point", header_text(corner), netlist_text(), ""]
+    lines = ["* txdac bias, array, loads and switches, operating point", header_text(corner), netlist_text(), ""]
     lines += _supplies()
-    lines += ["* clock held low through 50 ohm", "vclk clksrc 0 0", "rclk clksrc clk 50", ""]
-    lines.append(f"* sel at code {code}")
-    lines += [f"vsel{index} sel{index} 0 {digital * bit:g}" for index, bit in enumerate(select_bits(code))]
-    lines.append("")
     lines += _reference(trim, digital)
-    lines += _converter()
-    lines += _forced(corner, (1.0, 2.0))
-    lines.append(f"* latches in the state of code {code}")
-    lines += latch_states(code, digital)
+    lines += ["* blocks of txdac_analog that carry DC current", *static_blocks(), ""]
+    lines.append(f"* switch gates at the drivers' static levels for code {code}")
+    for index, bit in enumerate(select_bits(code)):
+        lines += [f"vgp{index} gp{index} 0 {digital * bit:g}", f"vgn{index} gn{index} 0 {digital * (1 - bit):g}"]
     lines.append("")
-    saves = ["i(vsensep)", "i(vsensen)", "xdut.ck0"] + [f"xdut.{side}{index}" for side in ("gp", "gn") for index in range(CELLS)]
-    lines += _control(saves, f"tran {PRINT_STEP:.4g} {STATIC_STOP:.4g} 0 {PRINT_STEP:.4g}", "static.txt")
+    lines += _forced(corner, (1.0, 2.0))
+    saves = ["i(vsensep)", "i(vsensen)"]
+    lines += _control(saves, "op", "static.txt")
     return "\n".join(lines) + "\n", saves
 
 
 def operating_point(code, trim, corner, folder, minutes=20):
-    """Waveforms of the static reading by saved name, from the operating point to its end."""
+    """The sense currents of the static reading by saved name."""
     folder = Path(folder)
     text, saves = static_deck(code, trim, corner)
     run_deck(text, folder, "static", minutes)
     columns = spice.read_columns(folder / "static.txt", saves)
-    columns["time"] = columns.pop("scale")
-    if columns["time"][-1] < STATIC_STOP * (1 - 1e-6):
-        raise spice.SimulationError(f"{folder}: the static reading stopped at {columns['time'][-1]:.4g} s")
+    columns.pop("scale", None)
+    if any(len(columns[name]) != 1 for name in saves):
+        raise spice.SimulationError(f"{folder}: the static reading holds no single operating point")
     return columns

@@ -251,10 +251,9 @@ def simulated_tester(corner, folder):
 
 def static_current(corner, folder, code):
     """Differential current at code 255 with both pins forced to avdd - 150 mV, from an
-    operating point with every latch held in its state; fails unless every latch holds."""
-    digital = circuit.digital_supply(corner)
+    operating point of the bias, array, loads and switch pairs with the gates at the drivers'
+    static levels (txdac.circuit.static_deck)."""
     columns = circuit.operating_point(255, code, corner, folder)
-    check_levels(columns, digital)
     return columns["i(vsensep)"][-1] - columns["i(vsensen)"][-1]
 
 
