@@ -4,11 +4,9 @@ latch: retiming latch and driver at the near and far row's gate wire, on one clo
 * =============================================================================================
 
 .include ../spice/txdac_fsbias.sp
-.include ../build/timing/sel_launch.sp
 
-* Decoder clock to sel (make timing). A deck knows only its supplies and temperature, so the
-* Liberty corner follows dvdd: slow at or below 1.17 V, fast at or above 1.23 V, typical between.
-.param clock_to_sel = {vdd_digital <= 1.17 ? clock_to_sel_slow : vdd_digital >= 1.23 ? clock_to_sel_fast : clock_to_sel_typical}
+* The decoder's clock to sel at the Liberty corner of the process (make timing) comes from
+* txdac/latchbench.py, which runs this deck; a deck on its own sees no process.
 .csparam launch = {clock_to_sel}
 
 * ---------------------------------------------------------------------------------------------
@@ -34,8 +32,9 @@ xcasbias iref0  iref1  vbn    vcas   avdd   0      txdac_casbias
 * Clock: tree input through 50 Ohm, cells under test on column 0's leaf
 * ---------------------------------------------------------------------------------------------
 
-* 500 MHz at the tree input, rising at 0.5 ns + k * 2 ns
-vclk     clks   0      pulse(0 {vdd_digital} 0.5n 40p 40p 0.96n 2n)
+* 500 MHz at the tree input, rising at 0.5 ns + k * 2 ns. The high time is the shortest that
+* clk may have, 45 % of the period, so every capture edge comes 0.1 ns before half a period.
+vclk     clks   0      pulse(0 {vdd_digital} 0.5n 40p 40p 0.86n 2n)
 rclk     clks   clk    50
 
 xtree    clk    ck0    ck1    ck2    ck3    ck4    ck5    ck6    ck7    ck8    ck9    ck10
@@ -183,6 +182,19 @@ end
 let launched = tsrc - 20p - 6.52n
 if abs(launched - launch) > 1p
   echo "error: sel not launched at the corner's clock to sel"
+  quit 1
+end
+
+* high time of the launching period at the tree input
+let tclk_fall = -1
+meas tran tclk_fall when v(clk)=$&mid fall=4
+if tclk_fall < tclk
+  echo "error: the launching period's falling edge not found"
+  quit 1
+end
+let high_time = 1e12 * (tclk_fall - tclk)
+if abs(high_time - 900) > 5
+  echo "error: the clock's high time is not 45 % of the period"
   quit 1
 end
 
@@ -617,9 +629,11 @@ end
 let hold = 1e12 * hold_pass
 let hold_resolution = 1e12 * (hold_pass - hold_fail)
 
-* capture edge after the launching edge, less clock to sel, the sel line and the setup time
+* Capture edge after the launching edge, less clock to sel, the sel line, the setup time and
+* clk's 20 ps of peak jitter, which may shorten the high time further
 let clock_to_sel = 1e12 * launch
-let slack = capture - clock_to_sel - line - setup
+let jitter = 20
+let slack = capture - clock_to_sel - line - setup - jitter
 
 echo "common_min_v = $&common_min"
 echo "common_dip_mv = $&common_dip"
@@ -634,6 +648,8 @@ echo "feedthrough_fvs = $&feedthrough_area"
 echo "feedthrough_off_uv = $&feedthrough_off"
 echo "feedthrough_off_fvs = $&feedthrough_off_area"
 echo "flip_uv = $&flip"
+echo "clock_high_ps = $&high_time"
+echo "jitter_ps = $&jitter"
 echo "clock_to_sel_ps = $&clock_to_sel"
 echo "capture_ps = $&capture"
 echo "sel_line_ps = $&line"

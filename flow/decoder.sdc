@@ -20,11 +20,22 @@ set_input_transition 0.04 [get_ports clk]
 # analog corners (ss_1v14_85C, ss_1v14_m40C), paired with the slow Liberty corner where the
 # decoder is slowest; hold takes the latest capture edge of all three locked corners. One
 # session holds both Liberty corners, so the fast corner is judged against the slow tree too:
-# its own tree (ff_1v26_m40C) lands 0.22 ns earlier, while its sel arrives about 0.6 ns
+# its own tree (ff_1v26_m40C) lands 0.37 ns earlier, while its sel arrives about 0.7 ns
 # earlier and the latch needs 0.13 ns less setup.
 create_clock -name latch_ck -period $clk_period -waveform [list 0 [expr {$clk_period / 2}]]
 set_clock_latency -source -early $latch_latency_setup [get_clocks latch_ck]
 set_clock_latency -source -late  $latch_latency_hold  [get_clocks latch_ck]
+
+# clk may be high for 45 to 55 % of the period with 20 ps of peak jitter. The falling edge then
+# comes up to 0.12 ns before half a period for setup and up to 0.12 ns after it for hold, which
+# the capture clock's uncertainty covers. The decoder's own paths run rising edge to rising
+# edge and see the jitter alone.
+set clk_duty_shift [expr {0.05 * $clk_period}]
+set clk_jitter     0.020
+
+set_clock_uncertainty -setup [expr {$clk_duty_shift + $clk_jitter}] [get_clocks latch_ck]
+set_clock_uncertainty -hold  [expr {$clk_duty_shift + $clk_jitter}] [get_clocks latch_ck]
+set_clock_uncertainty -setup $clk_jitter [get_clocks clk]
 
 # ---------------------------------------------------------------------------------------------
 # sel into the latch row

@@ -21,6 +21,14 @@ def test_clock_tree_netlist_is_current():
     assert (ROOT / "spice" / "txdac_clktree.sp").read_text() == clktreenet.netlist()
 
 
+def test_clock_tree_keeps_the_polarity_of_clk():
+    # the latches capture on ck's falling edge, which must be clk's falling edge
+    names = [stage[0] for stage in clktreenet.CHAIN]
+    assert [stage[1] for stage in clktreenet.CHAIN] == ["clk"] + names[:-1]
+    assert names[-1] == "root"
+    assert (len(clktreenet.CHAIN) + 1) % 2 == 0
+
+
 def test_cell_map_header_is_current():
     assert (ROOT / "rtl" / "txdac_cell_map.svh").read_text() == cellmap.render_header()
 

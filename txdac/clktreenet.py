@@ -22,18 +22,25 @@ HEADER = """\
 * generators, not this file.
 """
 
+# Table inverters at fanout 1 set most of the insertion delay and are common to every latch,
+# so they add no skew. Thirteen of them, where five sufficed for an exact 50 % clock, put the
+# capture edge late enough that sel meets the latch's setup with a 45 % high time and 20 ps of
+# jitter at the slow Liberty corner. The count keeps the chain, root and leaf driver even, so
+# ck falls with clk.
+DELAY_STAGES = 13
+DELAY_REASON = [f"{DELAY_STAGES} table inverters at fanout 1, about 27 ps each at tt, set most of the insertion",
+                "delay, so sel meets the latch's setup with a 45 % high time; the chain is common to every",
+                "latch, so it adds no skew"]
+
 # name, input, nmos (w, ng), pmos (w, ng), reason
-CHAIN = [
-    ("c1", "clk", (0.5, 1), (1.0, 1), ["five table inverters at fanout 1, about 26 ps each (inv_delay tt table), set",
-                                       "most of the insertion delay; the chain is common to every latch, so it adds no skew"]),
-    ("c2", "c1", (0.5, 1), (1.0, 1), []),
-    ("c3", "c2", (0.5, 1), (1.0, 1), []),
-    ("c4", "c3", (0.5, 1), (1.0, 1), []),
-    ("c5", "c4", (0.5, 1), (1.0, 1), []),
-    ("c6", "c5", (0.8, 1), (1.6, 1), ["taper at fanout 3 into the root driver"]),
-    ("c7", "c6", (2.5, 1), (5.0, 1), []),
-    ("c8", "c7", (8.0, 4), (16.0, 4), []),
-    ("root", "c8", (24.0, 12), (48.0, 12), ["root driver, three times c8, into the feed, the tree wire and the eight leaf drivers"]),
+CHAIN = [(f"c{stage}", f"c{stage - 1}" if stage > 1 else "clk", (0.5, 1), (1.0, 1), DELAY_REASON if stage == 1 else [])
+         for stage in range(1, DELAY_STAGES + 1)]
+CHAIN += [
+    (f"c{DELAY_STAGES + 1}", f"c{DELAY_STAGES}",     (0.8, 1),   (1.6, 1),   ["taper at fanout 3 into the root driver"]),
+    (f"c{DELAY_STAGES + 2}", f"c{DELAY_STAGES + 1}", (2.5, 1),   (5.0, 1),   []),
+    (f"c{DELAY_STAGES + 3}", f"c{DELAY_STAGES + 2}", (8.0, 4),   (16.0, 4),  []),
+    ("root",                 f"c{DELAY_STAGES + 3}", (24.0, 12), (48.0, 12), ["root driver, three times the stage before,",
+                                                                              "into the feed, the tree wire and the eight leaf drivers"]),
 ]
 
 # Leaf driver: nine ck inputs and the local wire. 3u/6u gave 39 ps edges at tt (clktree bench),
