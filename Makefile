@@ -139,6 +139,11 @@ signoff: all
 crossings: all
 	$(PYTHON) -m txdac.crossings --jobs $(JOBS) --out $(BUILD)/crossings --doc doc/crossings.rst
 
+# glitch energy of all 63 LSB-to-unary carries on transistors at CORNER, outside CI
+.PHONY: carry_sweep
+carry_sweep: all
+	$(PYTHON) -m txdac.carrysweep --corner $(CORNER) --jobs $(JOBS) --out $(BUILD)/carrysweep
+
 pending:
 	cat signoff/pending
 
