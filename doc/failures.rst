@@ -311,3 +311,47 @@ clock tree, and the routed block with its clock tree and extracted wires takes 2
 of it in the clock network. A clock tree of sg13g2_buf_2 and sg13g2_buf_4 in place of
 sg13g2_buf_8 gave 2.25 mW but left 42 ps of setup slack against 104 ps, so it was not taken.
 The line stays open in signoff/pending; the power row (11.8 mW against 25 mW) is met.
+
+5 Failures met in the review of the whole code range
+====================================================
+
+5.1 Capture edge with no room for duty cycle or jitter
+------------------------------------------------------
+
+sel is launched on the rising edge of clk and captured on the falling edge plus the clock tree's
+insertion, so it has half a period. The decoder's SDC and the latch bench assumed an exact 50 %
+clock with no jitter, and the latch bench read 82 ps of sel slack at ss_1v14_m40C. A 45 % high
+time moves the capture edge 100 ps earlier and 20 ps of peak jitter another 20 ps, which that
+slack does not cover. The SDC now gives the latch clock 0.12 ns of setup and hold uncertainty
+and clk 20 ps, the latch bench drives clk with a 900 ps high time and takes the 20 ps off its
+slack, and the clock tree's delay chain grew from five to thirteen inverters at fanout 1, which
+moves every capture edge 0.22 to 0.31 ns later. The latch bench now reads 207.2 ps of sel slack at
+ss_1v14_m40C and 231.2 ps at ss_1v14_85C. A full-period path (capture on the next rising edge)
+was weighed and not taken, because its hold check would need clock to sel later than the slow
+tree's insertion.
+
+5.2 Latch bench timed with the library of the supply
+----------------------------------------------------
+
+The latch bench chose the decoder's Liberty corner from dvdd, since a deck sees its supplies and
+temperature but not its process. A fast die at 1.14 V was then timed with the slow library and a
+slow die at 1.26 V with the fast one, which is wrong both ways at the crossings. The bench is now
+run by txdac/latchbench.py, which reads the process of the corner and passes the matching clock
+to sel into the deck.
+
+5.3 avss bars solved as ideal ground
+------------------------------------
+
+The first analysis of the array's avss grid held each TopMetal1 bar at 0 V over its whole area,
+which only a strap over the bar would give, and none was drawn. Tied at one end, a bar gives a
+spread of about 0.2 mV, twice the 0.1 mV target. A TopMetal2 strap, labelled avss, now lies over
+each bar on 950 TopVia2 cuts, and the analysis ties each strap at its two ends alone: the spread
+is 58.9 uV with both straps tied and 85.9 uV with one (irdrop analysis of the drawn geometry,
+`make irdrop`).
+
+5.4 Trim readings in the wrong unit
+-----------------------------------
+
+The trim program took a tester's readings written in mA as amperes and reported every part as
+outside the trim range. A reading outside 1 to 20 mA, far from any part's full scale, now fails
+with a message that names the unit.

@@ -22,12 +22,15 @@ def test_every_port_is_labelled_once_on_metal(top):
     assert sorted(names) == sorted(port for port in ports() if port != "avss")
 
 
-def test_avss_is_labelled_on_each_topmetal_bar_and_nowhere_else(top):
+def test_avss_is_labelled_on_each_bar_and_its_strap_and_nowhere_else(top):
     labels = [label for label in top.labels if label.text == "avss"]
-    assert len(labels) == len(arraylayout.BARS) == 2
-    for label, (left, bottom, right, upper) in zip(labels, arraylayout.BARS):
-        assert (label.layer, label.texttype) == (arraylayout.TOPMETAL[0], arraylayout.LABEL)
-        assert left < label.origin[0] < right and bottom < label.origin[1] < upper
+    assert len(arraylayout.BARS) == 2 and len(labels) == 2 * len(arraylayout.BARS)
+    for layer in (arraylayout.TOPMETAL, arraylayout.TOPMETAL2):
+        placed = [label for label in labels if label.layer == layer[0]]
+        assert len(placed) == len(arraylayout.BARS)
+        for label, (left, bottom, right, upper) in zip(placed, arraylayout.BARS):
+            assert label.texttype == arraylayout.LABEL
+            assert left < label.origin[0] < right and bottom < label.origin[1] < upper
 
 
 def test_every_site_has_the_same_avss_stack():
