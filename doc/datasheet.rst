@@ -234,6 +234,30 @@ select bits one period later, and each cell's latch captures its bit on the fall
 the analog clock tree, half a period after that. The output then follows after the latch,
 driver and switch.
 
+clk must meet the requirements below. The decoder's SDC and the latch bench hold the design to
+them at every corner (Section 4.1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Requirement
+   * - Frequency
+     - 500 MHz
+   * - Levels
+     - CMOS, rail to rail on dvdd (1.14 to 1.26 V)
+   * - Duty cycle, at the 50 % crossing
+     - 45 to 55 %
+   * - Peak jitter, of the period and of the falling edge against the rising edge before it
+     - at most 20 ps
+   * - Edges, 0 to 100 %
+     - 40 ps or faster, from a 50 Ω source (as simulated)
+   * - Input load
+     - about 3 fF, the first inverter of the clock tree (estimate)
+
+4.1 Timing figures
+------------------
+
 The table below gives din's setup and hold times at the pins and the decoder's clock to sel,
 from OpenSTA on the routed decoder with its own clock tree, clock gates and extracted wires
 (`make timing`, flow/decoder_timing.sh, in the CI run of commit 71af626). Clock to sel takes a
