@@ -10,7 +10,7 @@ MODEL_OUT  ?= $(BUILD)/model/records
 
 MODEL_SOURCES := txdac/model.py txdac/modelrecords.py rtl/txdac_model.sv rtl/tb_txdac_model.sv $(DECODER_RTL)
 
-.PHONY: model_sweep model_montecarlo model_tone6
+.PHONY: model_sweep model_montecarlo model_tone6 model_carries
 
 $(BUILD)/model/ideal_params.txt: txdac/model.py
 	mkdir -p $(@D)
@@ -32,3 +32,7 @@ model_montecarlo: $(PARAMS) $(MODEL_SOURCES)
 # the -6 dBFS bin-13 tone
 model_tone6: $(PARAMS) $(MODEL_SOURCES)
 	$(PYTHON) -m txdac.modelrecords tone6 --params $(PARAMS) --out $(MODEL_OUT)
+
+# glitch energy of every step k to k + 1, the worse direction
+model_carries: $(PARAMS) $(MODEL_SOURCES)
+	$(PYTHON) -m txdac.modelrecords carries --params $(PARAMS) --out $(MODEL_OUT)

@@ -13,10 +13,11 @@ module tb_txdac_model;
   localparam int MOST_CODES    = 1 << 16;
 
   logic        clk   = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        rst_n = 1'b1;
   logic [7:0]  din;
   logic [64:0] decoded;
   logic [64:0] raster;
+  logic [64:0] chosen;
   logic [64:0] sel;
   real         outp, outn;
 
@@ -25,6 +26,7 @@ module tb_txdac_model;
   int          periods;
   int          reset_periods = 1;
   bit          raster_order;
+  real         launch_ps = 0.0;
 
   // ------------------------------------------------------------------------------------------
   // Decoder, raster reference and model
@@ -54,7 +56,12 @@ module tb_txdac_model;
       raster      <= raster_select(raster_code);
     end
 
-  assign sel = raster_order ? raster : decoded;
+  // sel reaches the latches launch_ps after the register's edge, as the routed decoder's
+  // clock to sel
+  assign chosen = raster_order ? raster : decoded;
+
+  always @(chosen)
+    sel <= #(launch_ps) chosen;
 
   txdac_model model (.clk(clk), .sel(sel), .outp(outp), .outn(outn));
 
@@ -130,8 +137,15 @@ module tb_txdac_model;
     if (reset_periods < 1)
       $fatal(1, "tb_txdac_model: at least one reset period is needed");
     raster_order = $test$plusargs("RASTER");
+    void'($value$plusargs("sel_launch=%g", launch_ps));
+    if (launch_ps < 0.0 || launch_ps >= PERIOD_PS)
+      $fatal(1, "tb_txdac_model: +sel_launch=%g ps lies outside one period", launch_ps);
     read_codes(path);
     din = code_at(0);
+
+    // Reset falls at time 0, after every process has started, so the decoder's asynchronous
+    // reset sets sel at once rather than at the first clock edge
+    rst_n <= 1'b0;
 
     fork
       // clock rising at FIRST_EDGE_PS + n T

@@ -120,24 +120,26 @@ def test_output_pole_settles_with_rc(folder):
 
 @pytest.mark.parametrize("code, sign", [(255, 1), (0, -1)])
 def test_feedthrough_on_side_moves_output(folder, code, sign):
-    # a positive charge drawn from the on side at the rising edge pulls that side down: up
-    # at code 255 (all on outp), down at code 0. With no pole each step's drop is R times
-    # its current, so the area under the glitch is R times the charge of the 65 cells.
-    charge = 1.0e-15
-    params = with_changes(feedthrough=(charge, 0.0, 0.0, 0.0), feedthrough_width=30e-12)
+    # 1 uA drawn by each cell from its on side for 40 ps after every falling edge pulls that
+    # side down: up at code 255 (all on outp), down at code 0. With no pole each step's drop
+    # is R times its current, so the area under the pulse is R times the charge of 65 cells.
+    params = model.ideal_parameters()
+    params["feedthrough"][("fall", "on")] = [1.0e-6 if offset < 5 else 0.0 for offset in range(model.HALF)]
     time, values = held(params, folder, [code], f"feedthrough{code}", points=256)
     window = (time > model.edge(4)) & (time <= model.edge(5))
     excess = values[window] - sign * FULL_SWING
+    charge = 1.0e-6 * 5 * PERIOD / 256
     assert numpy.sum(excess) * PERIOD / 256 == pytest.approx(sign * 50.0 * 65 * charge, rel=1e-3)
 
 
-def test_on_and_off_ramps_keep_their_own_delays(folder):
+def test_on_and_off_tables_keep_their_own_delays(folder):
     # the 1-LSB cell alone with outn's load twice outp's: while both sides draw, between the
     # on ramp at 100 ps and the off ramp at 300 ps, the output sits halfway at -50 mV; with
     # the ramps swapped it would sit at 0
     cells = [(0.0, 0.0, 0.0)] * 65
     cells[model.LSB_1] = (1.0e-3, 0.0, 0.0)
-    params = with_changes(rload=(50.0, 100.0), delay=(100e-12, 300e-12), transition=(40e-12, 80e-12), cells=cells)
+    switching = model.ramp_switching(delay=(100e-12, 300e-12), transition=(40e-12, 80e-12), reach=128)
+    params = with_changes(rload=(50.0, 100.0), switching=switching, cells=cells)
     time, values = held(params, folder, [0, 1], "ramps", points=256)
     step = capture_edge(4)
     assert numpy.interp([step + 50e-12, step + 200e-12, step + 500e-12], time, values) == \
@@ -146,6 +148,115 @@ def test_on_and_off_ramps_keep_their_own_delays(folder):
     window = (time > step) & (time < step + 200e-12)
     midpoint = numpy.interp(-0.075, values[window], time[window]) - step
     assert midpoint == pytest.approx(100e-12 + PERIOD / 512, abs=0.5e-12)
+
+
+def level_switching(delays):
+    """The 1-LSB cell's on table a step at each (drop, delay); every other table a step at 0
+    at the same drops, since every family has the same levels."""
+    steps = model.ramp_switching(reach=128)
+    switching = {family: [(drop, rows[0][1]) for drop, _ in delays] for family, rows in steps.items()}
+    switching[("lsb1", "on")] = [(drop, model.ramp_table(delay, 0.0, 128)) for drop, delay in delays]
+    return switching
+
+
+def on_delays(params, folder, name):
+    """Centroid of the 1-LSB cell's on table from the output, at code 0 to 1, where outp sits
+    at avdd, and at 4 to 5, where the unary cell of index 0 holds it 0.15 V down. The off table
+    moves half the output's step at the edge, so the on table's centroid is twice the step's."""
+    codes = [0, 0, 1, 1, 0, 0, 4, 4, 5, 5]
+    time, values = model.run(params, codes, len(codes) + 4, folder, points=256, name=name)
+    step = model.step_of()
+    found = []
+    for index in (2, 8):
+        at = capture_edge(index) + step * numpy.arange(0, 231)
+        before, after = numpy.interp([at[0] - 1e-12, at[-1]], time, values)
+        share = (numpy.interp(at[1:], time, values) - before) / (after - before)
+        found.append(2 * float(numpy.sum(1 - share)) * step)
+    return numpy.asarray(found)
+
+
+@pytest.mark.parametrize("delays, expected", [
+    ([(0.0, 100e-12), (0.3, 300e-12)], [116.667e-12, 216.667e-12]),
+    ([(0.0, 300e-12), (0.3, 100e-12)], [283.333e-12, 183.333e-12]),
+    ([(0.0, 100e-12), (0.1, 150e-12), (0.2, 350e-12)], [112.5e-12, 300e-12]),
+    ([(0.2, 100e-12), (0.3, 300e-12)], [100e-12, 100e-12]),
+])
+def test_switching_follows_the_drop_of_its_side(folder, delays, expected):
+    # Each table is a step, and the model takes the tables linear in the drop between the
+    # measured levels around it and holds them beyond the outermost, so the charge moves at
+    # the delays' interpolation. The drop is taken halfway through the step: the 1-LSB cell's
+    # 1 mA adds 50 mV to outp, so outp sits at 25 mV and 175 mV.
+    cells = [(0.0, 0.0, 0.0)] * 65
+    cells[cellmap.slots()[0]] = (0.15 / 50.0, 0.0, 0.0)
+    cells[model.LSB_1] = (1.0e-3, 0.0, 0.0)
+    params = with_changes(switching=level_switching(delays), cells=cells)
+    assert on_delays(params, folder, "levels") == pytest.approx(expected, abs=0.5e-12)
+
+
+# ---------------------------------------------------------------------------------------------
+# Capture at each latch's edge
+# ---------------------------------------------------------------------------------------------
+
+# clock to sel of the routed decoder at the typical and slow Liberty corners (sel_launch.json)
+TYPICAL_LAUNCH = 0.279e-9
+SLOW_LAUNCH    = 1.135e-9
+INSERTION      = 0.49e-9
+
+
+@pytest.mark.parametrize("launch", [TYPICAL_LAUNCH, SLOW_LAUNCH])
+def test_each_latch_captures_at_its_own_edge(folder, launch):
+    # At the slow corner sel settles 0.135 ns after the pin's falling edge but before every
+    # latch's edge, so each code must still appear whole, neither the code before it nor a
+    # mix. Three groups of insertion exercise the order of the captures.
+    params = model.ideal_parameters()
+    params["cells"] = [(current, 0.0, INSERTION - 20e-12 * (index % 3))
+                       for index, (current, _, _) in enumerate(params["cells"])]
+    codes = [127, 128, 127, 128, 0, 255, 3, 4, 3, 4]
+    time, values = model.run(params, codes, len(codes) + 4, folder, name=f"launch{round(launch * 1e12)}",
+                             launch=launch)
+    read = [model.edge(index) + 1.5 * PERIOD + INSERTION + 0.9 * PERIOD for index in range(len(codes))]
+    assert numpy.interp(read, time, values) / LSB + 127.5 == pytest.approx(codes, abs=0.01)
+
+
+def test_launch_outside_a_period_fails(folder):
+    with pytest.raises(model.ModelError):
+        model.run(model.ideal_parameters(), [128], 4, folder, name="late", launch=PERIOD)
+
+
+# ---------------------------------------------------------------------------------------------
+# Glitch energy
+# ---------------------------------------------------------------------------------------------
+
+def test_glitch_of_a_pole_is_its_step_times_tau_ln2(folder):
+    # ideal cells through a 50 ohm, 1 pF pole: every carry is a 1 LSB step whose area against
+    # a step at its midpoint is LSB tau ln 2 in both directions
+    capacitance = 1.0e-12
+    energies = model.glitch_energies(with_changes(cout=(capacitance, capacitance)), folder, name="pole_glitch")
+    assert sorted(energies) == sorted(model.GLITCH_CARRIES)
+    for energy in energies.values():
+        assert energy == pytest.approx(LSB * 50.0 * capacitance * math.log(2), rel=0.02)
+
+
+@pytest.mark.parametrize("rload", [(50.0, 100.0), (100.0, 50.0)])
+def test_glitch_takes_the_worse_direction(folder, rload):
+    # Binary cells leave their side 100 ps late, the unary cell moves at once. Up, outp holds
+    # the unary cell's 4 units and the binary cells' 3 for 100 ps and outn has lost 1; down,
+    # outn holds 4 and outp has lost 1. With one load twice the other, one direction sits
+    # 150 ohm x unit above its settled level for 100 ps and the other 300 ohm x unit.
+    switching = model.ramp_switching(reach=64)
+    for kind in ("lsb1", "lsb2"):
+        switching[(kind, "off")] = [(0.0, model.ramp_table(100e-12, 0.0, 64, -1.0))]
+    energies = model.glitch_energies(with_changes(rload=rload, switching=switching), folder, carries=[63, 127],
+                                     name="worse")
+    for energy in energies.values():
+        assert energy == pytest.approx(300.0 * model.UNIT * 100e-12, rel=0.02)
+
+
+def test_glitch_carry_out_of_range_fails(folder):
+    with pytest.raises(model.ModelError):
+        model.glitch_energies(model.ideal_parameters(), folder, carries=[255])
+    with pytest.raises(model.ModelError):
+        model.glitch_energies(model.ideal_parameters(), folder, carries=[])
 
 
 # ---------------------------------------------------------------------------------------------
@@ -205,30 +316,53 @@ def test_mismatch_draw_has_its_sigma():
 # Parameter files
 # ---------------------------------------------------------------------------------------------
 
+def measured_like():
+    params = with_changes(cout=(8e-13, 7.9e-13))
+    params["cells"] = [(9.41e-05 * (1 + 1e-3 * index), 1.0e-08, 3.5e-10 + 1e-14 * index) for index in range(65)]
+    switching = {}
+    for kind, turn in model.FAMILIES:
+        sign = 1.0 if turn == "on" else -1.0
+        switching[(kind, turn)] = [(drop, model.ramp_table(200e-12 + 100e-12 * drop, 150e-12, 512, sign))
+                                   for drop in (0.004, 0.15, 0.29)]
+    params["switching"] = switching
+    params["feedthrough"] = {edge: [1e-7 * math.sin(offset / 7.0) for offset in range(model.HALF)]
+                             for edge in model.EDGES}
+    return params
+
+
+def test_parameter_file_round_trip(tmp_path):
+    params = measured_like()
+    model.write_parameters(params, tmp_path / "set.txt")
+    read = model.read_parameters(tmp_path / "set.txt")
+    expected = model.check_parameters(params)
+    for key in ("period", "avdd", "rload", "cout", "cells"):
+        assert read[key] == expected[key]
+    for family in model.FAMILIES:
+        for (drop, table), (drop_expected, table_expected) in zip(read["switching"][family], expected["switching"][family]):
+            assert drop == drop_expected and table == pytest.approx(table_expected, rel=1e-8, abs=1e-15)
+    for edge in model.EDGES:
+        assert read["feedthrough"][edge] == pytest.approx(expected["feedthrough"][edge], rel=1e-8)
+
+
 def ideal_text(tmp_path):
     path = tmp_path / "ideal.txt"
     model.write_parameters(model.ideal_parameters(), path)
     return path.read_text()
 
 
-def test_parameter_file_round_trip(tmp_path):
-    params = with_changes(cout=(8e-13, 7.9e-13), delay=(2.0e-10, 2.1e-10), transition=(4e-11, 3e-11),
-                          feedthrough=(1e-16, -1e-16, 2e-16, -2e-16), feedthrough_width=3e-11)
-    params["cells"] = [(9.41e-05 * (1 + 1e-3 * index), 1.0e-08, 3.5e-10 + 1e-14 * index) for index in range(65)]
-    model.write_parameters(params, tmp_path / "set.txt")
-    assert model.read_parameters(tmp_path / "set.txt") == model.check_parameters(params)
+def drop_line(text, start):
+    return "\n".join(line for line in text.splitlines() if not line.startswith(start)) + "\n"
 
 
 BROKEN = {
-    "unknown_key":  (lambda text: text + "supply 1.2\n", "unknown key"),
-    "garbled_line": (lambda text: text.replace("rload              50.0 50.0", "rload              50.0 5O.0"),
-                     "not a number"),
-    "short_line":   (lambda text: text.replace("avdd               1.2", "avdd"), "takes 1 numbers"),
-    "missing_cell": (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("cell 64 ")),
-                     "no line for cell 64"),
-    "missing_key":  (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("cout ")),
-                     "no 'cout' line"),
-    "repeated_key": (lambda text: text + "period 2e-9\n", "given twice"),
+    "word_after_end": (lambda text: text + "supply 1.2\n", "after the end"),
+    "garbled_number": (lambda text: text.replace("rload 50.0 50.0", "rload 50.0 5O.0"), "not a number"),
+    "short_line":     (lambda text: text.replace("avdd 1.2", "avdd"), "not a number"),
+    "missing_cell":   (lambda text: drop_line(text, "cell 64 "), "'cell' expected"),
+    "missing_key":    (lambda text: drop_line(text, "cout "), "'cout' expected"),
+    "short_table":    (lambda text: text.replace("switching 5 0.0 -1", "switching 5 0.0"), "'feedthrough' is not a number"),
+    "old_version":    (lambda text: text.replace("txdac_model_parameters 2", "txdac_model_parameters 1"), "version"),
+    "swapped_sign":   (lambda text: text.replace("switching 1 0.0 -1", "switching 1 0.0 1"), "ends at"),
 }
 
 
@@ -236,11 +370,25 @@ BROKEN = {
 def test_broken_parameter_file_fails(folder, tmp_path, case):
     edit, message = BROKEN[case]
     path = tmp_path / f"{case}.txt"
-    path.write_text(edit(ideal_text(tmp_path)))
-    with pytest.raises(model.ModelError):
+    text = edit(ideal_text(tmp_path))
+    assert text != ideal_text(tmp_path)
+    path.write_text(text)
+    with pytest.raises(model.ModelError, match=message):
         model.read_parameters(path)
     with pytest.raises(model.ModelError, match=message):
         model.run(path, [128], 4, folder, name=case)
+
+
+@pytest.mark.parametrize("case", ["missing_key", "missing_cell", "short_table", "old_version"])
+def test_broken_parameter_file_fails_in_vvp(folder, tmp_path, case):
+    # the model's own reading stops on a file that the runner did not write
+    path = tmp_path / f"{case}.txt"
+    path.write_text(BROKEN[case][0](ideal_text(tmp_path)))
+    image = model.compile_bench(folder)
+    (tmp_path / "codes.hex").write_text("80\n")
+    done = subprocess.run(["vvp", "-n", str(image), f"+codes={tmp_path / 'codes.hex'}", "+periods=4",
+                           f"+model_params={path}"], capture_output=True, text=True)
+    assert done.returncode != 0
 
 
 def test_missing_parameter_file_fails_in_vvp(folder, tmp_path):
@@ -258,11 +406,14 @@ def test_missing_parameter_file_fails_in_vvp(folder, tmp_path):
 
 def test_period_off_the_clock_fails(folder, tmp_path):
     path = tmp_path / "slow.txt"
-    path.write_text(ideal_text(tmp_path).replace("period             2e-09", "period             2.1e-09"))
-    with pytest.raises(model.ModelError, match="off the step grid"):
+    path.write_text(ideal_text(tmp_path).replace("period 2e-09", "period 2.1e-09"))
+    with pytest.raises(model.ModelError, match="the parameters give"):
         model.run(path, [128], 4, folder, name="slow")
-    with pytest.raises(model.ModelError):
-        model.run(with_changes(period=2.1e-9), [128], 4, folder, name="slow")
+    image = model.compile_bench(folder)
+    (tmp_path / "codes.hex").write_text("80\n")
+    done = subprocess.run(["vvp", "-n", str(image), f"+codes={tmp_path / 'codes.hex'}", "+periods=4",
+                           f"+model_params={path}"], capture_output=True, text=True)
+    assert done.returncode != 0 and "off the step grid" in done.stdout
 
 
 def test_garbled_codes_and_short_samples_fail(folder, tmp_path):
@@ -277,25 +428,27 @@ def test_garbled_codes_and_short_samples_fail(folder, tmp_path):
     assert done.returncode != 0 and "not one code" in done.stdout
 
 
-def test_negative_conductance_only_while_the_load_stays_positive(folder, tmp_path):
+def test_negative_conductance_only_while_the_load_stays_positive(folder):
     cells = [(current, -1.0e-7, 0.0) for current, _, _ in model.ideal_parameters()["cells"]]
     levels = model.static_levels(with_changes(cells=cells), folder, name="negative")
     assert levels == pytest.approx(model.static_transfer(with_changes(cells=cells)), abs=1e-6 * LSB)
     cells[5] = (cells[5][0], -0.01, 0.0)
-    with pytest.raises(model.ModelError):
-        model.check_parameters(with_changes(cells=cells))
-    path = tmp_path / "negative.txt"
-    path.write_text(ideal_text(tmp_path).replace("cell 5  9.411764705882353e-05 0.0 0.0",
-                                                 "cell 5  9.411764705882353e-05 -0.02 0.0"))
     with pytest.raises(model.ModelError, match="negative cell conductances"):
-        model.run(path, [128], 4, folder, name="negative")
+        model.check_parameters(with_changes(cells=cells))
 
 
-def test_ramp_outside_half_a_period_fails():
-    with pytest.raises(model.ModelError):
-        model.check_parameters(with_changes(delay=(0.9e-9, 0.2e-9), transition=(0.4e-9, 0.0)))
-    with pytest.raises(model.ModelError):
-        model.check_parameters(with_changes(delay=(10e-12, 0.0), transition=(40e-12, 0.0)))
+@pytest.mark.parametrize("change, message", [
+    (lambda params: params["switching"][("unary", "on")].reverse(), "must rise"),
+    (lambda params: params["switching"][("lsb2", "off")].pop(), "same levels"),
+    (lambda params: params["switching"][("lsb1", "on")].__setitem__(0, (0.004, [0.0] * 512)), "ends at"),
+    (lambda params: params["feedthrough"].pop(("rise", "on")), "feedthrough needs"),
+    (lambda params: params["cells"].__setitem__(3, (1e-4, 0.0, 1.2e-9)), "insertion under half a period"),
+])
+def test_switching_and_feedthrough_tables_are_checked(change, message):
+    params = measured_like()
+    change(params)
+    with pytest.raises(model.ModelError, match=message):
+        model.check_parameters(params)
 
 
 # ---------------------------------------------------------------------------------------------

@@ -7,17 +7,13 @@ import math
 import numpy
 import pytest
 
-from txdac import circuit, modelparams
+from txdac import circuit, floorplan, model, modelparams
 
 PERIOD = circuit.PERIOD
 SUPPLY = 1.2
 LOAD = 50.0
 CELL = 94e-6
-INSERTION = 370e-12
-DELAY_ON, DELAY_OFF = 200e-12, 140e-12
-RAMP_ON, RAMP_OFF = 180e-12, 220e-12
 TAU = 40e-12
-CHARGE = 2e-17
 
 
 # ---------------------------------------------------------------------------------------------
@@ -37,18 +33,6 @@ def test_fit_finds_the_time_constant(tau):
     current = numpy.clip((time - 100e-12) / 150e-12, 0, 1) * CELL
     voltage = LOAD * modelparams.one_pole(time, current, tau)
     assert modelparams.fit_tau(time, current, voltage, LOAD) == pytest.approx(tau, abs=0.6e-12)
-
-
-def test_ramp_midpoint_and_duration_in_both_directions():
-    time = numpy.arange(0, 1e-9, 1e-12)
-    rising = numpy.clip((time - 100e-12) / 200e-12, 0, 1)
-    middle, duration = modelparams.ramp(time, rising, 0, 1e-9, True)
-    assert middle == pytest.approx(200e-12, abs=1e-13)
-    assert duration == pytest.approx(200e-12, abs=1e-13)
-    middle, duration = modelparams.ramp(time, 1 - rising, 0, 1e-9, False)
-    assert middle == pytest.approx(200e-12, abs=1e-13)
-    with pytest.raises(modelparams.ParameterError):
-        modelparams.ramp(time, rising, 0, 1e-9, False)
 
 
 def test_falling_edge_is_not_a_rising_one():
@@ -82,9 +66,83 @@ def test_missing_or_bad_cell_currents_fail():
         modelparams.output_resistance(numpy.zeros(circuit.CELLS))
 
 
+def test_drawn_current_inverts_the_models_step():
+    # a current through the model's own step of R and C, then back
+    step = model.step_of()
+    load, capacitance = 1 / 50.0, 1.0e-12
+    current = numpy.concatenate([numpy.zeros(20), numpy.linspace(0, CELL, 30), numpy.full(80, CELL)])
+    drop = [0.0]
+    decay = math.exp(-step * load / capacitance)
+    for value in current:
+        drop.append(value / load + (drop[-1] - value / load) * decay)
+    assert modelparams.drawn_current(drop, step, load, capacitance) == pytest.approx(current, abs=1e-12)
+    assert modelparams.drawn_current(drop, step, load, 0.0) == pytest.approx(load * numpy.asarray(drop[1:]))
+
+
+def test_step_run_turns_on_each_kind_at_three_levels():
+    events = modelparams.step_events()
+    assert len(events) == 3 * modelparams.LEVELS
+    codes = modelparams.STEP_CODES
+    for index, cells in events:
+        assert codes[index] > codes[index - 1] == codes[index - 2] and codes[index + 1] == codes[index]
+        assert modelparams.changed_cells(codes[index - 1], codes[index]) == cells
+        if cells[0] < 63:
+            rows = [cell.row for cell in floorplan.cells() if cell.index in cells]
+            assert sorted(rows) == ["far", "far", "near", "near"]
+        else:
+            assert len(cells) == 1
+    levels = sorted(codes[index] for index, cells in events if cells[0] < 63)
+    assert levels[0] < 32 and 112 < levels[1] < 160 and levels[2] > 224
+    for code, index in modelparams.HELD.items():
+        assert codes[index] == codes[index - 1] == codes[index - 2] == code
+
+
+def test_step_run_without_steps_of_each_kind_fails():
+    with pytest.raises(modelparams.ParameterError):
+        modelparams.step_events([0, 0, 0, 1, 1, 3, 3, 19, 19])
+
+
+def test_drift_is_taken_out_from_the_latch_edge():
+    table = numpy.concatenate([numpy.zeros(20), numpy.linspace(0, 1, 40), numpy.ones(452)])
+    for sign in (1.0, -1.0):
+        drifted = sign * table + 1e-4 * numpy.arange(512)
+        assert modelparams.remove_drift(drifted, 160, sign) == pytest.approx(sign * table, abs=1e-9)
+
+
+def test_clock_edges_are_bridged_and_the_cells_own_feedthrough_taken_out():
+    # each cell draws 1 uA from its on side over steps 50 to 54 after every pin edge
+    feedthrough = {edge: numpy.zeros(model.HALF) for edge in model.EDGES}
+    for edge in ("rise", "fall"):
+        feedthrough[(edge, "on")][50:55] = 1e-6
+    shift = 48
+    windows = modelparams.edge_windows(feedthrough, shift, 512)
+    assert windows[0] == (model.HALF + 50 - 2 - shift, model.HALF + 54 + 2 - shift)
+    assert [first for first, _ in windows] == [number * model.HALF + 48 - shift for number in (1, 2, 3)]
+    change = modelparams.role_change(feedthrough, shift, 512, "on")
+    assert change[model.HALF + 50 - shift] == pytest.approx(1e-6) and change[model.HALF + 49 - shift] == 0.0
+    assert modelparams.role_change(feedthrough, shift, 512, "off")[model.HALF + 52 - shift] == pytest.approx(-1e-6)
+    table = numpy.ones(512)
+    table[windows[0][0]:windows[0][1] + 1] = 3.0
+    table[windows[0][1] + 1:] = 2.0
+    bridged = modelparams.bridge(table, windows[:1])
+    assert bridged[windows[0][0] - 1] == 1.0 and bridged[windows[0][1] + 1] == 2.0
+    assert numpy.all(numpy.diff(bridged[windows[0][0] - 1:windows[0][1] + 2]) > 0)
+
+
 # ---------------------------------------------------------------------------------------------
 # Whole step run, synthetic
 # ---------------------------------------------------------------------------------------------
+
+# The latch edge falls on the model's step grid, so the tables need no rounding
+INSERTION = 48 * model.step_of()
+RAMP = 150e-12
+DELAY_OFF = 140e-12
+FEEDTHROUGH = 0.1e-6
+
+
+def delay_on(drop):
+    return 150e-12 + 200e-12 * drop
+
 
 def square_clock(time, shift=0.0, edge=40e-12):
     """Clock with rising edges at FIRST_EDGE + k T and falling ones half a period later."""
@@ -98,55 +156,93 @@ def linear(time, middle, duration):
 
 
 def synthetic_run():
+    """The step run's outputs from known cells: each step's current moves onto its new side
+    with a delay that grows with that side's drop halfway through the step and leaves the old
+    side at a fixed delay, and
+    every cell draws a 40 ps pulse from its on side at each falling latch edge."""
     run = modelparams.step_run()
-    cell = modelparams.switched_cell()
+    unit = 6.0e-3 / 255
     time = numpy.arange(0, run.stop, 1e-12)
-    insertion = INSERTION + 1e-12 * numpy.arange(circuit.CELLS) / circuit.CELLS
     columns = {"time": time, "clk": square_clock(time)}
     for index in range(circuit.CELLS):
-        columns[f"xdut.ck{index}"] = square_clock(time, insertion[index])
-
-    def capture(index):
-        return run.edge(index) + 1.5 * PERIOD + insertion[cell]
-
-    on, off = capture(2), capture(3)
-    current_p = CELL * (linear(time, on + DELAY_ON, RAMP_ON) - linear(time, off + DELAY_OFF, RAMP_OFF))
-    current_n = CELL * (1 - linear(time, on + DELAY_OFF, RAMP_OFF) + linear(time, off + DELAY_ON, RAMP_ON))
-    columns[modelparams.switch_current(cell, "p")] = current_p
-    columns[modelparams.switch_current(cell, "n")] = current_n
-
-    # Every cell draws CHARGE from its on side at each falling latch edge of a held code:
-    # outn at code 0, outp at code 255
-    pulse_p = numpy.zeros_like(time)
-    pulse_n = numpy.zeros_like(time)
-    width = 40e-12
-    for code, index in modelparams.HELD.items():
-        start = capture(index)
-        window = (time >= start) & (time < start + width)
-        target = pulse_p if code == 255 else pulse_n
-        target[window] += circuit.CELLS * CHARGE / width
-    columns["outp"] = SUPPLY - LOAD * modelparams.one_pole(time, 3e-3 + current_p + pulse_p, TAU)
-    columns["outn"] = SUPPLY - LOAD * modelparams.one_pole(time, 3e-3 + current_n + pulse_n, TAU)
-    return run, columns, insertion
+        columns[f"xdut.ck{index}"] = square_clock(time, INSERTION)
+    codes = [run.initial_code] + list(run.codes)
+    drawn = [numpy.full_like(time, codes[0] * unit), numpy.full_like(time, (255 - codes[0]) * unit)]
+    for index in range(len(run.codes)):
+        before, after = codes[index], codes[index + 1]
+        latch = run.edge(index) + 1.5 * PERIOD + INSERTION
+        pulse = (time >= latch - 0.5e-12) & (time < latch + 40e-12 - 0.5e-12)
+        drawn[0][pulse] += FEEDTHROUGH * sum(circuit.select_bits(before))
+        drawn[1][pulse] += FEEDTHROUGH * (circuit.CELLS - sum(circuit.select_bits(before)))
+        if after == before:
+            continue
+        to, away = (0, 1) if after > before else (1, 0)
+        moved = abs(after - before) * unit
+        level = LOAD * (before if to == 0 else 255 - before) * unit + 0.5 * LOAD * moved
+        drawn[to] += moved * linear(time, latch + delay_on(level), RAMP)
+        drawn[away] -= moved * linear(time, latch + DELAY_OFF, RAMP)
+    columns["outp"] = SUPPLY - LOAD * modelparams.one_pole(time, drawn[0], TAU)
+    columns["outn"] = SUPPLY - LOAD * modelparams.one_pole(time, drawn[1], TAU)
+    return run, columns
 
 
-def test_step_figures_recover_the_synthetic_cell():
-    run, columns, insertion = synthetic_run()
-    figures = modelparams.step_figures(run, columns, SUPPLY, (LOAD, LOAD))
-    assert figures["insertion"] == pytest.approx(insertion, abs=0.5e-12)
-    assert figures["delay"][0] == pytest.approx(DELAY_ON, abs=1e-12)
-    assert figures["delay"][1] == pytest.approx(DELAY_OFF, abs=1e-12)
-    assert figures["transition"][0] == pytest.approx(RAMP_ON, abs=2e-12)
-    assert figures["transition"][1] == pytest.approx(RAMP_OFF, abs=2e-12)
-    assert figures["tau"] == pytest.approx(TAU, abs=1e-12)
-    rise_on, rise_off, fall_on, fall_off = figures["feedthrough"]
-    assert fall_on == pytest.approx(CHARGE, rel=0.05)
-    assert abs(fall_off) < 0.05 * CHARGE and abs(rise_on) < 0.05 * CHARGE and abs(rise_off) < 0.05 * CHARGE
+@pytest.fixture(scope="module")
+def synthetic():
+    run, columns = synthetic_run()
+    pins, latches = modelparams.clock_edges(run, columns, SUPPLY)
+    insertion = numpy.mean(latches - pins[:, None], axis=0)
+    capacitance = (TAU / LOAD, TAU / LOAD)
+    current = numpy.asarray([4 * 6.0e-3 / 255] * 63 + [6.0e-3 / 255, 2 * 6.0e-3 / 255])
+    conductance = numpy.zeros(circuit.CELLS)
+    feedthrough = modelparams.feedthrough_tables(columns, pins, SUPPLY, (LOAD, LOAD), capacitance, conductance)
+    switching = modelparams.switching_tables(columns, pins, insertion, SUPPLY, (LOAD, LOAD), capacitance, current,
+                                             conductance, feedthrough)
+    return insertion, switching, feedthrough
 
 
-def test_step_run_without_a_cell_step_fails():
-    run, columns, _ = synthetic_run()
-    cell = modelparams.switched_cell()
-    columns[modelparams.switch_current(cell, "p")] = numpy.zeros_like(columns["time"])
+def test_step_run_recovers_the_insertion(synthetic):
+    insertion, _, _ = synthetic
+    assert insertion == pytest.approx(numpy.full(circuit.CELLS, INSERTION), abs=0.2e-12)
+
+
+@pytest.mark.parametrize("kind", model.KINDS)
+def test_step_run_recovers_each_levels_switching(synthetic, kind):
+    _, switching, _ = synthetic
+    on, off = switching[(kind, "on")], switching[(kind, "off")]
+    assert len(on) == len(off) == modelparams.LEVELS
+    assert [drop for drop, _ in on] == sorted(drop for drop, _ in on)
+    assert on[0][0] < 0.02 and 0.13 < on[1][0] < 0.18 and on[2][0] > 0.27
+    for drop, table in on:
+        assert len(table) == round(modelparams.SETTLED / model.step_of())
+        assert table[-1] == pytest.approx(1.0, abs=0.01)
+        assert model.centroid(table) == pytest.approx(delay_on(drop), abs=0.5e-12)
+    for drop, table in off:
+        assert table[-1] == pytest.approx(-1.0, abs=0.01)
+        assert model.centroid(table) == pytest.approx(DELAY_OFF, abs=0.5e-12)
+
+
+def test_step_run_recovers_the_feedthrough(synthetic):
+    # each cell's pulse from its on side, less its mean over the period, and nothing from its off side
+    _, _, feedthrough = synthetic
+    step = model.step_of()
+    start = math.floor(INSERTION / step)
+    pulse = numpy.zeros(model.STEPS)
+    for offset in range(model.STEPS):
+        overlap = min((offset + 1) * step, INSERTION + 40e-12) - max(offset * step, INSERTION)
+        pulse[offset] = FEEDTHROUGH * max(overlap, 0.0) / step
+    pulse -= numpy.mean(pulse)
+    assert feedthrough[("fall", "on")] == pytest.approx(pulse[:model.HALF], abs=0.1 * FEEDTHROUGH)
+    assert feedthrough[("rise", "on")] == pytest.approx(pulse[model.HALF:], abs=0.1 * FEEDTHROUGH)
+    assert numpy.max(numpy.abs(feedthrough[("fall", "off")])) < 0.02 * FEEDTHROUGH
+    assert sum(feedthrough[("fall", "on")][start:start + 6]) > 0.8 * FEEDTHROUGH * 40e-12 / step
+
+
+def test_step_run_without_a_cell_step_fails(synthetic):
+    run, columns = synthetic_run()
+    pins, latches = modelparams.clock_edges(run, columns, SUPPLY)
+    columns["outp"] = numpy.full_like(columns["time"], SUPPLY - 0.15)
+    feedthrough = {edge: [0.0] * model.HALF for edge in model.EDGES}
     with pytest.raises(modelparams.ParameterError):
-        modelparams.step_figures(run, columns, SUPPLY, (LOAD, LOAD))
+        modelparams.switching_tables(columns, pins, numpy.full(circuit.CELLS, INSERTION), SUPPLY, (LOAD, LOAD),
+                                     (TAU / LOAD, TAU / LOAD), numpy.full(circuit.CELLS, CELL),
+                                     numpy.zeros(circuit.CELLS), feedthrough)

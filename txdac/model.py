@@ -24,6 +24,7 @@ CELLS           = 65
 FULL_SCALE      = 6.0e-3
 UNIT            = FULL_SCALE / 255
 STEPS           = 256
+HALF            = STEPS // 2
 LSB_1           = 63
 LSB_2           = 64
 
@@ -35,22 +36,23 @@ RESET_PERIODS   = 1
 LEAD_IN         = 8
 LATENCY_PERIODS = 2
 
-# key, numbers on its line, comment written beside it
-KEYS = [
-    ("period",            1, "s"),
-    ("avdd",              1, "V"),
-    ("rload",             2, "outp outn, ohm"),
-    ("cout",              2, "outp outn, F"),
-    ("delay",             2, "on off, latch clock edge to the midpoint of the side's current ramp, s"),
-    ("transition",        2, "on off, full duration of the side's linear ramp, s"),
-    ("feedthrough",       4, "rise_on rise_off fall_on fall_off, C drawn by a cell at a latch clock edge"),
-    ("feedthrough_width", 1, "s"),
-]
+# Parameter file, read in this order by rtl/txdac_model.sv
+VERSION     = 2
+KINDS       = ("unary", "lsb1", "lsb2")
+TURNS       = ("on", "off")
+FAMILIES    = [(kind, turn) for kind in KINDS for turn in TURNS]
+EDGES       = [("rise", "on"), ("rise", "off"), ("fall", "on"), ("fall", "off")]
+MOST_LEVELS = 4
+MOST_REACH  = 2 * STEPS
 
 # A static run holds each code HOLD periods and reads its level STATIC_READ of a period after
-# the pin's capture edge of the last.
-HOLD        = 2
+# the pin's capture edge of the last, 2.9 periods after the code's capture: after the longest
+# table (two periods) from the latest latch edge (half a period).
+HOLD        = 3
 STATIC_READ = 0.9
+
+# lower code of each LSB-to-unary carry whose glitch the model bench prints
+GLITCH_CARRIES = [3, 63, 127, 191, 251]
 
 
 class ModelError(ValueError):
@@ -61,12 +63,49 @@ class ModelError(ValueError):
 # Parameter sets
 # ---------------------------------------------------------------------------------------------
 
+# A set is a dict:
+#   period, avdd               s, V
+#   rload, cout                (outp, outn), ohm and F
+#   cells                      (current at avdd in A, conductance in S, insertion in s) for each cell
+#   switching[(kind, turn)]    [(drop in V, table), ...] at ascending drops; a table gives, for
+#                              each step of period / 256 after the cell's latch edge, the current
+#                              drawn from the side turning on (rising to 1) or off (falling to -1)
+#                              as a share of the cell's own current
+#   feedthrough[(edge, side)]  the current in A drawn by one cell from its on side or its off side
+#                              in each of the half period's steps after a rising or falling pin edge
+
+def step_of(period=PERIOD):
+    return period / STEPS
+
+
+def ramp_table(delay, transition, reach, sign=1.0, period=PERIOD):
+    """A linear ramp from 0 to sign as a switching table: its midpoint `delay` after the latch's
+    edge and its full duration `transition`, averaged over each step."""
+    step = step_of(period)
+    start = delay - transition / 2
+
+    def area(t):
+        if t <= start:
+            return 0.0
+        if transition <= 0 or t >= start + transition:
+            return t - start - transition / 2
+        return (t - start) ** 2 / (2 * transition)
+
+    return [sign * (area((offset + 1) * step) - area(offset * step)) / step for offset in range(reach)]
+
+
+def ramp_switching(delay=(0.0, 0.0), transition=(0.0, 0.0), reach=1, period=PERIOD):
+    """The same two ramps (on, off) for every kind of cell at one level."""
+    tables = {"on": ramp_table(delay[0], transition[0], reach, 1.0, period),
+              "off": ramp_table(delay[1], transition[1], reach, -1.0, period)}
+    return {(kind, turn): [(0.0, list(tables[turn]))] for kind, turn in FAMILIES}
+
+
 def ideal_parameters(avdd=1.2):
     """Nominal currents, no conductance, no delay, no edge, no feedthrough, no pole."""
     cells = [(4 * UNIT, 0.0, 0.0)] * 63 + [(UNIT, 0.0, 0.0), (2 * UNIT, 0.0, 0.0)]
-    return {"period": PERIOD, "avdd": avdd, "rload": (50.0, 50.0), "cout": (0.0, 0.0),
-            "delay": (0.0, 0.0), "transition": (0.0, 0.0), "feedthrough": (0.0, 0.0, 0.0, 0.0),
-            "feedthrough_width": 0.0, "cells": cells}
+    return {"period": PERIOD, "avdd": avdd, "rload": (50.0, 50.0), "cout": (0.0, 0.0), "cells": cells,
+            "switching": ramp_switching(), "feedthrough": {edge: [0.0] * HALF for edge in EDGES}}
 
 
 def _finite(value, name):
@@ -75,118 +114,204 @@ def _finite(value, name):
     return float(value)
 
 
+def _numbers(values, count, name):
+    if isinstance(values, (str, bytes)) or not hasattr(values, "__len__") or len(values) != count:
+        raise ModelError(f"{name} takes {count} numbers")
+    return tuple(_finite(value, name) for value in values)
+
+
+KEYS = {"period", "avdd", "rload", "cout", "cells", "switching", "feedthrough"}
+
+
 def check_parameters(params):
     """A copy of params with every value a float, or ModelError; the ranges are the model's."""
     if not isinstance(params, dict):
         raise ModelError("the parameters must be a dict")
-    missing = [key for key, _, _ in KEYS if key not in params] + ([] if "cells" in params else ["cells"])
+    missing = sorted(KEYS - set(params))
     if missing:
         raise ModelError(f"the parameters lack {', '.join(missing)}")
-    unknown = set(params) - {key for key, _, _ in KEYS} - {"cells"}
+    unknown = sorted(set(params) - KEYS)
     if unknown:
-        raise ModelError(f"unknown parameters {', '.join(sorted(unknown))}")
+        raise ModelError(f"unknown parameters {', '.join(unknown)}")
 
-    checked = {}
-    for key, count, _ in KEYS:
-        value = params[key]
-        if count == 1:
-            checked[key] = _finite(value, key)
-            continue
-        if isinstance(value, (str, bytes)) or not hasattr(value, "__len__") or len(value) != count:
-            raise ModelError(f"{key} takes {count} numbers")
-        checked[key] = tuple(_finite(item, key) for item in value)
-    cells = params["cells"]
-    if isinstance(cells, (str, bytes)) or not hasattr(cells, "__len__") or len(cells) != CELLS:
-        raise ModelError(f"the parameters need {CELLS} cells")
-    checked["cells"] = []
-    for index, cell in enumerate(cells):
-        if isinstance(cell, (str, bytes)) or not hasattr(cell, "__len__") or len(cell) != 3:
-            raise ModelError(f"cell {index} needs current, conductance and insertion")
-        current, conductance, insertion = (_finite(item, f"cell {index}") for item in cell)
-        if current < 0 or not 0 <= insertion < checked["period"] / 2:
-            raise ModelError(f"cell {index} needs a current not negative and an insertion under half a period")
-        checked["cells"].append((current, conductance, insertion))
-
+    checked = {"period": _finite(params["period"], "period"), "avdd": _finite(params["avdd"], "avdd"),
+               "rload": _numbers(params["rload"], 2, "rload"), "cout": _numbers(params["cout"], 2, "cout")}
     period = checked["period"]
     if period <= 0 or checked["avdd"] <= 0:
         raise ModelError("period and avdd must be positive")
     if min(checked["rload"]) <= 0 or min(checked["cout"]) < 0:
         raise ModelError("rload must be positive and cout not negative")
+
+    cells = params["cells"]
+    if isinstance(cells, (str, bytes)) or not hasattr(cells, "__len__") or len(cells) != CELLS:
+        raise ModelError(f"the parameters need {CELLS} cells")
+    checked["cells"] = [_numbers(cell, 3, f"cell {index}") for index, cell in enumerate(cells)]
+    for index, (current, _, insertion) in enumerate(checked["cells"]):
+        if current < 0 or not 0 <= insertion < period / 2:
+            raise ModelError(f"cell {index} needs a current not negative and an insertion under half a period")
     # a cell's conductance may come out slightly negative, but each node's load stays positive
     negative = -sum(min(cell[1], 0.0) for cell in checked["cells"])
     if negative * max(checked["rload"]) > 0.5:
         raise ModelError("the negative cell conductances add up to half the load's or more")
-    for delay, transition in zip(checked["delay"], checked["transition"]):
-        if transition < 0 or delay < transition / 2 or delay + transition / 2 > period / 2:
-            raise ModelError("each ramp must lie between its capture edge and half a period after it")
-    if not 0 <= checked["feedthrough_width"] <= period / 4:
-        raise ModelError("feedthrough_width must lie from 0 to a quarter period")
+
+    checked["switching"] = _check_switching(params["switching"])
+    feedthrough = params["feedthrough"]
+    if not isinstance(feedthrough, dict) or set(feedthrough) != set(EDGES):
+        raise ModelError(f"feedthrough needs the tables {EDGES}")
+    checked["feedthrough"] = {edge: list(_numbers(feedthrough[edge], HALF, f"feedthrough {edge}")) for edge in EDGES}
     return checked
 
 
+def _check_switching(switching):
+    if not isinstance(switching, dict) or set(switching) != set(FAMILIES):
+        raise ModelError(f"switching needs the families {FAMILIES}")
+    checked, shapes = {}, set()
+    for family in FAMILIES:
+        levels = switching[family]
+        if isinstance(levels, (str, bytes)) or not hasattr(levels, "__len__") or not 1 <= len(levels) <= MOST_LEVELS:
+            raise ModelError(f"switching {family} needs 1 to {MOST_LEVELS} levels")
+        rows = []
+        for level in levels:
+            if isinstance(level, (str, bytes)) or not hasattr(level, "__len__") or len(level) != 2:
+                raise ModelError(f"a level of switching {family} needs its drop and its table")
+            drop = _finite(level[0], f"switching {family} drop")
+            table = level[1]
+            if isinstance(table, (str, bytes)) or not hasattr(table, "__len__") or not 1 <= len(table) <= MOST_REACH:
+                raise ModelError(f"a table of switching {family} needs 1 to {MOST_REACH} steps")
+            table = list(_numbers(table, len(table), f"switching {family}"))
+            end = table[-1] if family[1] == "on" else -table[-1]
+            if not 0.5 < end < 1.5:
+                raise ModelError(f"switching {family} ends at {table[-1]:.3g}, not near {'1' if family[1] == 'on' else '-1'}")
+            rows.append((drop, table))
+            shapes.add(len(table))
+        if any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
+            raise ModelError(f"the drops of switching {family} must rise")
+        checked[family] = rows
+    if len(shapes) != 1 or len({len(rows) for rows in checked.values()}) != 1:
+        raise ModelError("every switching table needs the same length and every family the same levels")
+    return checked
+
+
+def centroid(table, period=PERIOD):
+    """Time after the latch's edge at which a switching table's charge moves: the area between
+    the cell's whole current and the table, over the cell's current."""
+    table = numpy.asarray(table, dtype=float)
+    return float(numpy.sum(1 - table * numpy.sign(table[-1])) * step_of(period))
+
+
+def reach_of(params):
+    return len(params["switching"][FAMILIES[0]][0][1])
+
+
 def write_parameters(params, path):
+    """The set in the fixed order that rtl/txdac_model.sv reads."""
     params = check_parameters(params)
-    lines = ["# Parameters of txdac_model, written by txdac/model.py", ""]
-    for key, count, comment in KEYS:
-        values = [params[key]] if count == 1 else list(params[key])
-        lines.append(f"{key:<18} {' '.join(repr(value) for value in values):<48} # {comment}")
-    lines += ["", "# k, current at V = avdd (A), conductance (S), clk pin edge to the cell's latch clock (s)"]
-    for index, (current, conductance, insertion) in enumerate(params["cells"]):
-        lines.append(f"cell {index:<2} {current!r} {conductance!r} {insertion!r}")
+    lines = [f"txdac_model_parameters {VERSION}",
+             f"period {params['period']!r}",
+             f"avdd {params['avdd']!r}",
+             "rload " + " ".join(repr(value) for value in params["rload"]),
+             "cout " + " ".join(repr(value) for value in params["cout"])]
+    lines += [f"cell {index} {current!r} {conductance!r} {insertion!r}"
+              for index, (current, conductance, insertion) in enumerate(params["cells"])]
+    lines += [f"reach {reach_of(params)}", f"levels {len(params['switching'][FAMILIES[0]])}"]
+    for number, family in enumerate(FAMILIES):
+        for drop, table in params["switching"][family]:
+            lines.append(f"switching {number} {drop!r} " + " ".join(f"{value:.9g}" for value in table))
+    for number, edge in enumerate(EDGES):
+        lines.append(f"feedthrough {number} " + " ".join(f"{value:.9g}" for value in params["feedthrough"][edge]))
+    lines.append("end")
     Path(path).write_text("\n".join(lines) + "\n", encoding="utf-8")
 
 
-def _number(token, where):
-    try:
-        value = float(token)
-    except ValueError:
-        raise ModelError(f"{where}: '{token}' is not a number") from None
-    if not math.isfinite(value):
-        raise ModelError(f"{where}: '{token}' is not a finite number")
-    return value
+class _Reader:
+    """Words of a parameter file in order, each with its line number."""
+
+    def __init__(self, path):
+        self.path = path
+        try:
+            text = Path(path).read_text(encoding="utf-8")
+        except (OSError, UnicodeDecodeError) as error:
+            raise ModelError(f"cannot open the parameter file {path}: {error}") from None
+        self.words = [(number, word) for number, line in enumerate(text.splitlines(), 1) for word in line.split()]
+        self.position = 0
+
+    def _next(self, what):
+        if self.position >= len(self.words):
+            raise ModelError(f"{self.path}: the file ends where {what} should stand")
+        number, word = self.words[self.position]
+        self.position += 1
+        return number, word
+
+    def key(self, expected):
+        number, word = self._next(f"'{expected}'")
+        if word != expected:
+            raise ModelError(f"{self.path}:{number}: '{expected}' expected, '{word}' found")
+
+    def count(self, what):
+        number, word = self._next(what)
+        if not word.isdigit():
+            raise ModelError(f"{self.path}:{number}: {what} '{word}' is not a count")
+        return int(word)
+
+    def number(self, what):
+        number, word = self._next(what)
+        try:
+            value = float(word)
+        except ValueError:
+            raise ModelError(f"{self.path}:{number}: '{word}' is not a number ({what})") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{self.path}:{number}: '{word}' is not a finite number ({what})")
+        return value
+
+    def numbers(self, count, what):
+        return [self.number(what) for _ in range(count)]
 
 
 def read_parameters(path):
-    """The parameter file as a dict; ModelError on a missing file, an unknown or repeated key, a
-    line that does not parse, a missing key or cell, or a value out of range."""
-    try:
-        text = Path(path).read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise ModelError(f"cannot read the parameter file {path}: {error}") from None
-    counts = {key: count for key, count, _ in KEYS}
+    """The parameter file as a checked dict; ModelError on a missing file, a word out of its
+    order, a count or number that does not parse, a short table or a value out of range."""
+    reader = _Reader(path)
+    reader.key("txdac_model_parameters")
+    version = reader.count("the version")
+    if version != VERSION:
+        raise ModelError(f"{path}: version {version}, the model reads version {VERSION}")
     params = {}
-    cells = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        where = f"{path}:{number}"
-        tokens = line.split("#", 1)[0].split()
-        if not tokens:
-            continue
-        key = tokens[0]
-        if key == "cell":
-            if len(tokens) != 5 or not tokens[1].isdigit():
-                raise ModelError(f"{where}: a cell line needs an index and three numbers")
-            index = int(tokens[1])
-            if index >= CELLS:
-                raise ModelError(f"{where}: cell {index} is outside 0 to {CELLS - 1}")
-            if index in cells:
-                raise ModelError(f"{where}: cell {index} is given twice")
-            cells[index] = tuple(_number(token, where) for token in tokens[2:])
-            continue
-        if key not in counts:
-            raise ModelError(f"{where}: unknown key '{key}'")
-        if key in params:
-            raise ModelError(f"{where}: '{key}' is given twice")
-        if len(tokens) != counts[key] + 1:
-            raise ModelError(f"{where}: '{key}' takes {counts[key]} numbers")
-        values = tuple(_number(token, where) for token in tokens[1:])
-        params[key] = values[0] if counts[key] == 1 else values
-    for key in counts:
-        if key not in params:
-            raise ModelError(f"{path}: no '{key}' line")
+    for key, count in (("period", 1), ("avdd", 1), ("rload", 2), ("cout", 2)):
+        reader.key(key)
+        values = reader.numbers(count, key)
+        params[key] = values[0] if count == 1 else tuple(values)
+    params["cells"] = []
     for index in range(CELLS):
-        if index not in cells:
-            raise ModelError(f"{path}: no line for cell {index}")
-    params["cells"] = [cells[index] for index in range(CELLS)]
+        reader.key("cell")
+        if reader.count("the cell's index") != index:
+            raise ModelError(f"{path}: cell {index} is missing or out of order")
+        params["cells"].append(tuple(reader.numbers(3, f"cell {index}")))
+    reader.key("reach")
+    reach = reader.count("the reach")
+    reader.key("levels")
+    levels = reader.count("the levels")
+    if not 1 <= reach <= MOST_REACH or not 1 <= levels <= MOST_LEVELS:
+        raise ModelError(f"{path}: reach {reach} or levels {levels} out of range")
+    params["switching"] = {}
+    for number, family in enumerate(FAMILIES):
+        rows = []
+        for _ in range(levels):
+            reader.key("switching")
+            if reader.count("the family") != number:
+                raise ModelError(f"{path}: switching family {number} {family} is missing or out of order")
+            drop = reader.number(f"switching {family} drop")
+            rows.append((drop, reader.numbers(reach, f"switching {family}")))
+        params["switching"][family] = rows
+    params["feedthrough"] = {}
+    for number, edge in enumerate(EDGES):
+        reader.key("feedthrough")
+        if reader.count("the table") != number:
+            raise ModelError(f"{path}: feedthrough table {number} {edge} is missing or out of order")
+        params["feedthrough"][edge] = reader.numbers(HALF, f"feedthrough {edge}")
+    reader.key("end")
+    if reader.position != len(reader.words):
+        number, word = reader.words[reader.position]
+        raise ModelError(f"{path}:{number}: '{word}' stands after the end")
     return check_parameters(params)
 
 
@@ -242,13 +367,13 @@ def compile_bench(folder):
     return image
 
 
-def start_run(params, codes, periods, folder, raster=False, points=64, start=0.0, name="run"):
-    """Writes the inputs of one run and starts vvp; finish_run waits for it."""
-    if not isinstance(params, (str, Path)):
-        params = check_parameters(params)
-        if abs(params["period"] - PERIOD) > 1e-6 * PERIOD:
-            raise ModelError(f"the bench's clock runs at {PERIOD * 1e9:g} ns, the parameters give "
-                             f"{params['period'] * 1e9:g} ns")
+def start_run(params, codes, periods, folder, raster=False, points=64, start=0.0, name="run", launch=0.0):
+    """Writes the inputs of one run and starts vvp; finish_run waits for it. sel reaches the
+    latches `launch` seconds after the decoder's register edge."""
+    params = read_parameters(params) if isinstance(params, (str, Path)) else check_parameters(params)
+    if abs(params["period"] - PERIOD) > 1e-6 * PERIOD:
+        raise ModelError(f"the bench's clock runs at {PERIOD * 1e9:g} ns, the parameters give "
+                         f"{params['period'] * 1e9:g} ns")
     codes = [int(code) for code in codes]
     if not codes or any(not 0 <= code <= 255 for code in codes):
         raise ModelError("the codes must be a list of values from 0 to 255")
@@ -257,21 +382,21 @@ def start_run(params, codes, periods, folder, raster=False, points=64, start=0.0
     stop = stop_time(periods)
     if not 0 <= start < stop:
         raise ModelError("the sample window must start inside the run")
+    if not 0 <= launch < PERIOD:
+        raise ModelError("sel must reach the latches within one period of its edge")
 
     folder = Path(folder)
     image = compile_bench(folder)
     code_file = folder / f"{name}_codes.hex"
     sample_file = folder / f"{name}_samples.txt"
-    if isinstance(params, (str, Path)):
-        parameter_file = Path(params)
-    else:
-        parameter_file = folder / f"{name}_params.txt"
-        write_parameters(params, parameter_file)
+    parameter_file = folder / f"{name}_params.txt"
+    write_parameters(params, parameter_file)
     code_file.write_text("".join(f"{code:02x}\n" for code in codes))
     sample_file.unlink(missing_ok=True)
     command = ["vvp", "-n", str(image), f"+codes={code_file}", f"+periods={periods}",
                f"+model_params={parameter_file}", f"+model_samples={sample_file}", f"+model_points={points}",
-               f"+model_start={start!r}", f"+model_stop={stop!r}"] + (["+RASTER"] if raster else [])
+               f"+model_start={start!r}", f"+model_stop={stop!r}", f"+sel_launch={launch * 1e12!r}"]
+    command += ["+RASTER"] if raster else []
     process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     return process, sample_file, round((stop - start) / PERIOD * points) + 1
 
@@ -294,13 +419,14 @@ def finish_run(started):
     return time, values
 
 
-def run(params, codes, periods, folder, raster=False, points=64, start=0.0, name="run"):
+def run(params, codes, periods, folder, raster=False, points=64, start=0.0, name="run", launch=0.0):
     """Codes from t = 0 through the decoder (or the raster reference) into the model; returns
     time and v(outn) - v(outp) at `points` a period from start to the run's stop.
 
-    params is a dict, or the path of a parameter file that goes to the model unread.
+    params is a dict or the path of a parameter file; either is checked, and the model reads
+    the checked set from the run's folder.
     """
-    return finish_run(start_run(params, codes, periods, folder, raster, points, start, name))
+    return finish_run(start_run(params, codes, periods, folder, raster, points, start, name, launch))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -357,11 +483,6 @@ def static_read_times():
 
 def _static_inputs(params):
     params = check_parameters(params)
-    latest = max(insertion for _, _, insertion in params["cells"])
-    ramps = [delay + transition / 2 for delay, transition in zip(params["delay"], params["transition"])]
-    busy = max(ramps + [params["feedthrough_width"]])
-    if latest + busy >= STATIC_READ * PERIOD:
-        raise ModelError("a cell is still switching or drawing feedthrough when the static level is read")
     codes = [code for code in range(256) for _ in range(HOLD)]
     return params, codes, len(codes) + LATENCY_PERIODS + 1
 
@@ -377,7 +498,7 @@ def finish_static(started):
 
 
 def static_levels(params, folder, raster=False, name="static"):
-    """Output of every code 0 to 255, each held two periods and read late in the second."""
+    """Output of every code 0 to 255, each held HOLD periods and read late in the last."""
     return finish_static(start_static(params, folder, raster, name))
 
 
@@ -442,6 +563,57 @@ def inl_gradient(params, folder, per_pitch=0.005, raster=False):
                start_static(along_y, folder, raster, f"gradient_{tag}_y")]
     inl_x, inl_y = (inl_of(finish_static(item)) for item in started)
     return worst_inl(inl_x, inl_y)
+
+
+# ---------------------------------------------------------------------------------------------
+# Glitch energy
+# ---------------------------------------------------------------------------------------------
+
+# Each carry runs low, high, low, high after the code before it, as the glitch bench's pairs
+GLITCH_POINTS = 256
+
+
+def glitch_codes(carries):
+    codes = [carries[0]] * 2
+    for low in carries:
+        codes += [low, low + 1, low, low + 1]
+    return codes
+
+
+def start_glitch(params, folder, carries=GLITCH_CARRIES, name="glitch"):
+    """Starts the run of glitch_energies; finish_glitch waits for it."""
+    params = check_parameters(params)
+    carries = [int(low) for low in carries]
+    if not carries or any(not 0 <= low < 255 for low in carries):
+        raise ModelError("each carry's lower code must lie from 0 to 254")
+    codes = glitch_codes(carries)
+    periods = len(codes) + LATENCY_PERIODS + 2
+    started = start_run(params, codes, periods, folder, points=GLITCH_POINTS, name=name)
+    capture = numpy.asarray([edge(index) + 1.5 * PERIOD + params["cells"][0][2] for index in range(len(codes))])
+    return started, carries, codes, capture
+
+
+def finish_glitch(started):
+    run_started, carries, codes, capture = started
+    time, values = finish_run(run_started)
+    levels = measure.settled_levels_at(time, values, capture + 0.9 * PERIOD)
+    energies = {}
+    for order, low in enumerate(carries):
+        first = 2 + 4 * order
+        worst = 0.0
+        for rising in (True, False):
+            chosen = [index for index in range(first + 1, first + 4) if (codes[index] > codes[index - 1]) == rising]
+            worst = max(worst, measure.glitch_energy(time, values, capture[chosen],
+                                                     levels[[index - 1 for index in chosen]], levels[chosen]))
+        energies[low] = worst
+    return energies
+
+
+def glitch_energies(params, folder, carries=GLITCH_CARRIES, name="glitch"):
+    """Glitch energy in V s of each carry low to low + 1, the worse direction, measured as the
+    glitch bench measures it: each step from its capture edge (the pin's falling edge plus
+    cell 0's insertion) over one period, against levels read 0.9 of a period after it."""
+    return finish_glitch(start_glitch(params, folder, carries, name))
 
 
 # ---------------------------------------------------------------------------------------------

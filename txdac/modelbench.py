@@ -7,9 +7,10 @@ import os
 import sys
 from pathlib import Path
 
-from txdac import circuit, measure, model, modelparams, spice, linearity
+from txdac import circuit, measure, model, modelparams, spice, trim
 
 GRADIENT = 0.005                 # 4 % over the array's eight site pitches
+LEVEL_NAMES = ["low", "middle", "high"]
 
 
 def main():
@@ -17,29 +18,34 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or f"build/bench/model/{corner['name']}")
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        params, figures, rout = modelparams.extract(corner, folder / "blocks")
+        code, _ = trim.find_code_static(corner, folder / "trim")
+        print(f"trim_code = {code}", flush=True)
+        params, figures = modelparams.extract(corner, folder / "blocks", code)
         model.write_parameters(params, folder / "model_params.txt")
         sfdr = model.sfdr(params, folder / "sfdr")
         sfdr409 = model.sfdr(params, folder / "bin409", length=1024, carrier=409)
         inl_map = model.inl_gradient(params, folder / "gradient", per_pitch=GRADIENT)
         inl_raster = model.inl_gradient(params, folder / "gradient_raster", per_pitch=GRADIENT, raster=True)
-    except (modelparams.ParameterError, model.ModelError, measure.MeasureError,
-            linearity.LinearityError, spice.SimulationError) as error:
+        glitch = model.glitch_energies(params, folder / "glitch")
+    except (modelparams.ParameterError, model.ModelError, measure.MeasureError, trim.TrimError,
+            spice.SimulationError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
 
-    insertion = [cell[2] for cell in params["cells"]]
-    print(f"cell_rout_kohm = {rout / 1e3:.1f}")
-    print(f"delay_on_ps = {params['delay'][0] * 1e12:.2f}")
-    print(f"delay_off_ps = {params['delay'][1] * 1e12:.2f}")
-    print(f"transition_on_ps = {params['transition'][0] * 1e12:.2f}")
-    print(f"transition_off_ps = {params['transition'][1] * 1e12:.2f}")
+    insertion = figures["insertion"]
+    print(f"cell_rout_kohm = {figures['rout'] / 1e3:.1f}")
     print(f"output_tau_ps = {figures['tau'] * 1e12:.2f}")
     print(f"cout_pf = {params['cout'][0] * 1e12:.4f}")
     print(f"insertion_ps = {sum(insertion) / len(insertion) * 1e12:.2f}")
     print(f"insertion_spread_ps = {(max(insertion) - min(insertion)) * 1e12:.3f}")
-    print(f"feedthrough_fall_on_fc = {params['feedthrough'][2] * 1e15:.4f}")
-    print(f"feedthrough_fall_off_fc = {params['feedthrough'][3] * 1e15:.4f}")
+    # where a unary cell's current moves, at each measured drop of its side
+    for turn in model.TURNS:
+        for level, (drop, table) in zip(LEVEL_NAMES, params["switching"][("unary", turn)]):
+            print(f"unary_{turn}_{level}_drop_mv = {drop * 1e3:.1f}")
+            print(f"unary_{turn}_{level}_centroid_ps = {model.centroid(table) * 1e12:.2f}")
+    for low, energy in glitch.items():
+        print(f"glitch_{low}_{low + 1}_pvs = {energy * 1e12:.4f}")
+    print(f"glitch_carries_pvs = {max(glitch.values()) * 1e12:.4f}")
     print(f"inl_gradient_raster_lsb = {inl_raster:.4f}")
     print(f"inl_gradient_lsb = {inl_map:.4f}")
     print(f"sfdr_bin409_dbc = {sfdr409:.3f}")

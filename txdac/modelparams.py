@@ -7,21 +7,27 @@ from pathlib import Path
 
 import numpy
 
-from txdac import circuit, linearity, measure, spice
+from txdac import circuit, linearity, model, spice
+from txdac.analognet import drain
 
 PERIOD = circuit.PERIOD
 CELLS = circuit.CELLS
 LOAD_CURRENT = 3.0e-3
 
-# Codes of the step run from t = 0. 128 to 132 turns one unary cell on alone and 132 to 128
-# turns it off, each against the held 128 of the period before. Codes 0 and 255 are then
-# held three periods each, and their third period gives the clock feedthrough of every cell
-# off and on.
-STEP_CODES = [128, 128, 132, 128, 0, 0, 0, 255, 255, 255]
-STEPS = [(2, "on"), (3, "off")]
-HELD = {0: 6, 255: 9}
+# Codes of the step run from t = 0. At low, middle and high output the 1-LSB cell, the 2-LSB
+# cell and then four unary cells, two in each latch row, turn on, each step against a code
+# held for a period before it and followed by another quiet period. A large step is followed
+# by three periods, so that its own settling has ended before the next step's reference
+# period. Codes 0 and 255 are held for the clock feedthrough.
+STEP_CODES = [0, 0, 0, 1, 1, 3, 3, 19, 19,
+              132, 132, 132, 133, 133, 135, 135, 151, 151,
+              236, 236, 236, 237, 237, 239, 239, 255, 255, 255]
+HELD = {0: 2, 255: 27}
+LEVELS = 3
 # the step run ends this far after its last capture edge
 TAIL_PERIODS = 2
+# a switching cell has reached its new current this long after its latch's edge
+SETTLED = 1.25e-9
 # pole fit: time constants tried and the window after each capture edge
 TAU_GRID = numpy.arange(2e-12, 150e-12, 0.5e-12)
 FIT_WINDOW = 1.5e-9
@@ -57,6 +63,42 @@ def loads(corner, folder):
     return avdd, resistance
 
 
+def cells_deck(corner, code):
+    """Every cell's current into a bus at avdd - 0.3 V and at avdd, the bias at trim code."""
+    netlist = circuit.netlist_text().split(".subckt txdac_analog")[0]
+    trims = " ".join(f"trim{bit}" for bit in reversed(range(5)))
+    lines = [f"* txdac cell currents at trim code {code}", circuit.header_text(corner), netlist,
+             "vavdd avdd 0 {vdd}",
+             "vdvdd dvdd 0 {vdd_digital}",
+             f"vvref vrefsrc 0 {circuit.VREF}",
+             "rvref vrefsrc vref 1k"]
+    lines += [f"vtrim{bit} trim{bit} 0 {circuit.digital_supply(corner) * ((code >> bit) & 1):g}" for bit in range(5)]
+    lines += [f"xfsbias vref {trims} iref0 iref1 fb fb avdd 0 txdac_fsbias",
+              "xcasbias iref0 iref1 vbn vcas avdd 0 txdac_casbias",
+              "xarray " + " ".join(drain(index) for index in range(CELLS)) + " vbn vcas 0 txdac_array",
+              "vbus bus 0 {vdd}"]
+    for index in range(CELLS):
+        lines.append(f"xswitch{index} {drain(index)} dvdd 0 out{index} spare{index} 0 txdac_switch")
+        lines.append(f"vcell{index} bus out{index} 0")
+        lines.append(f"rspare{index} spare{index} avdd 50")
+    low = corner["vdd"] - linearity.SWING
+    names = " ".join(f"i(vcell{index})" for index in range(CELLS))
+    lines += [".control", f"save {names}", f"dc vbus {low:g} {corner['vdd']:g} {linearity.SWING:g}",
+              f"wrdata cells.txt {names}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def cell_currents(corner, folder, code):
+    """Each cell's current with its output at avdd and at avdd - 0.3 V."""
+    spice.run(cells_deck(corner, code), folder, "cells")
+    names = [f"cell{index}" for index in range(CELLS)]
+    columns = spice.read_columns(Path(folder) / "cells.txt", names)
+    if len(columns["scale"]) != 2:
+        raise ParameterError("the cell sweep gave no two output voltages")
+    return (numpy.asarray([columns[name][1] for name in names]),
+            numpy.asarray([columns[name][0] for name in names]))
+
+
 def cells(high, low, swing=linearity.SWING):
     """Current at avdd and output conductance of each cell from its currents at two outputs."""
     high, low = numpy.asarray(high, dtype=float), numpy.asarray(low, dtype=float)
@@ -79,11 +121,34 @@ def output_resistance(conductance):
 # Step run
 # ---------------------------------------------------------------------------------------------
 
-def switched_cell():
-    changed = [index for index, (a, b) in enumerate(zip(circuit.select_bits(128), circuit.select_bits(132))) if a != b]
-    if len(changed) != 1:
-        raise ParameterError(f"128 to 132 switches cells {changed}, not one")
-    return changed[0]
+def changed_cells(before, after):
+    return [index for index, (a, b) in enumerate(zip(circuit.select_bits(before), circuit.select_bits(after))) if a != b]
+
+
+def kind_of(cell):
+    return model.KINDS[0] if cell < model.LSB_1 else model.KINDS[cell - model.LSB_1 + 1]
+
+
+def step_events(codes=STEP_CODES):
+    """(index, cells) of every capture at which cells of one kind turn on, the code before it
+    held a period and the code after it held one more."""
+    events = []
+    for index in range(2, len(codes) - 1):
+        before, after = codes[index - 1], codes[index]
+        changed = changed_cells(before, after)
+        kinds = {kind_of(cell) for cell in changed}
+        if after > before and len(kinds) == 1 and codes[index - 2] == before and codes[index + 1] == after:
+            events.append((index, changed))
+    kinds = [kind_of(cells[0]) for _, cells in events]
+    if any(kinds.count(kind) != LEVELS for kind in model.KINDS):
+        raise ParameterError(f"the step run needs {LEVELS} steps of each kind of cell, it has {kinds}")
+    return events
+
+
+def tau_cells():
+    """The unary step of the middle level, whose switch currents give the output pole."""
+    unary = [event for event in step_events() if kind_of(event[1][0]) == model.KINDS[0]]
+    return unary[len(unary) // 2]
 
 
 def switch_current(cell, side):
@@ -91,12 +156,13 @@ def switch_current(cell, side):
     return f"@n.xdut.xswitch{cell}.{device}.nsg13_lv_nmos[ids]"
 
 
-def step_run():
-    cell = switched_cell()
-    saves = [f"xdut.ck{index}" for index in range(CELLS)] + [switch_current(cell, "p"), switch_current(cell, "n")]
+def step_run(code=circuit.NOMINAL_TRIM):
+    _, cells = tau_cells()
+    saves = [f"xdut.ck{index}" for index in range(CELLS)]
+    saves += [switch_current(cell, side) for cell in cells for side in ("p", "n")]
     periods = len(STEP_CODES) + TAIL_PERIODS
     return circuit.Run(codes=STEP_CODES + [STEP_CODES[-1]] * TAIL_PERIODS, periods=periods, saves=saves,
-                       step=5e-12, bound=20e-12, xtrtol=1)
+                       trim=code, step=5e-12, bound=20e-12, xtrtol=1)
 
 
 def falling(time, values, level, after):
@@ -109,37 +175,12 @@ def falling(time, values, level, after):
     return float(time[k] + (level - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k]))
 
 
-def crossing(time, values, level, after, before):
-    """First crossing of level in (after, before), either direction, interpolated."""
-    time, values = numpy.asarray(time), numpy.asarray(values)
-    side = values > level
-    index = numpy.nonzero((side[:-1] != side[1:]) & (time[1:] > after) & (time[:-1] < before))[0]
-    if index.size == 0:
-        raise ParameterError(f"no crossing of {level:.4g} between {after * 1e9:.3f} and {before * 1e9:.3f} ns")
-    k = index[0]
-    return float(time[k] + (level - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k]))
-
-
 def clock_edges(run, columns, digital):
     """Pin falling edge of each code's capture period and each cell's latch edge after it."""
     time, middle = columns["time"], digital / 2
     pins = [falling(time, columns["clk"], middle, run.edge(index) + 1.2 * PERIOD) for index in range(len(STEP_CODES))]
     latches = numpy.asarray([[falling(time, columns[f"xdut.ck{cell}"], middle, pin) for cell in range(CELLS)] for pin in pins])
     return numpy.asarray(pins), latches
-
-
-def ramp(time, values, start, stop, rising):
-    """Midpoint and full linear-ramp duration (10 to 90 % time / 0.8) of one current step."""
-    time, values = numpy.asarray(time), numpy.asarray(values)
-    window = (time >= start) & (time <= stop)
-    t, v = time[window], values[window]
-    low, high = (v[0], v[-1]) if rising else (v[-1], v[0])
-    if high - low <= 0:
-        raise ParameterError("the cell's current does not step")
-    levels = [low + share * (high - low) for share in (0.1, 0.5, 0.9)]
-    found = [crossing(t, v, level, start, stop) for level in levels]
-    duration = abs(found[2] - found[0]) / 0.8
-    return found[1], duration
 
 
 def one_pole(time, current, tau):
@@ -169,85 +210,169 @@ def resample(time, values, step=1e-12):
     return grid, numpy.interp(grid, time, values)
 
 
-def step_figures(run, columns, digital, resistance):
-    """Delays, ramps, feedthrough charges, insertions and output time constant from the step run."""
-    cell = switched_cell()
+def output_tau(run, columns, pins, resistance):
+    """Time constant of the output pole from the middle unary step: the differential output
+    against a one-pole response of its switch currents through the mean load."""
+    index, cells = tau_cells()
     time = numpy.asarray(columns["time"])
-    outp, outn = numpy.asarray(columns["outp"]), numpy.asarray(columns["outn"])
-    pins, latches = clock_edges(run, columns, digital)
-    insertion = numpy.mean(latches - pins[:, None], axis=0)
-
-    current_p = numpy.asarray(columns[switch_current(cell, "p")])
-    current_n = numpy.asarray(columns[switch_current(cell, "n")])
-    output = outn - outp
+    output = numpy.asarray(columns["outn"]) - numpy.asarray(columns["outp"])
+    current = sum(numpy.asarray(columns[switch_current(cell, "p")]) - numpy.asarray(columns[switch_current(cell, "n")])
+                  for cell in cells)
     grid, difference = resample(time, output)
-    cell_difference = current_p - current_n
-    timing = {"on": [], "off": []}
-    taus = []
-    for index, direction in STEPS:
-        edge = latches[index, cell]
-        start, stop = edge - 0.1 * PERIOD, edge + 0.9 * PERIOD
-        # the side turning on is outp when the cell turns on
-        rising, falling_ = (current_p, current_n) if direction == "on" else (current_n, current_p)
-        middle_on, ramp_on = ramp(time, rising, start, stop, True)
-        middle_off, ramp_off = ramp(time, falling_, start, stop, False)
-        timing["on"].append((middle_on - edge, ramp_on))
-        timing["off"].append((middle_off - edge, ramp_off))
+    window = (grid >= pins[index] - 0.1 * PERIOD) & (grid <= pins[index] + FIT_WINDOW)
+    voltage = difference[window] - numpy.interp(grid[window] - PERIOD, time, output)
+    step_current = numpy.interp(grid[window], time, current) - numpy.interp(grid[window] - PERIOD, time, current)
+    return fit_tau(grid[window], step_current, voltage, 0.5 * (resistance[0] + resistance[1]))
 
-        # the output step against the same phase one period earlier, where the code held
-        window = (grid >= start) & (grid <= edge + FIT_WINDOW)
-        step_voltage = difference[window] - numpy.interp(grid[window] - PERIOD, time, output)
-        cell_current = (numpy.interp(grid[window], time, cell_difference)
-                        - numpy.interp(grid[window] - PERIOD, time, cell_difference))
-        taus.append(fit_tau(grid[window], cell_current, step_voltage, 0.5 * (resistance[0] + resistance[1])))
 
-    delay = [float(numpy.mean([pair[0] for pair in timing[side]])) for side in ("on", "off")]
-    transition = [float(numpy.mean([pair[1] for pair in timing[side]])) for side in ("on", "off")]
+def drawn_current(drop, step, load, capacitance):
+    """Average current drawn in each step that takes the node from drop[j] to drop[j + 1]: the
+    model's own step of C d(drop)/dt = I - load drop, solved for I."""
+    drop = numpy.asarray(drop, dtype=float)
+    if capacitance <= 0:
+        return load * drop[1:]
+    decay = math.exp(-step * load / capacitance)
+    return load * (drop[1:] - decay * drop[:-1]) / (1 - decay)
 
-    # Charge drawn from each output at each clock edge of a held code, per cell: the area of the
-    # output's deviation over half a period from the line through its ends, divided by the
-    # load. The line takes out what is left of the settling after the step into the code. At
-    # code 255 outp is every cell's on side, at code 0 its off side; outn the other way round.
-    charges = {}
+
+def drops(columns, side, at, avdd):
+    """avdd - V of outp (side 0) or outn (side 1) at the given times."""
+    wave = numpy.asarray(columns["outp" if side == 0 else "outn"])
+    return avdd - numpy.interp(at, numpy.asarray(columns["time"]), wave)
+
+
+def role_change(feedthrough, shift, reach, turn):
+    """What a switching cell's own clock feedthrough adds to its table once it has changed
+    sides: from the pin's next rising edge on, each edge draws its on-side share from the side
+    it turned on to and its off-side share from the side it left. The model draws these with
+    the clock edges, so they are taken out of the tables."""
+    change = numpy.zeros(reach)
+    steps = shift + numpy.arange(reach)
+    new, old = ("on", "off") if turn == "on" else ("off", "on")
+    for number in range(1, 2 * reach // model.STEPS + 3):
+        edge = "rise" if number % 2 else "fall"
+        offset = steps - number * model.HALF
+        inside = (offset >= 0) & (offset < model.HALF)
+        shares = numpy.asarray(feedthrough[(edge, new)]) - numpy.asarray(feedthrough[(edge, old)])
+        change[inside] += shares[offset[inside]]
+    return change
+
+
+def edge_windows(feedthrough, shift, size, margin=2):
+    """Steps of a table, counted from the latch's edge, in which a later clock edge's
+    feedthrough lands: where any cell's feedthrough exceeds a twentieth of its peak."""
+    strength = numpy.max(numpy.abs([feedthrough[edge] for edge in model.EDGES]), axis=0)
+    support = numpy.nonzero(strength > 0.05 * numpy.max(strength))[0]
+    windows = []
+    if support.size == 0:
+        return windows
+    for number in range(1, 2 * (shift + size) // model.STEPS + 2):
+        first = number * model.HALF + support[0] - margin - shift
+        last = number * model.HALF + support[-1] + margin - shift
+        if first > 0 and last < size - 1:
+            windows.append((first, last))
+    return windows
+
+
+def bridge(table, windows):
+    """The table with each window replaced by the line between its ends. At every clock edge
+    the whole circuit's outputs differ from the reference period by the solver's own error,
+    which the step's reading would otherwise keep as current."""
+    table = numpy.asarray(table, dtype=float).copy()
+    for first, last in windows:
+        table[first:last + 1] = numpy.linspace(table[first - 1], table[last + 1], last - first + 3)[1:-1]
+    return table
+
+
+def remove_drift(table, settled, sign):
+    """The table less a drift that grows linearly from the latch's edge, fitted to its steps
+    from `settled` on, where the cell has reached its current. The whole circuit's outputs
+    drift by tens of microvolts a period after a large step, a few percent of a 1-LSB step."""
+    table = numpy.asarray(table, dtype=float)
+    ramp = numpy.arange(table.size, dtype=float)
+    late = slice(settled, None)
+    rate = float(numpy.sum((table[late] - sign) * ramp[late]) / numpy.sum(ramp[late] ** 2))
+    return table - rate * ramp
+
+
+def switching_tables(columns, pins, insertion, avdd, resistance, capacitance, current, conductance, feedthrough,
+                     codes=STEP_CODES):
+    """Each step's current drawn from the side turning on (outp) and from the side turning off
+    (outn), as a share of the cells' current in each model step after the latches' edge (taken
+    to the nearest step, as the model takes it), up to SETTLED. Each step is read over two
+    periods against the period before it, repeated; the cell's own feedthrough after it has
+    changed sides, the solver's error at later clock edges and the outputs' slow drift are
+    taken out. Levels are sorted by the side's drop."""
+    step = model.step_of()
+    reach = model.MOST_REACH
+    offsets = numpy.arange(reach + 1)
+    settled = round(SETTLED / step)
+    switching = {family: [] for family in model.FAMILIES}
+    for index, cells in step_events(codes):
+        shift = math.floor(numpy.mean(numpy.asarray(insertion)[cells]) / step + 0.5)
+        moved = float(numpy.sum(numpy.asarray(current)[cells]))
+        at = pins[index] + (shift + offsets) * step
+        reference = at - PERIOD * (1 + (shift + offsets) // model.STEPS)
+        on_cells = numpy.asarray(circuit.select_bits(codes[index - 1]), dtype=bool)
+        for side, turn in ((0, "on"), (1, "off")):
+            sign = 1.0 if turn == "on" else -1.0
+            change = drops(columns, side, at, avdd) - drops(columns, side, reference, avdd)
+            sides = on_cells if side == 0 else ~on_cells
+            load = 1 / resistance[side] + float(numpy.sum(numpy.asarray(conductance)[sides]))
+            drawn = drawn_current(change, step, load, capacitance[side]) - role_change(feedthrough, shift, reach, turn)
+            table = bridge(drawn / moved, edge_windows(feedthrough, shift, reach))
+            if not 0.5 < sign * numpy.mean(table[settled:]) < 1.5:
+                raise ParameterError(f"the step at capture {index} moves {sign * numpy.mean(table[settled:]):.3f} "
+                                     f"of cells {cells}' current {'onto' if turn == 'on' else 'off'} its side")
+            table = remove_drift(table, settled, sign)[:settled]
+            level = float(drops(columns, side, pins[index], avdd)) + sign * 0.5 * resistance[side] * moved
+            switching[(kind_of(cells[0]), turn)].append((level, [float(value) for value in table]))
+    return {family: sorted(rows, key=lambda row: row[0]) for family, rows in switching.items()}
+
+
+def feedthrough_tables(columns, pins, avdd, resistance, capacitance, conductance):
+    """Current drawn by one cell from its on side and its off side in each step of the half
+    period after a rising and a falling pin edge: the held codes' drawn current less its mean
+    over the period, shared among the cells. At code 255 outp is every cell's on side, at
+    code 0 its off side, and outn the other way round."""
+    step = model.step_of()
+    shares = {edge: [] for edge in model.EDGES}
     for code, index in HELD.items():
-        rising_pin = pins[index] - PERIOD / 2
-        for edge_name, edge in (("rise", rising_pin), ("fall", pins[index])):
-            start = edge - 0.1e-9 + numpy.mean(insertion)
-            for side, wave, load in (("p", outp, resistance[0]), ("n", outn, resistance[1])):
-                grid = numpy.linspace(start, start + PERIOD / 2, 1001)
-                values = numpy.interp(grid, time, wave)
-                line = values[0] + (values[-1] - values[0]) * (grid - start) / (PERIOD / 2)
-                area = float(numpy.trapezoid(values - line, grid))
-                on_side = (side == "p") == (code == 255)
-                charges.setdefault((edge_name, "on" if on_side else "off"), []).append(-area / load / CELLS)
-    feedthrough = [float(numpy.mean(charges[(edge, side)])) for edge in ("rise", "fall") for side in ("on", "off")]
-
-    # clock edge at the latch, 10 to 90 % of the falling edge / 0.8, as the feedthrough's width
-    ck = numpy.asarray(columns[f"xdut.ck{cell}"])
-    edge = latches[2, cell]
-    width = abs(crossing(time, ck, 0.1 * digital, edge - 0.2e-9, edge + 0.2e-9) -
-                crossing(time, ck, 0.9 * digital, edge - 0.2e-9, edge + 0.2e-9)) / 0.8
-    return {"insertion": insertion, "delay": delay, "transition": transition, "tau": float(numpy.median(taus)),
-            "taus": taus, "feedthrough": feedthrough, "feedthrough_width": width}
+        at = pins[index] + numpy.arange(model.STEPS + 1) * step
+        on_cells = numpy.asarray(circuit.select_bits(code), dtype=bool)
+        for side in (0, 1):
+            sides = on_cells if side == 0 else ~on_cells
+            load = 1 / resistance[side] + float(numpy.sum(numpy.asarray(conductance)[sides]))
+            drawn = drawn_current(drops(columns, side, at, avdd), step, load, capacitance[side])
+            drawn = (drawn - numpy.mean(drawn)) / CELLS
+            role = "on" if (side == 0) == (code == 255) else "off"
+            shares[("fall", role)].append(drawn[:model.HALF])
+            shares[("rise", role)].append(drawn[model.HALF:])
+    return {edge: [float(value) for value in numpy.mean(shares[edge], axis=0)] for edge in model.EDGES}
 
 
 # ---------------------------------------------------------------------------------------------
 # Parameter set
 # ---------------------------------------------------------------------------------------------
 
-def extract(corner, folder):
-    """The model's parameter set at a corner from three block runs in folder."""
+def extract(corner, folder, code):
+    """The model's parameter set at a corner and trim code from three block runs in folder."""
     folder = Path(folder)
     digital = circuit.digital_supply(corner)
-    high, low = linearity.cell_currents(corner, folder / "cells")
+    high, low = cell_currents(corner, folder / "cells", code)
     current, conductance = cells(high, low)
     avdd, resistance = loads(corner, folder / "load")
-    run = step_run()
-    columns, _ = circuit.simulate(run, corner, folder / "step", minutes=20)
-    figures = step_figures(run, columns, digital, resistance)
-    cout = [figures["tau"] / value for value in resistance]
-    params = {"period": PERIOD, "avdd": avdd, "rload": tuple(resistance), "cout": tuple(cout),
-              "delay": tuple(figures["delay"]), "transition": tuple(figures["transition"]),
-              "feedthrough": tuple(figures["feedthrough"]), "feedthrough_width": figures["feedthrough_width"],
-              "cells": [(float(current[k]), float(conductance[k]), float(figures["insertion"][k])) for k in range(CELLS)]}
-    return params, figures, output_resistance(conductance)
+    run = step_run(code)
+    columns, _ = circuit.simulate(run, corner, folder / "step", minutes=30)
+    pins, latches = clock_edges(run, columns, digital)
+    insertion = numpy.mean(latches - pins[:, None], axis=0)
+    tau = output_tau(run, columns, pins, resistance)
+    capacitance = [tau / value for value in resistance]
+    feedthrough = feedthrough_tables(columns, pins, avdd, resistance, capacitance, conductance)
+    switching = switching_tables(columns, pins, insertion, avdd, resistance, capacitance, current, conductance,
+                                 feedthrough)
+    params = {"period": PERIOD, "avdd": avdd, "rload": tuple(resistance), "cout": tuple(capacitance),
+              "cells": [(float(current[k]), float(conductance[k]), float(insertion[k])) for k in range(CELLS)],
+              "switching": switching, "feedthrough": feedthrough}
+    figures = {"tau": tau, "insertion": insertion, "rout": output_resistance(conductance)}
+    return model.check_parameters(params), figures

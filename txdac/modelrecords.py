@@ -3,7 +3,8 @@
 # =============================================================================================
 """Usage: python3 -m txdac.modelrecords sweep      --params FILE --out DIR
        python3 -m txdac.modelrecords montecarlo --params FILE --out DIR --unit-sigma S --lsb-sigma S
-       python3 -m txdac.modelrecords tone6      --params FILE --out DIR"""
+       python3 -m txdac.modelrecords tone6      --params FILE --out DIR
+       python3 -m txdac.modelrecords carries    --params FILE --out DIR"""
 
 import argparse
 import sys
@@ -194,12 +195,41 @@ def tone6(params, folder):
 
 
 # ---------------------------------------------------------------------------------------------
+# Glitch at every step
+# ---------------------------------------------------------------------------------------------
+
+CARRY_GROUP = 32
+
+
+def carries(params, folder, group=CARRY_GROUP):
+    """Glitch energy of every step k to k + 1, the worse direction, in V s; the steps run in
+    groups of `group`, two runs at a time."""
+    folder = Path(folder)
+    lows = list(range(255))
+    groups = [lows[first:first + group] for first in range(0, len(lows), group)]
+    energies = {}
+    for first in range(0, len(groups), 2):
+        started = [model.start_glitch(params, folder / f"lane{lane}", chosen, f"from{chosen[0]}")
+                   for lane, chosen in enumerate(groups[first:first + 2])]
+        for item in started:
+            energies.update(model.finish_glitch(item))
+    return energies
+
+
+def write_carries(energies, params_path, out):
+    lines = _header(params_path, "Glitch energy of every step k to k + 1, the worse direction")
+    lines.append(f"{'k':>4} {'pvs':>8}")
+    lines += [f"{low:>4} {energy * 1e12:>8.4f}" for low, energy in sorted(energies.items())]
+    (out / "carries.txt").write_text("\n".join(lines) + "\n")
+
+
+# ---------------------------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Long records of the real-number model.")
-    parser.add_argument("record", choices=["sweep", "montecarlo", "tone6", "plot"])
+    parser.add_argument("record", choices=["sweep", "montecarlo", "tone6", "carries", "plot"])
     parser.add_argument("--params", help="parameter file of the model")
     parser.add_argument("--out", required=True, help="folder of the results and runs (plot: the PNG)")
     parser.add_argument("--sweeps", nargs="+", help="sweep.txt tables (plot)")
@@ -251,6 +281,13 @@ def main(argv=None):
                 print(f"the settled equations and the Icarus model differ by more than {AGREEMENT_LSB} LSB",
                       file=sys.stderr)
                 return 1
+        elif args.record == "carries":
+            energies = carries(params, out / "carries")
+            write_carries(energies, args.params, out)
+            worst = max(energies, key=energies.get)
+            print(f"glitch_worst_pvs = {energies[worst] * 1e12:.4f} at {worst} to {worst + 1}")
+            for low in (63, 127, 191):
+                print(f"glitch_{low}_{low + 1}_pvs = {energies[low] * 1e12:.4f}")
         else:
             figure = tone6(params, out / "tone6")
             lines = _header(args.params, "SFDR of the -6 dBFS bin-13 tone, 128-point record")
