@@ -10,7 +10,7 @@ MODEL_OUT  ?= $(BUILD)/model/records
 
 MODEL_SOURCES := txdac/model.py txdac/modelrecords.py rtl/txdac_model.sv rtl/tb_txdac_model.sv $(DECODER_RTL)
 
-.PHONY: model_sweep model_montecarlo model_tone6 model_carries
+.PHONY: model_sweep model_montecarlo model_tone6 model_carries model_records
 
 $(BUILD)/model/ideal_params.txt: txdac/model.py
 	mkdir -p $(@D)
@@ -36,3 +36,10 @@ model_tone6: $(PARAMS) $(MODEL_SOURCES)
 # glitch energy of every step k to k + 1, the worse direction
 model_carries: $(PARAMS) $(MODEL_SOURCES)
 	$(PYTHON) -m txdac.modelrecords carries --params $(PARAMS) --out $(MODEL_OUT)
+
+# The model bench at CORNER, then the SFDR at every carrier bin from 1 to 63 and the glitch
+# of every step k to k + 1 from its parameters, into build/model/records_CORNER; outside CI
+model_records: all
+	signoff sim signoff/txdac.toml model --corner $(CORNER) --out $(BUILD)/signoff/records_model
+	$(PYTHON) -m txdac.modelrecords records --out $(BUILD)/model/records_$(CORNER) \
+		--params $(BUILD)/signoff/records_model/spec/model/$(CORNER)/model_params.txt

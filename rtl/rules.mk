@@ -38,13 +38,13 @@ $(BUILD)/logic/tb_txdac_decoder.vvp: rtl/tb_txdac_decoder.sv $(DECODER_RTL) rtl/
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Irtl -s tb_txdac_decoder -o $@ rtl/tb_txdac_decoder.sv rtl/txdac_decoder.sv rtl/txdac_model.sv
 
-# ideal parameter set of the model that the logic bench wraps
+# ideal parameter set of the model that the logic bench wraps, as the model's input
 $(BUILD)/logic/model_ideal.txt: txdac/model.py
 	mkdir -p $(@D)
-	$(PYTHON) -m txdac.model --ideal --out $@
+	$(PYTHON) -m txdac.model --ideal --model-input --out $@
 
 logic_bench: $(BUILD)/logic/tb_txdac_decoder.vvp $(BUILD)/logic/model_ideal.txt
-	$(VVP) -n $< +model_params=$(BUILD)/logic/model_ideal.txt
+	$(VVP) -n $< +model_input=$(BUILD)/logic/model_ideal.txt
 
 logic_reset: $(DECODER_RTL)
 	$(PYTHON) -m txdac.logic_reset --build $(BUILD)/logic

@@ -29,7 +29,7 @@ module tb_txdac_decoder;
 
   txdac_decoder dut (.clk(clk), .rst_n(rst_n), .din(din), .sel(sel));
 
-  // The parameter file comes as +model_params=FILE (the ideal set, from rtl/rules.mk). The
+  // The model input comes as +model_input=FILE (the ideal set, from rtl/rules.mk). The
   // level is read once a period, so the model updates its outputs four times a period.
   txdac_model #(.POINTS(4)) model (.clk(clk), .sel(sel), .outp(outp), .outn(outn));
 

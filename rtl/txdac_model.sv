@@ -5,9 +5,9 @@
 `timescale 1ps/1fs
 
 module txdac_model #(
-  parameter string PARAMETER_FILE = "",
-  parameter string SAMPLE_FILE    = "",
-  parameter int    POINTS         = 64
+  parameter string INPUT_FILE  = "",
+  parameter string SAMPLE_FILE = "",
+  parameter int    POINTS      = 64
 ) (
   input  logic        clk,
   input  logic [64:0] sel,
@@ -17,117 +17,133 @@ module txdac_model #(
 
   localparam int CELLS       = 65;
   localparam int STEPS       = 256;
+  localparam int HALF        = STEPS / 2;
   localparam int OUTN        = 0;
   localparam int OUTP        = 1;
   localparam int UNARY       = 63;
-  localparam int KINDS       = 3;              // unary, 1-LSB, 2-LSB
-  localparam int MOST_LEVELS = 4;
+  localparam int KINDS       = 3;               // unary, 1-LSB, 2-LSB
+  localparam int FAMILIES    = 2 * KINDS;       // each kind turning on and off
+  localparam int MOST_POWERS = 4;
   localparam int MOST_REACH  = 2 * STEPS;
-  localparam int HALF        = STEPS / 2;
-  localparam int VERSION     = 2;
+  localparam int VERSION     = 3;
+  localparam int MOST_VALUES = 6 + 3 * CELLS + 2 + FAMILIES * (2 + MOST_POWERS * MOST_REACH) + 4 * HALF;
 
   // ------------------------------------------------------------------------------------------
-  // Parameters, checked and written in this order by txdac/model.py
+  // Parameters
   // ------------------------------------------------------------------------------------------
 
-  real period;
-  real avdd;
+  real period, avdd;
   real rload [2];
   real cout [2];
   real current [CELLS];
   real conductance [CELLS];
   real insertion [CELLS];
-  int  reach;
-  int  levels;
+  int  reach, powers;
 
-  // Current drawn by one switching cell, as a share of its own current, in each step after
-  // its latch's edge: [kind][turning on or off][level][step], at the drop of its side given
-  // in level_drop. Clock feedthrough of one cell in each step after a pin edge:
-  // [rising or falling][on side or off side][step], in amperes.
-  real level_drop [KINDS * 2 * MOST_LEVELS];
-  real response [KINDS * 2 * MOST_LEVELS * MOST_REACH];
-  real feedthrough [2 * 2 * HALF];
+  // Switching of a cell kind, turning on (onto its new side) or off (its old side): the share
+  // of its current drawn in step n after its latch's edge, a polynomial in the side's voltage
+  //   share(n, v) = sum over p of coefficient[p][n] x^p,   x = (v - centre) / half_span
+  // with x held to [-1, 1], the range of the step runs that measured it.
+  real centre [FAMILIES];
+  real half_span [FAMILIES];
+  real coefficient [FAMILIES * MOST_POWERS * MOST_REACH];
 
-  int    file;
-  string path;
+  // Clock feedthrough of one cell in each step after a pin edge, in amperes:
+  // [rising, falling][on side, off side][step]
+  real feedthrough [4 * HALF];
 
-  task expect_word(input string word);
-    string found;
-    if ($fscanf(file, " %s", found) != 1 || found != word)
-      $fatal(1, "%s: '%s' expected, '%s' found", path, word, found);
-  endtask
+  // The runner (txdac/model.py) checks every value and writes them in this order, one number
+  // a word after a line with the version and the count
+  real value [MOST_VALUES];
+  int  count;
+  int  taken = 0;
 
-  task read_number(output real value);
-    if ($fscanf(file, " %g", value) != 1)
-      $fatal(1, "%s: a number is missing or garbled", path);
-  endtask
-
-  task read_count(output int value);
-    if ($fscanf(file, " %d", value) != 1)
-      $fatal(1, "%s: a count is missing or garbled", path);
-  endtask
-
-  task read_parameters();
-    int value;
+  task read_input(input string path);
+    int    file, version;
+    string extra;
     file = $fopen(path, "r");
     if (file == 0)
-      $fatal(1, "txdac_model: cannot open the parameter file '%s'", path);
-
-    expect_word("txdac_model_parameters");
-    read_count(value);
-    if (value != VERSION)
-      $fatal(1, "%s: version %0d, the model reads version %0d; write it with txdac/model.py", path, value, VERSION);
-    expect_word("period");  read_number(period);
-    expect_word("avdd");    read_number(avdd);
-    expect_word("rload");   read_number(rload[OUTP]); read_number(rload[OUTN]);
-    expect_word("cout");    read_number(cout[OUTP]);  read_number(cout[OUTN]);
-    for (int k = 0; k < CELLS; k++) begin
-      expect_word("cell");
-      read_count(value);
-      if (value != k)
-        $fatal(1, "%s: cell %0d found where cell %0d stands", path, value, k);
-      read_number(current[k]); read_number(conductance[k]); read_number(insertion[k]);
-    end
-
-    expect_word("reach");  read_count(reach);
-    expect_word("levels"); read_count(levels);
-    if (reach < 1 || reach > MOST_REACH || levels < 1 || levels > MOST_LEVELS)
-      $fatal(1, "%s: reach %0d or levels %0d out of range", path, reach, levels);
-    for (int family = 0; family < KINDS * 2; family++)
-      for (int level = 0; level < levels; level++) begin
-        expect_word("switching");
-        read_count(value);
-        if (value != family)
-          $fatal(1, "%s: switching family %0d found where %0d stands", path, value, family);
-        read_number(level_drop[family * MOST_LEVELS + level]);
-        for (int offset = 0; offset < reach; offset++)
-          read_number(response[(family * MOST_LEVELS + level) * MOST_REACH + offset]);
-      end
-    for (int bank = 0; bank < 4; bank++) begin
-      expect_word("feedthrough");
-      read_count(value);
-      if (value != bank)
-        $fatal(1, "%s: feedthrough table %0d found where %0d stands", path, value, bank);
-      for (int offset = 0; offset < HALF; offset++)
-        read_number(feedthrough[bank * HALF + offset]);
-    end
-    expect_word("end");
+      $fatal(1, "txdac_model: cannot open the model input '%s'", path);
+    if ($fscanf(file, "txdac_model_input %d %d", version, count) != 2 || version != VERSION || count > MOST_VALUES)
+      $fatal(1, "%s: not model input of version %0d; write it with txdac/model.py", path, VERSION);
+    for (int index = 0; index < count; index++)
+      if ($fscanf(file, " %g", value[index]) != 1)
+        $fatal(1, "%s: value %0d of %0d is missing or garbled", path, index + 1, count);
+    if ($fscanf(file, " %s", extra) == 1)
+      $fatal(1, "%s: '%s' stands after the last value", path, extra);
     $fclose(file);
   endtask
+
+  function real take();
+    if (taken >= count)
+      $fatal(1, "txdac_model: the model input ends after %0d values", count);
+    taken++;
+    return value[taken - 1];
+  endfunction
+
+  task unpack();
+    period = take();
+    avdd   = take();
+    rload[OUTP] = take();
+    rload[OUTN] = take();
+    cout[OUTP]  = take();
+    cout[OUTN]  = take();
+    for (int k = 0; k < CELLS; k++) begin
+      current[k]     = take();
+      conductance[k] = take();
+      insertion[k]   = take();
+    end
+    reach  = int'(take());
+    powers = int'(take());
+    if (reach < 1 || reach > MOST_REACH || powers < 1 || powers > MOST_POWERS)
+      $fatal(1, "txdac_model: reach %0d or %0d powers out of range", reach, powers);
+    for (int family = 0; family < FAMILIES; family++) begin
+      centre[family]    = take();
+      half_span[family] = take();
+      for (int power = 0; power < powers; power++)
+        for (int n = 0; n < reach; n++)
+          coefficient[(family * MOST_POWERS + power) * MOST_REACH + n] = take();
+    end
+    for (int index = 0; index < 4 * HALF; index++)
+      feedthrough[index] = take();
+    if (taken != count)
+      $fatal(1, "txdac_model: the model input holds %0d values, its layout %0d", count, taken);
+  endtask
+
+  // ------------------------------------------------------------------------------------------
+  // Switching equations
+  // ------------------------------------------------------------------------------------------
+
+  function int kind_of(input int k);
+    return (k < UNARY) ? 0 : k - UNARY + 1;
+  endfunction
+
+  function real position(input int family, input real voltage);
+    real x;
+    x = (voltage - centre[family]) / half_span[family];
+    return (x < -1.0) ? -1.0 : (x > 1.0) ? 1.0 : x;
+  endfunction
+
+  function real share(input int family, input int n, input real x);
+    real sum;
+    sum = 0.0;
+    for (int power = powers - 1; power >= 0; power--)
+      sum = sum * x + coefficient[(family * MOST_POWERS + power) * MOST_REACH + n];
+    return sum;
+  endfunction
 
   // ------------------------------------------------------------------------------------------
   // Cells
   // ------------------------------------------------------------------------------------------
 
-  // Settled cells are summed in base_current and base_conductance. A switching cell adds its
-  // drawn current to the steps that it touches in the step ring, once, at its capture, and
-  // moves into the base sums of its new side `reach` steps after the edge. Entries are indexed
-  // node * RING + step % RING; every step from `done` up to busy_until may hold one.
+  // Settled cells are summed per node in base_current and base_conductance. A switching cell
+  // adds its drawn current to the steps that it touches in a ring of steps, at its capture,
+  // and moves into the base sums of its new side `reach` steps after its latch's edge. An
+  // entry is node * RING + step % RING; every step from `done` to busy_until may hold one.
   localparam int RING = 4 * STEPS;
 
   real step;
   bit  loaded = 1'b0;
-  bit  clock_feedthrough;
   logic [CELLS-1:0] side;
   int  on_count [2];
   real base_current [2];
@@ -139,62 +155,34 @@ module txdac_model #(
   int  edge_step;
   int  last_edge = -1;
   int  done = 0;
-  real drop [2];
-
-  function int kind_of(input int k);
-    return (k < UNARY) ? 0 : k - UNARY + 1;
-  endfunction
-
-  // Row of a switching table and its weight at a side's drop: linear in the drop between the
-  // two measured levels around it, and held beyond the outermost ones
-  int  row;
-  int  next_row;
-  real weight;
-
-  task find_row(input int family, input real level);
-    int base;
-    base = family * MOST_LEVELS;
-    row  = 0;
-    while (row < levels - 2 && level > level_drop[base + row + 1])
-      row++;
-    if (levels == 1 || level <= level_drop[base])
-      weight = 0.0;
-    else if (level >= level_drop[base + levels - 1]) begin
-      row    = levels - 2;
-      weight = 1.0;
-    end else
-      weight = (level - level_drop[base + row]) / (level_drop[base + row + 1] - level_drop[base + row]);
-    row      = (base + row) * MOST_REACH;
-    next_row = (levels > 1) ? row + MOST_REACH : row;
-  endtask
+  real drop [2];                                // avdd - v of each node
 
   task mark_busy(input int last);
     if (last + 1 > busy_until)
       busy_until = last + 1;
   endtask
 
-  // Each cell draws its on-side and off-side charge at every pin edge, taken with the sides
-  // held before the capture, since no switch has moved yet
+  // Every cell draws its on-side and off-side charge at each pin edge, with the sides held
+  // before the capture
   task draw_feedthrough(input bit rising);
     int bank, entry;
     bank = rising ? 0 : 2;
-    for (int offset = 0; offset < HALF; offset++) begin
-      entry = (edge_step + offset) & (RING - 1);
+    for (int n = 0; n < HALF; n++) begin
+      entry = (edge_step + n) & (RING - 1);
       for (int node = 0; node < 2; node++)
-        ring_current[RING * node + entry] += on_count[node] * feedthrough[bank * HALF + offset]
-                                            + (CELLS - on_count[node]) * feedthrough[(bank + 1) * HALF + offset];
+        ring_current[RING * node + entry] += on_count[node] * feedthrough[bank * HALF + n]
+                                            + (CELLS - on_count[node]) * feedthrough[(bank + 1) * HALF + n];
     end
     mark_busy(edge_step + HALF - 1);
   endtask
 
-  // A cell whose captured sel changes moves into the base sums of its new side `reach` steps
-  // after its latch's edge, taken to the nearest step; until then the tables give what it
-  // draws from both sides. Cells whose edges fall on the same step are drawn together.
-  real moved [KINDS * 2];
+  // Currents moved at one latch step: [kind][to node]
+  real moved [2 * KINDS];
   int  shift [CELLS];
 
-  task switch_cell(input int k, input int from, input int to);
-    int entry;
+  task switch_cell(input int k, input int to);
+    int entry, from;
+    from  = 1 - to;
     entry = (edge_step + shift[k] + reach) & (RING - 1);
     ring_base_current[RING * from + entry]     -= current[k];
     ring_base_conductance[RING * from + entry] -= conductance[k];
@@ -207,41 +195,40 @@ module txdac_model #(
     side[k] = to;
   endtask
 
-  // The currents moved at one latch step, kind by kind, through the tables at each side's
-  // drop halfway through the step: its drop before the step plus half of what the step adds
+  // Cells captured at one step draw through their switching equations at each side's voltage
+  // halfway through the step: its voltage before it less half of what the step adds
   task draw_switching(input int first);
-    int  entry, to, from, family, node;
-    real amount;
-    real level [2];
+    int  family, node, entry;
+    real x;
+    real voltage [2];
     for (node = 0; node < 2; node++) begin
-      level[node] = drop[node];
+      voltage[node] = avdd - drop[node];
       for (int kind = 0; kind < KINDS; kind++)
-        level[node] += 0.5 * rload[node] * (moved[2 * kind + node] - moved[2 * kind + 1 - node]);
+        voltage[node] -= 0.5 * rload[node] * (moved[2 * kind + node] - moved[2 * kind + 1 - node]);
     end
-    for (int group = 0; group < KINDS * 2; group++) begin
-      if (moved[group] == 0.0)
-        continue;
-      amount = moved[group];
-      to     = group % 2;
-      from   = 1 - to;
-      for (int turning = 0; turning < 2; turning++) begin
-        family = 2 * (group / 2) + turning;
-        node   = (turning == 0) ? to : from;
-        find_row(family, level[node]);
-        for (int offset = 0; offset < reach; offset++) begin
-          entry = RING * node + ((first + offset) & (RING - 1));
-          ring_current[entry] += amount * ((1.0 - weight) * response[row + offset] + weight * response[next_row + offset]);
+    for (int kind = 0; kind < KINDS; kind++)
+      for (int to = 0; to < 2; to++) begin
+        if (moved[2 * kind + to] == 0.0)
+          continue;
+        for (int turning_off = 0; turning_off < 2; turning_off++) begin
+          family = 2 * kind + turning_off;
+          node   = turning_off ? 1 - to : to;
+          x      = position(family, voltage[node]);
+          for (int n = 0; n < reach; n++) begin
+            entry = RING * node + ((first + n) & (RING - 1));
+            ring_current[entry] += moved[2 * kind + to] * share(family, n, x);
+          end
         end
       end
-    end
-    for (int group = 0; group < KINDS * 2; group++)
-      moved[group] = 0.0;
+    for (int index = 0; index < 2 * KINDS; index++)
+      moved[index] = 0.0;
   endtask
 
   // ------------------------------------------------------------------------------------------
   // Clock edges and captures
   // ------------------------------------------------------------------------------------------
 
+  bit   clock_feedthrough;
   event fell;
 
   task clock_edge(input bit rising);
@@ -269,8 +256,9 @@ module txdac_model #(
     clk_before = clk;
   end
 
-  // Each latch reads its sel bit at the pin's falling edge plus its own insertion, so a sel
-  // bit that settles after the pin's edge but before its latch's edge is taken new
+  // Each latch reads its sel bit at the pin's falling edge plus its own insertion, as the
+  // latches do, so a sel bit that settles after the pin's edge but before its latch's edge is
+  // taken new. Latches whose edges fall on one step draw together.
   int  capture_order [CELLS];
   real edge_time;
   int  captured;
@@ -284,7 +272,7 @@ module txdac_model #(
         $fatal(1, "txdac_model: sel[%0d] is %b at its capture at %0.3f ns", captured, sel[captured],
                $realtime * 1.0e-3);
       if (sel[captured] !== side[captured])
-        switch_cell(captured, side[captured], sel[captured]);
+        switch_cell(captured, sel[captured]);
       if (position == CELLS - 1 || shift[capture_order[position + 1]] != shift[captured]) begin
         advance(int'($floor($realtime * 1.0e-12 / step)));
         draw_switching(edge_step + shift[captured]);
@@ -293,15 +281,14 @@ module txdac_model #(
   end
 
   // ------------------------------------------------------------------------------------------
-  // Output nodes and samples
+  // Output nodes
   // ------------------------------------------------------------------------------------------
 
-  // drop[s] is avdd - V of side s. Over one step the cells draw their average current I and
-  // load the node with G, and each node obeys
+  // Over one step the cells on a node draw their average current I and load it with G:
   //   C d(drop)/dt = I - (1/R + G) drop
-  // which is stepped with its exact exponential. Steps at or after busy_until hold no entry,
-  // so a run of them has constant I and G and is taken in one exponential.
-  task take_steps(input int count, input bit busy);
+  // stepped with its exact exponential. Steps from busy_until on hold no entry, so a run of
+  // them has constant I and G and is taken in one exponential.
+  task take_steps(input int steps, input bit busy);
     int  entry;
     real drawn, load, settled;
     for (int node = 0; node < 2; node++) begin
@@ -313,7 +300,7 @@ module txdac_model #(
       drawn   = base_current[node] + (busy ? ring_current[entry] : 0.0);
       load    = 1.0 / rload[node] + base_conductance[node];
       settled = drawn / load;
-      drop[node] = (cout[node] > 0.0) ? settled + (drop[node] - settled) * $exp(-count * step * load / cout[node])
+      drop[node] = (cout[node] > 0.0) ? settled + (drop[node] - settled) * $exp(-steps * step * load / cout[node])
                                       : settled;
       if (busy) begin
         ring_current[entry]          = 0.0;
@@ -321,10 +308,9 @@ module txdac_model #(
         ring_base_conductance[entry] = 0.0;
       end
     end
-    done += count;
+    done += steps;
   endtask
 
-  // Every step before `target`
   task advance(input int target);
     while (done < target)
       if (done < busy_until)
@@ -335,12 +321,14 @@ module txdac_model #(
     outn = avdd - drop[OUTN];
   endtask
 
+  // ------------------------------------------------------------------------------------------
+  // Samples
+  // ------------------------------------------------------------------------------------------
+
   int  sample_file = 0;
   int  stride;
-  int  first_sample;
-  int  last_sample;
-  real sample_start;
-  real sample_stop;
+  int  first_sample, last_sample;
+  real sample_start, sample_stop;
 
   task write_sample();
     if (sample_file != 0 && done >= first_sample) begin
@@ -353,27 +341,27 @@ module txdac_model #(
   endtask
 
   // ------------------------------------------------------------------------------------------
-  // Time loop
+  // Start and time loop
   // ------------------------------------------------------------------------------------------
 
   initial begin
-    int    target;
-    int    points;
-    string sample_path;
+    int    target, points;
+    string input_path, sample_path;
 
-    path         = PARAMETER_FILE;
+    input_path   = INPUT_FILE;
     sample_path  = SAMPLE_FILE;
     points       = POINTS;
     sample_start = 0.0;
     sample_stop  = 0.0;
-    void'($value$plusargs("model_params=%s", path));
+    void'($value$plusargs("model_input=%s", input_path));
     void'($value$plusargs("model_samples=%s", sample_path));
     void'($value$plusargs("model_points=%d", points));
     void'($value$plusargs("model_start=%g", sample_start));
     void'($value$plusargs("model_stop=%g", sample_stop));
-    if (path == "")
-      $fatal(1, "txdac_model: no parameter file (+model_params=FILE)");
-    read_parameters();
+    if (input_path == "")
+      $fatal(1, "txdac_model: no model input (+model_input=FILE)");
+    read_input(input_path);
+    unpack();
 
     step = period / STEPS;
     if (points <= 0 || STEPS % points != 0)
@@ -384,7 +372,7 @@ module txdac_model #(
       if (feedthrough[index] != 0.0)
         clock_feedthrough = 1'b1;
 
-    // Captures in order of insertion, each latch's edge on the nearest step
+    // captures in order of insertion, each latch's edge on the nearest step
     for (int k = 0; k < CELLS; k++) begin
       capture_order[k] = k;
       shift[k]         = int'($floor(insertion[k] / step + 0.5));
@@ -392,19 +380,19 @@ module txdac_model #(
     for (int pass = 0; pass < CELLS; pass++)
       for (int position = 0; position + 1 < CELLS; position++)
         if (insertion[capture_order[position + 1]] < insertion[capture_order[position]]) begin
-          captured                     = capture_order[position];
-          capture_order[position]      = capture_order[position + 1];
-          capture_order[position + 1]  = captured;
+          captured                    = capture_order[position];
+          capture_order[position]     = capture_order[position + 1];
+          capture_order[position + 1] = captured;
         end
 
-    // Every cell starts settled on outn
+    // every cell settled on outn
     side = '0;
     on_count[OUTP] = 0;
     on_count[OUTN] = CELLS;
-    base_current[OUTP]     = 0.0;
-    base_conductance[OUTP] = 0.0;
-    base_current[OUTN]     = 0.0;
-    base_conductance[OUTN] = 0.0;
+    for (int node = 0; node < 2; node++) begin
+      base_current[node]     = 0.0;
+      base_conductance[node] = 0.0;
+    end
     for (int k = 0; k < CELLS; k++) begin
       base_current[OUTN]     += current[k];
       base_conductance[OUTN] += conductance[k];
@@ -414,8 +402,8 @@ module txdac_model #(
     outp = avdd - drop[OUTP];
     outn = avdd - drop[OUTN];
 
-    // Samples on the grid of `points` a period, from the first at or after start to the
-    // last at or before stop
+    // samples on the grid of `points` a period, from the first at or after start to the last
+    // at or before stop
     if (sample_path != "") begin
       if (sample_start < 0.0 || sample_stop <= sample_start)
         $fatal(1, "txdac_model: the sample window needs 0 <= +model_start < +model_stop");

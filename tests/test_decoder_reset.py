@@ -38,11 +38,11 @@ def copy_rtl(folder, *changes):
 def logic_bench(build, rtl=RTL):
     image = build / "tb_txdac_decoder.vvp"
     params = build / "model_ideal.txt"
-    model.write_parameters(model.ideal_parameters(), params)
+    model.write_model_input(model.ideal_parameters(), params)
     subprocess.run(["iverilog", "-g2012", f"-I{rtl}", "-s", "tb_txdac_decoder", "-o", str(image),
                     str(RTL / "tb_txdac_decoder.sv"), str(rtl / "txdac_decoder.sv"), str(RTL / "txdac_model.sv")],
                    check=True)
-    result = subprocess.run(["vvp", "-n", str(image), f"+model_params={params}"], check=True, capture_output=True,
+    result = subprocess.run(["vvp", "-n", str(image), f"+model_input={params}"], check=True, capture_output=True,
                             text=True)
     figures = dict(re.findall(r"^(\w+) = (\d+)$", result.stdout, re.MULTILINE))
     return {name: int(value) for name, value in figures.items()}

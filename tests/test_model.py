@@ -3,7 +3,9 @@
 # =============================================================================================
 
 import math
+import shutil
 import subprocess
+from pathlib import Path
 
 import numpy
 import pytest
@@ -67,7 +69,9 @@ def test_ideal_record_gives_quantisation_sfdr(folder):
     delay, start = model.sfdr_window(time, values, record, periods)
     # the step lies between two samples 1/64 period apart, and its midpoint halfway
     assert delay == pytest.approx(1.5 * PERIOD + PERIOD / 128, abs=1e-12)
-    assert start + 128 * PERIOD <= time[-1]
+    # the window is the sfdr bench's: the last 128 periods before the run's stop
+    assert start == pytest.approx(model.stop_time(periods) - 128 * PERIOD, abs=1e-15)
+    assert start + 128 * PERIOD <= time[-1] * (1 + 1e-9)
     sampled = measure.sfdr(time, values, start, points=1)
     held_waveform = measure.sfdr(time, values, start, points=32)
     assert sampled == pytest.approx(57.4, abs=0.1)
@@ -178,14 +182,15 @@ def on_delays(params, folder, name):
 @pytest.mark.parametrize("delays, expected", [
     ([(0.0, 100e-12), (0.3, 300e-12)], [116.667e-12, 216.667e-12]),
     ([(0.0, 300e-12), (0.3, 100e-12)], [283.333e-12, 183.333e-12]),
-    ([(0.0, 100e-12), (0.1, 150e-12), (0.2, 350e-12)], [112.5e-12, 300e-12]),
+    ([(0.0, 100e-12), (0.1, 150e-12), (0.2, 350e-12)], [98.4375e-12, 285.9375e-12]),
     ([(0.2, 100e-12), (0.3, 300e-12)], [100e-12, 100e-12]),
 ])
 def test_switching_follows_the_drop_of_its_side(folder, delays, expected):
-    # Each table is a step, and the model takes the tables linear in the drop between the
-    # measured levels around it and holds them beyond the outermost, so the charge moves at
-    # the delays' interpolation. The drop is taken halfway through the step: the 1-LSB cell's
-    # 1 mA adds 50 mV to outp, so outp sits at 25 mV and 175 mV.
+    # Each table is a step, and the model takes the tables as the polynomial in the side's
+    # voltage through every measured level, held beyond the outermost, so the charge moves at
+    # the delays' polynomial: 100 + 500 d + 7500 d (d - 0.1) ps for the three levels. The drop
+    # is taken halfway through the step: the 1-LSB cell's 1 mA adds 50 mV to outp, so outp
+    # sits 25 mV and 175 mV down.
     cells = [(0.0, 0.0, 0.0)] * 65
     cells[cellmap.slots()[0]] = (0.15 / 50.0, 0.0, 0.0)
     cells[model.LSB_1] = (1.0e-3, 0.0, 0.0)
@@ -197,25 +202,54 @@ def test_switching_follows_the_drop_of_its_side(folder, delays, expected):
 # Capture at each latch's edge
 # ---------------------------------------------------------------------------------------------
 
-# clock to sel of the routed decoder at the typical and slow Liberty corners (sel_launch.json)
-TYPICAL_LAUNCH = 0.279e-9
-SLOW_LAUNCH    = 1.135e-9
-INSERTION      = 0.49e-9
+# Clock to sel of the routed decoder at the typical and slow Liberty corners, after the
+# register's rising edge; the clock tree's insertion at tt
+TYPICAL_LAUNCH = 0.72e-9
+SLOW_LAUNCH    = 1.18e-9
+INSERTION      = 0.60e-9
+PLANTED        = Path(__file__).parent / "planted" / "capture_at_pin_edge.patch"
 
 
-@pytest.mark.parametrize("launch", [TYPICAL_LAUNCH, SLOW_LAUNCH])
-def test_each_latch_captures_at_its_own_edge(folder, launch):
-    # At the slow corner sel settles 0.135 ns after the pin's falling edge but before every
-    # latch's edge, so each code must still appear whole, neither the code before it nor a
-    # mix. Three groups of insertion exercise the order of the captures.
+def captured_codes(folder, launch, name):
+    """Codes read late in each period of a record whose sel reaches the latches `launch` after
+    the register's edge. Three groups of insertion exercise the order of the captures."""
     params = model.ideal_parameters()
     params["cells"] = [(current, 0.0, INSERTION - 20e-12 * (index % 3))
                        for index, (current, _, _) in enumerate(params["cells"])]
     codes = [127, 128, 127, 128, 0, 255, 3, 4, 3, 4]
-    time, values = model.run(params, codes, len(codes) + 4, folder, name=f"launch{round(launch * 1e12)}",
-                             launch=launch)
+    time, values = model.run(params, codes, len(codes) + 4, folder, name=name, launch=launch)
     read = [model.edge(index) + 1.5 * PERIOD + INSERTION + 0.9 * PERIOD for index in range(len(codes))]
-    assert numpy.interp(read, time, values) / LSB + 127.5 == pytest.approx(codes, abs=0.01)
+    return codes, numpy.interp(read, time, values) / LSB + 127.5
+
+
+@pytest.mark.parametrize("launch", [TYPICAL_LAUNCH, SLOW_LAUNCH])
+def test_each_latch_captures_at_its_own_edge(folder, launch):
+    # At the slow corner sel settles 0.18 ns after the pin's falling edge but before every
+    # latch's edge, so each code must still appear whole, neither the code before it nor a mix
+    codes, found = captured_codes(folder, launch, f"launch{round(launch * 1e12)}")
+    assert found == pytest.approx(codes, abs=0.01)
+
+
+@pytest.fixture
+def capture_at_pin_edge(tmp_path, monkeypatch):
+    """The model with the planted capture at the pin's falling edge, compiled from a copy."""
+    rtl = tmp_path / "rtl"
+    shutil.copytree(model.RTL, rtl)
+    subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path), "-i", str(PLANTED)], check=True)
+    assert (rtl / "txdac_model.sv").read_text() != (model.RTL / "txdac_model.sv").read_text()
+    monkeypatch.setattr(model, "RTL", rtl)
+    monkeypatch.setattr(model, "SOURCES", [rtl / source.name for source in model.SOURCES])
+    return tmp_path / "runs"
+
+
+def test_capture_at_the_pin_edge_fails_the_slow_launch(capture_at_pin_edge):
+    # the planted model still passes where sel settles before the pin's edge, and takes every
+    # code a period late at the slow corner's clock to sel
+    codes, found = captured_codes(capture_at_pin_edge, TYPICAL_LAUNCH, "typical")
+    assert found == pytest.approx(codes, abs=0.01)
+    codes, found = captured_codes(capture_at_pin_edge, SLOW_LAUNCH, "slow")
+    assert found[1:] == pytest.approx(codes[:-1], abs=0.01)
+    assert numpy.max(numpy.abs(found - codes)) > 100
 
 
 def test_launch_outside_a_period_fails(folder):
@@ -252,11 +286,19 @@ def test_glitch_takes_the_worse_direction(folder, rload):
         assert energy == pytest.approx(300.0 * model.UNIT * 100e-12, rel=0.02)
 
 
+def test_glitch_run_is_the_glitch_benchs_sequence():
+    codes, steps = model.glitch_steps(model.GLITCH_CARRIES)
+    assert codes == [0] * 4 + [255] * 4 + [127, 128, 127, 128, 3, 4, 3, 63, 64, 63, 191, 192, 191, 251, 252, 251]
+    assert steps[127] == ([9, 11], [10]) and steps[3] == ([13], [14]) and steps[251] == ([22], [23])
+
+
 def test_glitch_carry_out_of_range_fails(folder):
     with pytest.raises(model.ModelError):
         model.glitch_energies(model.ideal_parameters(), folder, carries=[255])
     with pytest.raises(model.ModelError):
         model.glitch_energies(model.ideal_parameters(), folder, carries=[])
+    with pytest.raises(model.ModelError):
+        model.glitch_energies(model.ideal_parameters(), folder, carries=[63, 63])
 
 
 # ---------------------------------------------------------------------------------------------
@@ -379,27 +421,70 @@ def test_broken_parameter_file_fails(folder, tmp_path, case):
         model.run(path, [128], 4, folder, name=case)
 
 
-@pytest.mark.parametrize("case", ["missing_key", "missing_cell", "short_table", "old_version"])
-def test_broken_parameter_file_fails_in_vvp(folder, tmp_path, case):
-    # the model's own reading stops on a file that the runner did not write
-    path = tmp_path / f"{case}.txt"
-    path.write_text(BROKEN[case][0](ideal_text(tmp_path)))
+def run_vvp(folder, tmp_path, model_input, codes="80\n"):
     image = model.compile_bench(folder)
-    (tmp_path / "codes.hex").write_text("80\n")
-    done = subprocess.run(["vvp", "-n", str(image), f"+codes={tmp_path / 'codes.hex'}", "+periods=4",
-                           f"+model_params={path}"], capture_output=True, text=True)
-    assert done.returncode != 0
+    (tmp_path / "codes.hex").write_text(codes)
+    return subprocess.run(["vvp", "-n", str(image), f"+codes={tmp_path / 'codes.hex'}", "+periods=4",
+                           f"+model_input={model_input}"], capture_output=True, text=True)
+
+
+def input_lines(tmp_path, params=None):
+    path = tmp_path / "input.txt"
+    model.write_model_input(params or model.ideal_parameters(), path)
+    return path.read_text().splitlines()
+
+
+def test_model_input_is_the_checked_set_in_order(tmp_path):
+    params = measured_like()
+    lines = input_lines(tmp_path, params)
+    values = [float(line) for line in lines[1:]]
+    assert lines[0] == f"txdac_model_input {model.INPUT_VERSION} {len(values)}"
+    assert values[:6] == [2e-9, 1.2, 50.0, 50.0, 8e-13, 7.9e-13]
+    assert values[6:9] == list(params["cells"][0]) and values[201:203] == [512, 3]
+    assert values[-model.HALF:] == pytest.approx(params["feedthrough"][("fall", "off")])
+    # each family's polynomial gives back its measured tables at their voltages
+    for family in model.FAMILIES:
+        for drop, table in params["switching"][family]:
+            assert model.switching_share(params, family, 1.2 - drop) == pytest.approx(table, abs=1e-12)
+
+
+def test_broken_parameter_set_writes_no_model_input(tmp_path):
+    params = measured_like()
+    params["cout"] = (1e-12, float("nan"))
+    with pytest.raises(model.ModelError):
+        model.write_model_input(params, tmp_path / "input.txt")
+    assert not (tmp_path / "input.txt").exists()
+
+
+BROKEN_INPUT = {
+    "short":         (lambda lines: lines[:-1], "missing or garbled"),
+    "garbled_value": (lambda lines: lines[:3] + ["5O.0"] + lines[4:], "missing or garbled"),
+    "value_after":   (lambda lines: lines + ["0.0"], "stands after the last value"),
+    "old_version":   (lambda lines: [lines[0].replace("input 3", "input 2")] + lines[1:], "not model input"),
+    "parameter_set": (lambda lines: ["txdac_model_parameters 2"] + lines[1:], "not model input"),
+    "count_short":   (lambda lines: [lines[0].rsplit(" ", 1)[0] + f" {len(lines) - 2}"] + lines[1:-1],
+                      "ends after"),
+    "count_long":    (lambda lines: [lines[0].rsplit(" ", 1)[0] + f" {len(lines)}"] + lines[1:] + ["0.0"],
+                      "its layout"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BROKEN_INPUT))
+def test_broken_model_input_fails_in_vvp(folder, tmp_path, case):
+    # the model's own reading stops on a file that the runner did not write whole
+    edit, message = BROKEN_INPUT[case]
+    path = tmp_path / f"{case}.txt"
+    path.write_text("\n".join(edit(input_lines(tmp_path))) + "\n")
+    done = run_vvp(folder, tmp_path, path)
+    assert done.returncode != 0 and message in done.stdout
 
 
 def test_missing_parameter_file_fails_in_vvp(folder, tmp_path):
     with pytest.raises(model.ModelError):
         model.read_parameters(tmp_path / "absent.txt")
-    image = model.compile_bench(folder)
-    (tmp_path / "codes.hex").write_text("80\n")
-    done = subprocess.run(["vvp", "-n", str(image), f"+codes={tmp_path / 'codes.hex'}", "+periods=4",
-                           f"+model_params={tmp_path / 'absent.txt'}"], capture_output=True, text=True)
+    done = run_vvp(folder, tmp_path, tmp_path / "absent.txt")
     assert done.returncode != 0
-    assert "cannot open the parameter file" in done.stdout + done.stderr
+    assert "cannot open the model input" in done.stdout + done.stderr
     with pytest.raises(model.ModelError, match="cannot open"):
         model.run(tmp_path / "absent.txt", [128], 4, folder, name="absent")
 
@@ -409,10 +494,8 @@ def test_period_off_the_clock_fails(folder, tmp_path):
     path.write_text(ideal_text(tmp_path).replace("period 2e-09", "period 2.1e-09"))
     with pytest.raises(model.ModelError, match="the parameters give"):
         model.run(path, [128], 4, folder, name="slow")
-    image = model.compile_bench(folder)
-    (tmp_path / "codes.hex").write_text("80\n")
-    done = subprocess.run(["vvp", "-n", str(image), f"+codes={tmp_path / 'codes.hex'}", "+periods=4",
-                           f"+model_params={path}"], capture_output=True, text=True)
+    model.write_model_input(model.read_parameters(path), tmp_path / "slow_input.txt")
+    done = run_vvp(folder, tmp_path, tmp_path / "slow_input.txt")
     assert done.returncode != 0 and "off the step grid" in done.stdout
 
 
@@ -421,10 +504,7 @@ def test_garbled_codes_and_short_samples_fail(folder, tmp_path):
     process, samples, expected = started
     with pytest.raises(model.ModelError, match="holds"):
         model.finish_run((process, samples, expected + 1))
-    image = model.compile_bench(folder)
-    (tmp_path / "codes.hex").write_text("80\n1g0\n")
-    done = subprocess.run(["vvp", "-n", str(image), f"+codes={tmp_path / 'codes.hex'}", "+periods=4",
-                           f"+model_params={folder / 'codes_params.txt'}"], capture_output=True, text=True)
+    done = run_vvp(folder, tmp_path, folder / "codes_input.txt", codes="80\n1g0\n")
     assert done.returncode != 0 and "not one code" in done.stdout
 
 

@@ -109,6 +109,18 @@ def test_drift_is_taken_out_from_the_latch_edge():
         assert modelparams.remove_drift(drifted, 160, sign) == pytest.approx(sign * table, abs=1e-9)
 
 
+def test_tail_is_smoothed_from_the_settled_step_on():
+    table = numpy.concatenate([numpy.linspace(0, 1, 160), 1 + 0.01 * numpy.linspace(1, 0, 352)])
+    spiked = table.copy()
+    spiked[300] += 0.33
+    smoothed = modelparams.smooth_tail(spiked, 160, 33)
+    assert smoothed[:160] == pytest.approx(table[:160])
+    assert smoothed[200:280] == pytest.approx(table[200:280], abs=1e-9)
+    assert smoothed[284:317] == pytest.approx(table[284:317] + 0.01, abs=1e-9)
+    assert smoothed[283] == pytest.approx(table[283], abs=1e-9)
+    assert smoothed[-1] == pytest.approx(1.0, abs=1e-3)
+
+
 def test_clock_edges_are_bridged_and_the_cells_own_feedthrough_taken_out():
     # each cell draws 1 uA from its on side over steps 50 to 54 after every pin edge
     feedthrough = {edge: numpy.zeros(model.HALF) for edge in model.EDGES}
@@ -213,7 +225,7 @@ def test_step_run_recovers_each_levels_switching(synthetic, kind):
     assert [drop for drop, _ in on] == sorted(drop for drop, _ in on)
     assert on[0][0] < 0.02 and 0.13 < on[1][0] < 0.18 and on[2][0] > 0.27
     for drop, table in on:
-        assert len(table) == round(modelparams.SETTLED / model.step_of())
+        assert len(table) == modelparams.REACH == model.STEPS
         assert table[-1] == pytest.approx(1.0, abs=0.01)
         assert model.centroid(table) == pytest.approx(delay_on(drop), abs=0.5e-12)
     for drop, table in off:

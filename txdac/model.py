@@ -1,7 +1,7 @@
 # =============================================================================================
 # model.py: parameters and runs of the real-number model
 # =============================================================================================
-"""Usage: python3 -m txdac.model --ideal --out FILE
+"""Usage: python3 -m txdac.model --ideal --out FILE [--model-input]
        python3 -m txdac.model --params FILE [--folder DIR]   (prints the model's figures)"""
 
 import argparse
@@ -36,14 +36,15 @@ RESET_PERIODS   = 1
 LEAD_IN         = 8
 LATENCY_PERIODS = 2
 
-# Parameter file, read in this order by rtl/txdac_model.sv
-VERSION     = 2
-KINDS       = ("unary", "lsb1", "lsb2")
-TURNS       = ("on", "off")
-FAMILIES    = [(kind, turn) for kind in KINDS for turn in TURNS]
-EDGES       = [("rise", "on"), ("rise", "off"), ("fall", "on"), ("fall", "off")]
-MOST_LEVELS = 4
-MOST_REACH  = 2 * STEPS
+# Parameter file, and the model input that the runner writes from it for rtl/txdac_model.sv
+VERSION       = 2
+INPUT_VERSION = 3
+KINDS         = ("unary", "lsb1", "lsb2")
+TURNS         = ("on", "off")
+FAMILIES      = [(kind, turn) for kind in KINDS for turn in TURNS]
+EDGES         = [("rise", "on"), ("rise", "off"), ("fall", "on"), ("fall", "off")]
+MOST_LEVELS   = 4
+MOST_REACH    = 2 * STEPS
 
 # A static run holds each code HOLD periods and reads its level STATIC_READ of a period after
 # the pin's capture edge of the last, 2.9 periods after the code's capture: after the longest
@@ -51,8 +52,9 @@ MOST_REACH  = 2 * STEPS
 HOLD        = 3
 STATIC_READ = 0.9
 
-# lower code of each LSB-to-unary carry whose glitch the model bench prints
-GLITCH_CARRIES = [3, 63, 127, 191, 251]
+# Lower code of each LSB-to-unary carry whose glitch the model bench prints, in the glitch
+# bench's order: mid-scale first
+GLITCH_CARRIES = [127, 3, 63, 191, 251]
 
 
 class ModelError(ValueError):
@@ -203,8 +205,49 @@ def reach_of(params):
     return len(params["switching"][FAMILIES[0]][0][1])
 
 
+def switching_polynomial(avdd, levels):
+    """A family's switching as a polynomial in its side's voltage v through every measured
+    level: (centre, half_span, coefficients), where the share in step n is the sum over p of
+    coefficients[p][n] x^p at x = (v - centre) / half_span, held to [-1, 1]."""
+    voltage = numpy.asarray([avdd - drop for drop, _ in levels])
+    tables = numpy.asarray([table for _, table in levels], dtype=float)
+    centre = 0.5 * (voltage.max() + voltage.min())
+    half_span = 0.5 * (voltage.max() - voltage.min()) or 1.0
+    powers = numpy.vander((voltage - centre) / half_span, len(levels), increasing=True)
+    return centre, half_span, numpy.linalg.solve(powers, tables)
+
+
+def switching_share(params, family, voltage):
+    """The share table of a family at its side's voltage, as the model evaluates it."""
+    params = check_parameters(params)
+    centre, half_span, coefficients = switching_polynomial(params["avdd"], params["switching"][family])
+    x = min(max((voltage - centre) / half_span, -1.0), 1.0)
+    return numpy.polynomial.polynomial.polyval(x, coefficients)
+
+
+def model_input(params):
+    """The values that rtl/txdac_model.sv reads, in its order."""
+    params = check_parameters(params)
+    values = [params["period"], params["avdd"], *params["rload"], *params["cout"]]
+    for cell in params["cells"]:
+        values += cell
+    values += [reach_of(params), len(params["switching"][FAMILIES[0]])]
+    for family in FAMILIES:
+        centre, half_span, coefficients = switching_polynomial(params["avdd"], params["switching"][family])
+        values += [centre, half_span] + coefficients.ravel().tolist()
+    for edge in EDGES:
+        values += params["feedthrough"][edge]
+    return values
+
+
+def write_model_input(params, path):
+    values = model_input(params)
+    lines = [f"txdac_model_input {INPUT_VERSION} {len(values)}"] + [f"{value!r}" for value in map(float, values)]
+    Path(path).write_text("\n".join(lines) + "\n", encoding="utf-8")
+
+
 def write_parameters(params, path):
-    """The set in the fixed order that rtl/txdac_model.sv reads."""
+    """The set in its fixed order, one key a line."""
     params = check_parameters(params)
     lines = [f"txdac_model_parameters {VERSION}",
              f"period {params['period']!r}",
@@ -389,12 +432,12 @@ def start_run(params, codes, periods, folder, raster=False, points=64, start=0.0
     image = compile_bench(folder)
     code_file = folder / f"{name}_codes.hex"
     sample_file = folder / f"{name}_samples.txt"
-    parameter_file = folder / f"{name}_params.txt"
-    write_parameters(params, parameter_file)
+    input_file = folder / f"{name}_input.txt"
+    write_model_input(params, input_file)
     code_file.write_text("".join(f"{code:02x}\n" for code in codes))
     sample_file.unlink(missing_ok=True)
     command = ["vvp", "-n", str(image), f"+codes={code_file}", f"+periods={periods}",
-               f"+model_params={parameter_file}", f"+model_samples={sample_file}", f"+model_points={points}",
+               f"+model_input={input_file}", f"+model_samples={sample_file}", f"+model_points={points}",
                f"+model_start={start!r}", f"+model_stop={stop!r}", f"+sel_launch={launch * 1e12!r}"]
     command += ["+RASTER"] if raster else []
     process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -424,7 +467,7 @@ def run(params, codes, periods, folder, raster=False, points=64, start=0.0, name
     time and v(outn) - v(outp) at `points` a period from start to the run's stop.
 
     params is a dict or the path of a parameter file; either is checked, and the model reads
-    the checked set from the run's folder.
+    the checked set as model input in the run's folder.
     """
     return finish_run(start_run(params, codes, periods, folder, raster, points, start, name, launch))
 
@@ -444,18 +487,15 @@ def record_periods(length):
 
 
 def sfdr_window(time, values, record, periods):
-    """Latency measured in the run, and the start of the last whole record of the output.
-
-    The window starts at the output's midpoint crossing for one code, so a sample taken once
-    a period lands in the middle of each code.
-    """
+    """Latency measured in the run, and the start of the last whole record before the run's
+    stop, as the sfdr bench takes it."""
     # a low carrier has no step of 16 codes, so its largest step is taken
     steps = [abs(later - earlier) for earlier, later in zip(record, record[1:])]
     delay = measure.latency(time, values, record, edge(0), least_step=min(16, max(steps, default=0)) or 1)
-    first = math.floor((stop_time(periods) - delay - len(record) * PERIOD - edge(0)) / PERIOD + 1e-9)
-    if first < LEAD_IN:
+    start = stop_time(periods) - len(record) * PERIOD
+    if start < edge(LEAD_IN) + delay:
         raise measure.MeasureError("the window starts inside the lead-in and latency")
-    return delay, edge(first) + delay
+    return delay, start
 
 
 def sfdr_of_run(time, values, record, periods, carrier, points=32):
@@ -569,44 +609,46 @@ def inl_gradient(params, folder, per_pitch=0.005, raster=False):
 # Glitch energy
 # ---------------------------------------------------------------------------------------------
 
-# Each carry runs low, high, low, high after the code before it, as the glitch bench's pairs
+# The glitch bench's sequence: codes 0 and 255 held, the first carry low, high, low, high and
+# every other carry low, high, low
 GLITCH_POINTS = 256
+HELD_CODES    = [0, 255]
+HOLD_PERIODS  = 4
 
 
-def glitch_codes(carries):
-    codes = [carries[0]] * 2
-    for low in carries:
-        codes += [low, low + 1, low, low + 1]
-    return codes
+def glitch_steps(carries):
+    """Codes of a glitch run and, for each carry, the indices of its up and its down steps."""
+    codes = [code for code in HELD_CODES for _ in range(HOLD_PERIODS)]
+    steps = {}
+    for order, low in enumerate(carries):
+        first = len(codes)
+        codes += [low, low + 1] * 2 if order == 0 else [low, low + 1, low]
+        indices = range(first + 1, len(codes))
+        steps[low] = ([index for index in indices if codes[index] > codes[index - 1]],
+                      [index for index in indices if codes[index] < codes[index - 1]])
+    return codes, steps
 
 
 def start_glitch(params, folder, carries=GLITCH_CARRIES, name="glitch"):
     """Starts the run of glitch_energies; finish_glitch waits for it."""
     params = check_parameters(params)
     carries = [int(low) for low in carries]
-    if not carries or any(not 0 <= low < 255 for low in carries):
-        raise ModelError("each carry's lower code must lie from 0 to 254")
-    codes = glitch_codes(carries)
+    if not carries or any(not 0 <= low < 255 for low in carries) or len(set(carries)) != len(carries):
+        raise ModelError("each carry's lower code must lie from 0 to 254, each once")
+    codes, steps = glitch_steps(carries)
     periods = len(codes) + LATENCY_PERIODS + 2
     started = start_run(params, codes, periods, folder, points=GLITCH_POINTS, name=name)
     capture = numpy.asarray([edge(index) + 1.5 * PERIOD + params["cells"][0][2] for index in range(len(codes))])
-    return started, carries, codes, capture
+    return started, steps, capture
 
 
 def finish_glitch(started):
-    run_started, carries, codes, capture = started
+    run_started, steps, capture = started
     time, values = finish_run(run_started)
     levels = measure.settled_levels_at(time, values, capture + 0.9 * PERIOD)
-    energies = {}
-    for order, low in enumerate(carries):
-        first = 2 + 4 * order
-        worst = 0.0
-        for rising in (True, False):
-            chosen = [index for index in range(first + 1, first + 4) if (codes[index] > codes[index - 1]) == rising]
-            worst = max(worst, measure.glitch_energy(time, values, capture[chosen],
-                                                     levels[[index - 1 for index in chosen]], levels[chosen]))
-        energies[low] = worst
-    return energies
+    return {low: max(measure.glitch_energy(time, values, capture[chosen], levels[[index - 1 for index in chosen]],
+                                           levels[chosen]) for chosen in directions)
+            for low, directions in steps.items()}
 
 
 def glitch_energies(params, folder, carries=GLITCH_CARRIES, name="glitch"):
@@ -633,6 +675,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the ideal parameter set or print a set's figures.")
     parser.add_argument("--ideal", action="store_true", help="write the ideal parameter set to --out")
     parser.add_argument("--out", help="parameter file to write")
+    parser.add_argument("--model-input", action="store_true", help="write the set as the model's input")
     parser.add_argument("--params", help="parameter file whose figures are printed")
     parser.add_argument("--folder", default="build/model/figures", help="folder of the runs")
     args = parser.parse_args(argv)
@@ -642,7 +685,7 @@ def main(argv=None):
             if not args.out:
                 parser.error("--ideal needs --out")
             Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-            write_parameters(ideal_parameters(), args.out)
+            (write_model_input if args.model_input else write_parameters)(ideal_parameters(), args.out)
             return 0
         if not args.params:
             parser.error("give --ideal --out FILE or --params FILE")

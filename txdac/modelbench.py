@@ -44,7 +44,7 @@ def main():
             print(f"unary_{turn}_{level}_drop_mv = {drop * 1e3:.1f}")
             print(f"unary_{turn}_{level}_centroid_ps = {model.centroid(table) * 1e12:.2f}")
     for low, energy in glitch.items():
-        print(f"glitch_{low}_{low + 1}_pvs = {energy * 1e12:.4f}")
+        print(f"energy_{low}_{low + 1}_pvs = {energy * 1e12:.4f}")
     print(f"glitch_carries_pvs = {max(glitch.values()) * 1e12:.4f}")
     print(f"inl_gradient_raster_lsb = {inl_raster:.4f}")
     print(f"inl_gradient_lsb = {inl_map:.4f}")

@@ -26,8 +26,11 @@ HELD = {0: 2, 255: 27}
 LEVELS = 3
 # the step run ends this far after its last capture edge
 TAIL_PERIODS = 2
-# a switching cell has reached its new current this long after its latch's edge
+# a switching cell has reached its new current this long after its latch's edge, and its
+# table ends one period after that edge
 SETTLED = 1.25e-9
+REACH = model.STEPS
+TAIL_WINDOW = 33
 # pole fit: time constants tried and the window after each capture edge
 TAU_GRID = numpy.arange(2e-12, 150e-12, 0.5e-12)
 FIT_WINDOW = 1.5e-9
@@ -295,14 +298,33 @@ def remove_drift(table, settled, sign):
     return table - rate * ramp
 
 
+def smooth_tail(table, settled, width=TAIL_WINDOW):
+    """The table from `settled` on as its running mean over `width` steps centred on each
+    step, with the last `width` steps' mean held beyond the end."""
+    table = numpy.asarray(table, dtype=float).copy()
+    tail = table[settled - width // 2:]
+    padded = numpy.concatenate([tail, numpy.full(width, tail[-width:].mean())])
+    means = numpy.convolve(padded, numpy.ones(width) / width, mode="valid")
+    table[settled:] = means[:table.size - settled]
+    return table
+
+
 def switching_tables(columns, pins, insertion, avdd, resistance, capacitance, current, conductance, feedthrough,
                      codes=STEP_CODES):
     """Each step's current drawn from the side turning on (outp) and from the side turning off
     (outn), as a share of the cells' current in each model step after the latches' edge (taken
-    to the nearest step, as the model takes it), up to SETTLED. Each step is read over two
-    periods against the period before it, repeated; the cell's own feedthrough after it has
-    changed sides, the solver's error at later clock edges and the outputs' slow drift are
-    taken out. Levels are sorted by the side's drop."""
+    to the nearest step, as the model takes it), over two periods. Each step is read against
+    the period before it, repeated; the cells' own feedthrough after they have changed sides,
+    the solver's error at later clock edges and the outputs' slow drift are taken out.
+
+    From SETTLED on, the unary tables keep their slow tail as a running mean, while a binary
+    cell's step (1.2 mV or 2.4 mV) leaves its tail within the solver's error, so its table
+    holds its settled current there. Every table ends one period after the latch's edge (REACH)
+    and the cell holds its current from there. The second period's reading stays within a few
+    tenths of a percent of the cell's current, inside the solver's error, but a half-scale step
+    moves 32 cells at once, which would carry that error into the next code's glitch. Each
+    level is the side's drop halfway through the step, as the model takes it, and the levels
+    are sorted by it."""
     step = model.step_of()
     reach = model.MOST_REACH
     offsets = numpy.arange(reach + 1)
@@ -324,9 +346,13 @@ def switching_tables(columns, pins, insertion, avdd, resistance, capacitance, cu
             if not 0.5 < sign * numpy.mean(table[settled:]) < 1.5:
                 raise ParameterError(f"the step at capture {index} moves {sign * numpy.mean(table[settled:]):.3f} "
                                      f"of cells {cells}' current {'onto' if turn == 'on' else 'off'} its side")
-            table = remove_drift(table, settled, sign)[:settled]
+            table = remove_drift(table, settled, sign)
+            if kind_of(cells[0]) == model.KINDS[0]:
+                table = smooth_tail(table, settled)
+            else:
+                table[settled:] = sign
             level = float(drops(columns, side, pins[index], avdd)) + sign * 0.5 * resistance[side] * moved
-            switching[(kind_of(cells[0]), turn)].append((level, [float(value) for value in table]))
+            switching[(kind_of(cells[0]), turn)].append((level, [float(value) for value in table[:REACH]]))
     return {family: sorted(rows, key=lambda row: row[0]) for family, rows in switching.items()}
 
 

@@ -1,7 +1,8 @@
 # =============================================================================================
 # modelrecords.py: long records of the real-number model
 # =============================================================================================
-"""Usage: python3 -m txdac.modelrecords sweep      --params FILE --out DIR
+"""Usage: python3 -m txdac.modelrecords sweep      --params FILE --out DIR [--every-bin]
+       python3 -m txdac.modelrecords records    --params FILE --out DIR   (every bin, every step)
        python3 -m txdac.modelrecords montecarlo --params FILE --out DIR --unit-sigma S --lsb-sigma S
        python3 -m txdac.modelrecords tone6      --params FILE --out DIR
        python3 -m txdac.modelrecords carries    --params FILE --out DIR"""
@@ -15,6 +16,7 @@ import numpy
 from txdac import measure, model
 
 SWEEP_BINS      = list(range(1, 64, 2))
+EVERY_BIN       = list(range(1, 64))
 SWEEP_LENGTH    = 128
 TONE_BIN        = 13
 SAMPLES         = 1000
@@ -229,7 +231,8 @@ def write_carries(energies, params_path, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Long records of the real-number model.")
-    parser.add_argument("record", choices=["sweep", "montecarlo", "tone6", "carries", "plot"])
+    parser.add_argument("record", choices=["sweep", "montecarlo", "tone6", "carries", "records", "plot"])
+    parser.add_argument("--every-bin", action="store_true", help="every carrier bin from 1 to 63 (sweep)")
     parser.add_argument("--params", help="parameter file of the model")
     parser.add_argument("--out", required=True, help="folder of the results and runs (plot: the PNG)")
     parser.add_argument("--sweeps", nargs="+", help="sweep.txt tables (plot)")
@@ -260,12 +263,20 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     try:
         params = model.read_parameters(args.params)
-        if args.record == "sweep":
-            figures = sweep(params, out / "sweep")
+        if args.record in ("sweep", "records"):
+            bins = EVERY_BIN if args.every_bin or args.record == "records" else SWEEP_BINS
+            figures = sweep(params, out / "sweep", bins)
             write_sweep(figures, args.params, out)
             print(f"sfdr_bin13_dbc = {figures[13]:.2f}")
             print(f"sfdr_worst_dbc = {min(figures.values()):.2f} at bin {min(figures, key=figures.get)}")
-        elif args.record == "montecarlo":
+        if args.record in ("carries", "records"):
+            energies = carries(params, out / "carries")
+            write_carries(energies, args.params, out)
+            worst = max(energies, key=energies.get)
+            print(f"glitch_worst_pvs = {energies[worst] * 1e12:.4f} at {worst} to {worst + 1}")
+            for low in model.GLITCH_CARRIES:
+                print(f"energy_{low}_{low + 1}_pvs = {energies[low] * 1e12:.4f}")
+        if args.record == "montecarlo":
             if args.unit_sigma is None or args.lsb_sigma is None:
                 parser.error("montecarlo needs --unit-sigma and --lsb-sigma")
             if args.samples < GROUP:
@@ -281,14 +292,7 @@ def main(argv=None):
                 print(f"the settled equations and the Icarus model differ by more than {AGREEMENT_LSB} LSB",
                       file=sys.stderr)
                 return 1
-        elif args.record == "carries":
-            energies = carries(params, out / "carries")
-            write_carries(energies, args.params, out)
-            worst = max(energies, key=energies.get)
-            print(f"glitch_worst_pvs = {energies[worst] * 1e12:.4f} at {worst} to {worst + 1}")
-            for low in (63, 127, 191):
-                print(f"glitch_{low}_{low + 1}_pvs = {energies[low] * 1e12:.4f}")
-        else:
+        if args.record == "tone6":
             figure = tone6(params, out / "tone6")
             lines = _header(args.params, "SFDR of the -6 dBFS bin-13 tone, 128-point record")
             (out / "tone6.txt").write_text("\n".join(lines + [f"sfdr_dbc = {figure:.2f}"]) + "\n")

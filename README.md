@@ -67,6 +67,7 @@ and pass the tests:
 | `make decoder_power` | The routed decoder's power at 500 MHz from OpenSTA at the activity of the SFDR record |
 | `make trim` | The production trim program (`python3 -m txdac.trim`) at CORNER with the whole circuit as the tester; `python3 -m txdac.trim --table FILE` runs it on a table of tester readings |
 | `make model_sweep`, `make model_montecarlo`, `make model_tone6` | Long records of the real-number model from a parameter file (PARAMS=, written by the model bench in its folder): SFDR against the carrier bin, INL and DNL over 1,000 mismatch samples (UNIT_SIGMA=, LSB_SIGMA=), the -6 dBFS tone |
+| `make model_records` | The model bench at CORNER=, then the model's SFDR at every carrier bin from 1 to 63 and the glitch energy of every step k to k + 1 from its parameters, written to build/model/records_CORNER |
 | `make plots` | The datasheet's trim transfer, INL and DNL, glitch and model SFDR plots from their runs |
 | `make irdrop` | The array's avss grid solved from its drawn geometry at the four corners; writes doc/irdrop.rst |
 | `make floorplan` | doc/floorplan.png, the floorplan from which every estimated wire load comes |
