@@ -422,27 +422,39 @@ The drawn source and cascode array takes 193.4 µm by 190.0 µm, 36,752 µm² (L
 ===================
 
 rtl/txdac_model.sv is a real-number SystemVerilog model of the converter for an SoC's own
-simulations. It takes clk and the decoder's sel[64:0] and gives v(outp) and v(outn). Each cell
-draws its current with the output conductance of its side, I = I0 - g (avdd - V), and moves
-from one side to the other at its own latch's edge (clk plus its tree insertion) as two
-linear ramps: the side turning on with its own delay and duration, the side turning off with
-its own. At every clock edge each cell draws its feedthrough charge from its sides, and each
-output obeys C dV/dt = (avdd - V)/R - I, stepped exactly over 1/256 of a period. The model
-runs in Icarus (`iverilog -g2012`), uses no continuous-time construct, and writes the
+simulations. It takes clk and the decoder's sel[64:0] and gives v(outp) and v(outn). Each latch
+captures its sel bit at the clk pin's falling edge plus its own tree insertion, as the latches
+do, so a sel bit that settles after the pin's edge but before its latch's edge is taken in the
+same period. A settled cell draws its current from its side with the output conductance of that
+side, I = I0 - g (avdd - V). A cell that changes sides draws, in each step of 1/256 of a period
+after its latch's edge, a share of its current from the side it turns on to and from the side
+it leaves. Each share is a polynomial in that side's voltage halfway through the step, through
+the shares measured at three output levels and held beyond the outermost, so that the cell's
+delay, edge rates and charge follow the output level. One period after its latch's edge the
+cell holds its settled current. At every clock edge each cell draws its feedthrough from its
+sides, and each output obeys C dV/dt = (avdd - V)/R - I, stepped exactly over each step. The
+model runs in Icarus (`iverilog -g2012`), uses no continuous-time construct, and writes the
 differential output at a fixed number of points a period.
 
-Its parameters are a text file of the period, avdd, each load's R and C, the delays and
-durations of the two ramps, the four feedthrough charges and their width, and each cell's
-current, conductance and insertion. The model bench (`model`) makes them at its corner from
-three block runs of the extracted array: each cell's current with its output at avdd and
-at avdd - 0.3 V, the loads at 3 mA, and a short run of the whole circuit in which one unary
-cell switches alone (128 to 132 and back) and codes 0 and 255 are held. A missing or garbled
-file stops the model. An SoC team compiles rtl/txdac_model.sv with its own bench, drives
-clk and the decoder's sel (or rtl/txdac_decoder.sv with din), and passes the parameter file
-with +model_params=FILE; `python3 -m txdac.model --ideal --out FILE` writes an ideal set.
+The parameter set is a text file with one key a line: the period, avdd, each load's R and C,
+each cell's current, conductance and insertion, the shares of each kind of cell (unary, 1-LSB
+and 2-LSB) turning on and off at each measured level, and the feedthrough of one cell after
+each clock edge. The model bench (`model`) first trims the part at its corner with the short
+trim search and then takes every parameter from the trimmed part in three block runs: each
+cell's current with its output at avdd and at avdd - 0.3 V, the loads at 3 mA, and a run of the
+whole circuit in which the 1-LSB cell, the 2-LSB cell and four unary cells turn on in turn at
+low, middle and high output and codes 0 and 255 are held. txdac/model.py checks a set and
+writes it as the model's input, a line with the version and the count and then the values in
+the model's order, so the model reads it without parsing. A missing, short or garbled input
+stops the model. An SoC team compiles rtl/txdac_model.sv with its own bench, drives clk and the
+decoder's sel (or rtl/txdac_decoder.sv with din), and passes the input with
++model_input=FILE. `python3 -m txdac.model --ideal --model-input --out FILE` writes the ideal
+set as input.
 
-The table below gives the model's figures at tt from the model bench of the CI run of commit
-71af626, beside the transistors' SFDR in the same run.
+The table below gives the model's figures at tt from the model bench, beside the transistors'
+figures of the sfdr and glitch benches and of the carry sweep at the same corner (runs on the
+sources of commit 9fc4a74, extracted array). Each glitch energy is the worse direction of its
+step, each in its own bench's code sequence.
 
 .. list-table::
    :header-rows: 1
@@ -451,38 +463,66 @@ The table below gives the model's figures at tt from the model bench of the CI r
      - Model
      - Transistors
    * - SFDR, bin 13 of the 128-point record
-     - 58.28 dBc
-     - 55.83 dBc (sfdr bench, extracted array); gap 2.45 dB, goal at most 3 dB
+     - 54.91 dBc
+     - 56.00 dBc (sfdr bench); gap 1.09 dB, goal at most 3 dB
    * - SFDR, bin 409 of the 1024-point record
-     - 64.02 dBc (at least 55)
+     - 59.96 dBc (at least 55)
      - not run
+   * - Glitch energy, 127 to 128
+     - 0.303 pV·s
+     - 0.298 pV·s (glitch bench)
+   * - Glitch energy, 3 to 4
+     - 0.619 pV·s
+     - 0.735 pV·s (carry sweep)
+   * - Glitch energy, 63 to 64
+     - 0.426 pV·s
+     - 0.425 pV·s (glitch bench)
+   * - Glitch energy, 191 to 192
+     - 0.426 pV·s
+     - 0.433 pV·s (glitch bench)
+   * - Glitch energy, 251 to 252
+     - 0.623 pV·s
+     - 0.671 pV·s (carry sweep)
    * - INL under a 4 % gradient, cell map
      - 0.099 LSB (at most 0.25)
      -
    * - INL under the same gradient, raster order
-     - 1.277 LSB
+     - 1.276 LSB
      -
 
-The parameters at tt were: on and off delays 212.6 and 152.0 ps after the latch's edge, ramps
-of 191.8 and 208.6 ps, an output time constant of 82.5 ps (1.65 pF on each 50.0 Ω load), tree
-insertion 371.5 ps with 0.21 ps of spread, unary cell output resistance 5.76 MΩ, and clock
-feedthrough charges under 0.001 fC a cell (the feedthrough is a doublet of nearly zero net
-charge).
+The parameters at tt were: trim code 15, an output time constant of 84 ps (1.68 pF on each
+50.0 Ω load), tree insertion 597.3 ps with 0.20 ps of spread and unary cell output resistance
+5.81 MΩ. A unary cell's current moves onto its new side 167, 200 and 227 ps after its latch's
+edge at drops of that side of 13, 168 and 290 mV, and off its old side 191, 194 and 205 ps
+after it at drops of 9, 132 and 286 mV.
 
-The model holds the quantisation, the output pole, each cell's own switching and the cells'
-currents and conductances. Its SFDR is within 0.1 dB of the record's quantisation ceiling
-(58.2 dBc) at all four corners (model bench in the CI run of commit 71af626), while the
-transistors read 2.45 dB less at tt and 4.75 dB less at ss_1v14_85C, where their largest spur
-is the third harmonic (Section 10). A probe comparison outside CI, of the sfdr bench's output
-at tt (a run on the sources of commit 39e71b5) against the model with the same corner's
-parameters, put the difference in the third harmonic at -63.4 dBc and found it to follow the
-code times the number of cells that switch in a period. The model has no such term, so its
-SFDR against frequency (Section 10) is the ceiling from quantisation and the pole, not the
-circuit's own distortion, and it is optimistic at the slow corners.
+The model's spectrum of the bin-13 record lies within 0.1 dB of the transistors' at every
+large spur but the third harmonic (bin 39), which the model puts 1.1 dB higher (-54.9 against
+-56.0 dBc). The third harmonic comes from the level dependence of the switching. With the
+middle level's shares at every level the model reads -59.9 dBc there, and with the two outer
+levels alone (a line in the voltage) -54.1 dBc. The steps of the record move up to 20 unary
+cells at once, against four in the step run, and the model takes no account of the step's size.
 
-Records too long for CI were run on the model (`make model_sweep`, `make model_montecarlo`
-and `make model_tone6`, with the model bench's parameter files at tt and ss_1v14_85C from runs
-on the sources of commit 39e71b5). The SFDR of the 128-point record stays at or above
+The second period after a latch's edge is left out of the measured shares because its reading,
+within a few tenths of a percent of the cell's current, lies at the solver's error. A half-scale
+step moves 32 cells, so that error would go into the next code's glitch. With that period kept,
+a trial at tt read the glitch at 127 to 128 after code 255 is held 0.42 pV·s against the
+transistors' 0.30, and the SFDR 55.14 dBc.
+
+`make model_records` runs the model bench at one corner and then the model over every carrier
+bin from 1 to 63 of the 128-point record and over every step k to k + 1. At tt (sources of
+commit 9fc4a74) the SFDR reads at least 54.20 dBc at every odd bin and 48.52 dBc at its worst,
+bin 48, where the record repeats every eight samples and its harmonics fold onto few bins. The
+largest glitch energies, 1.09 to 1.11 pV·s, fall on the steps k to k + 1 for even k from 0 to 8
+and from 246 to 254. There the clock feedthrough crosses the midpoint of the 1 LSB step about
+40 ps after the capture edge, ahead of the cells, so the reference step of the measure moves
+early. Without the feedthrough the step from 0 to 1 reads 0.37 pV·s. Every step with k from 10
+to 244 reads at most 0.61 pV·s.
+
+Records too long for CI were also run on the earlier model of commit 39e71b5, whose cells
+switched as two ramps independent of the output level (`make model_sweep`, `make
+model_montecarlo` and `make model_tone6`, with the model bench's parameter files at tt and
+ss_1v14_85C). The SFDR of the 128-point record stays at or above
 54.1 dBc for every odd carrier bin from 1 to 63 at both corners. Over 1,000 mismatch
 samples at the unit sigma of the 20-sample linearity run at tt (1.27 % a unit source), INL reads at most 0.367 LSB (median
 0.167, 99th percentile 0.317) and DNL at most 0.138 LSB; the worst of 20 samples has a median
