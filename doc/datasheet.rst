@@ -502,6 +502,9 @@ large spur but the third harmonic (bin 39), which the model puts 1.1 dB higher (
 middle level's shares at every level the model reads -59.9 dBc there, and with the two outer
 levels alone (a line in the voltage) -54.1 dBc. The steps of the record move up to 20 unary
 cells at once, against four in the step run, and the model takes no account of the step's size.
+The model's latency, 3.858 ns on the glitch bench's sequence, lies within 2 ps of the glitch
+bench's 3.856 ns. On the bin-13 record it reads 3.863 ns against the sfdr bench's 3.900 ns, a
+bench that runs with a 100 ps bound and trtol 7 against the glitch bench's 20 ps and 1.
 
 The second period after a latch's edge is left out of the measured shares because its reading,
 within a few tenths of a percent of the cell's current, lies at the solver's error. A half-scale
