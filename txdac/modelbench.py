@@ -1,7 +1,10 @@
 # =============================================================================================
 # modelbench.py: the model bench, block runs at the corner then the model in Icarus
 # =============================================================================================
-"""Usage: python3 -m txdac.modelbench   (a command bench at one corner)"""
+"""Usage: python3 -m txdac.modelbench [cells]   (a command bench at one corner)
+
+With cells, only the trim search and the cells' currents run, and the unary cells' smallest
+output resistance in the model's parameters is printed."""
 
 import os
 import sys
@@ -13,10 +16,30 @@ GRADIENT = 0.005                 # 4 % over the array's eight site pitches
 LEVEL_NAMES = ["low", "middle", "high"]
 
 
-def main():
+def cells_only(corner, folder):
+    """The trimmed part's cell currents and output conductances, as the model takes them."""
+    try:
+        code, _ = trim.find_code_static(corner, folder / "trim")
+        print(f"trim_code = {code}", flush=True)
+        current, conductance = modelparams.cells(*modelparams.cell_currents(corner, folder / "blocks" / "cells", code))
+        rout = modelparams.output_resistance(conductance)
+    except (modelparams.ParameterError, trim.TrimError, spice.SimulationError) as error:
+        print(f"model cell bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    print(f"full_scale_ma = {sum(current) * 1e3:.4f}")
+    print(f"cell_rout_kohm = {rout / 1e3:.1f}")
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if arguments not in ([], ["cells"]):
+        sys.exit(__doc__)
     corner = circuit.corner_from_environment()
     folder = Path(os.environ.get("SIGNOFF_DIR") or f"build/bench/model/{corner['name']}")
     folder.mkdir(parents=True, exist_ok=True)
+    if arguments == ["cells"]:
+        cells_only(corner, folder)
+        return
     try:
         code, _ = trim.find_code_static(corner, folder / "trim")
         print(f"trim_code = {code}", flush=True)
@@ -33,7 +56,6 @@ def main():
         sys.exit(1)
 
     insertion = figures["insertion"]
-    print(f"cell_rout_kohm = {figures['rout'] / 1e3:.1f}")
     print(f"output_tau_ps = {figures['tau'] * 1e12:.2f}")
     print(f"cout_pf = {params['cout'][0] * 1e12:.4f}")
     print(f"insertion_ps = {sum(insertion) / len(insertion) * 1e12:.2f}")
