@@ -144,6 +144,12 @@ crossings: all
 carry_sweep: all
 	$(PYTHON) -m txdac.carrysweep --corner $(CORNER) --jobs $(JOBS) --out $(BUILD)/carrysweep
 
+# one slice's clock feedthrough and common-node dip at the code-0, mid-scale and code-255
+# output levels, at CORNER, outside CI
+.PHONY: slice
+slice: all
+	$(PYTHON) -m txdac.slicebench --corner $(CORNER) --out $(BUILD)/slice
+
 pending:
 	cat signoff/pending
 

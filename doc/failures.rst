@@ -281,6 +281,37 @@ headroom at tt fell from 88.5 to 77.7 mV in the function bench. The triode devic
 22u/1u, which keeps the unit's Vds - Vdsat margin at every corner, since the new unit's Vdsat is
 within 1 mV of the old one's in the nmos tables.
 
+3.5 Clock feedthrough at both ends of the code range
+---------------------------------------------------
+
+On the extracted array at ss_1v14_85C the glitch bench read 1.0 to 1.09 pV·s at the
+LSB-to-unary carries near codes 0 and 255, against 0.50 at 127 to 128. At tt it read 0.74 pV·s
+at 3 to 4 and 0.68 at 251 to 252 against 0.30 at 127 to 128, with 0.68 LSB of clock
+feedthrough at codes 0 and 255, 0.34 pV·s of it in every period. Each cell's kick does not
+depend on the output level: a slice held at the code-0, mid-scale and code-255 levels read 42
+to 45 uV at each (bench/slice.sp, tt). Its sum cancels only where half of the cells sit on each
+side, so it adds in full to every carry near either end. The kick came from the slave's clocked
+NMOS devices. At each edge of their clock their channel charge moved t and tb by 66 and 50 mV,
+the low node's share reached the on switch's gate through the driver pull-up's channel (3 mV on
+gp), and the common node followed the gate, so its capacitance was charged through the on
+switch from the output. With the slave's clocked gates tied high the kick fell to 2 uV. A
+half-size dummy on ck made it worse, since ck leads the inverted clock by the inverter's delay,
+and a keeper of twice the width took off only 3 uV, since the edge is faster than the keeper.
+The slave's clocked devices now take their clock through 21 kOhm of rhigh, so on the slow edge
+most of the channel charge drains through the open device and the data device. The master
+still closes on the fast inverted clock, and a buffer of the slow one opens it about 130 ps
+after the slave has closed, because at ff_1v26_m40C sel reaches the latch about 70 ps after the
+rising edge and would otherwise pass the still open slave. A wide device at the master's rail
+keeps the setup at 197 ps. One held cell reads 12.9 uV in the latch bench (45.6 before) and
+10 to 11 uV in the slice deck. The glitch bench at tt now reads 0.21 and 0.20 LSB of
+feedthrough at codes 0 and 255 and 0.57 pV·s at 3 to 4, 0.52 at 251 to 252 and 0.33 at 127 to
+128 (0.30 before). The latch's delay went from 229 to 374 ps and its energy from 82 to 120 fJ a transition,
+and the cell from 24 to 30 transistors and a resistor in a 4.1 um wide outline. The rest of each end carry's excess is
+the transition itself: at L 0.13 um the switch's current falls with its Vds, so a cell that
+steers onto the loaded output (0.9 V at tt) dips the common node by 38 mV, against 19 mV at
+mid-scale and 1 mV onto the light output (slice deck), and that charge is drawn through the
+outputs. It was left as it is.
+
 4 Failures met in the model, the decoder's flow and the trim program
 ====================================================================
 

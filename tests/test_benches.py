@@ -38,16 +38,30 @@ def glitch_columns(energies, spikes):
 
 
 def test_glitch_figures_read_each_pair_and_direction():
-    # 127 to 128 up at index 9 and 11, down at 10; 63 to 64 at 13, 15; 191 to 192 down at 18
-    run, columns = glitch_columns({9: 0.2e-12, 10: 0.5e-12, 13: 0.3e-12, 18: 0.6e-12}, {})
+    # 127 to 128 up at index 9 and 11, down at 10; 3 to 4 up at 13; 63 to 64 up at 16;
+    # 191 to 192 down at 20; 251 to 252 down at 23
+    energies = {9: 0.2e-12, 10: 0.5e-12, 13: 0.7e-12, 16: 0.3e-12, 20: 0.6e-12, 23: 0.4e-12}
+    run, columns = glitch_columns(energies, {})
     figures = benches.glitch_figures(run, columns, CORNER)
     assert figures["energy_up_pvs"] == pytest.approx(0.2, abs=0.01)
     assert figures["energy_down_pvs"] == pytest.approx(0.5, abs=0.01)
     assert figures["energy_pvs"] == pytest.approx(0.5, abs=0.01)
+    assert figures["energy_127_128_pvs"] == pytest.approx(0.5, abs=0.01)
+    assert figures["energy_3_4_pvs"] == pytest.approx(0.7, abs=0.01)
     assert figures["energy_63_64_pvs"] == pytest.approx(0.3, abs=0.01)
     assert figures["energy_191_192_pvs"] == pytest.approx(0.6, abs=0.01)
+    assert figures["energy_251_252_pvs"] == pytest.approx(0.4, abs=0.01)
+    assert figures["carries_pvs"] == pytest.approx(0.7, abs=0.01)
     assert figures["feedthrough_0_lsb"] == pytest.approx(0.0, abs=0.01)
     assert figures["latency_ns"] == pytest.approx((PERIOD + PERIOD / 2 + TREE + SWITCH) * 1e9, abs=0.01)
+
+
+def test_carries_figure_takes_the_worst_carry_at_either_end():
+    # the worst at the top end (252 to 251), then at the bottom end (3 to 4)
+    run, columns = glitch_columns({13: 0.3e-12, 23: 0.8e-12}, {})
+    assert benches.glitch_figures(run, columns, CORNER)["carries_pvs"] == pytest.approx(0.8, abs=0.01)
+    run, columns = glitch_columns({13: 0.8e-12, 23: 0.3e-12}, {})
+    assert benches.glitch_figures(run, columns, CORNER)["carries_pvs"] == pytest.approx(0.8, abs=0.01)
 
 
 def test_feedthrough_reads_both_clock_edges_of_each_held_code():

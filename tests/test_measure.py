@@ -168,11 +168,48 @@ def test_glitch_window_past_the_run_fails():
         measure.glitch_energy(time, values, [3.5e-9], [0.0], [LSB])
 
 
-def test_glitch_codes_hold_the_ends_then_pair_each_step_twice():
-    codes = measure.glitch_codes()
+def test_glitch_codes_hold_the_ends_then_step_each_carry():
+    codes, steps = measure.glitch_steps()
     assert codes[:8] == [0] * 4 + [255] * 4
     assert codes[8:12] == [127, 128, 127, 128]
-    assert codes[12:] == [63, 64, 63, 64, 191, 192, 191, 192]
+    assert codes[12:] == [3, 4, 3, 63, 64, 63, 191, 192, 191, 251, 252, 251]
+    assert codes == measure.glitch_codes()
+    assert steps[127] == ([9, 11], [10])
+    assert steps[3] == ([13], [14]) and steps[251] == ([22], [23])
+
+
+def test_glitch_steps_cover_every_carry_both_ways():
+    codes, steps = measure.glitch_steps()
+    assert set(steps) == set(measure.GLITCH_CARRIES) | set(measure.ROW_CARRIES)
+    for carry, (ups, downs) in steps.items():
+        assert ups and downs
+        assert all((codes[index - 1], codes[index]) == (carry, carry + 1) for index in ups)
+        assert all((codes[index - 1], codes[index]) == (carry + 1, carry) for index in downs)
+    # both ends of the code range are among the carries
+    assert min(measure.GLITCH_CARRIES) == 3 and max(measure.GLITCH_CARRIES) == 251
+
+
+def test_glitch_carries_must_be_lsb_to_unary_carries(monkeypatch):
+    for wrong in ([3, 64, 127], [3, 127, 255], [3, "63", 127]):
+        monkeypatch.setattr(measure, "GLITCH_CARRIES", wrong)
+        with pytest.raises(measure.MeasureError):
+            measure.glitch_steps()
+
+
+def test_worst_carry_picks_the_larger_in_both_orders():
+    assert measure.worst_carry({3: 0.9, 63: 0.4}, [3, 63]) == 0.9
+    assert measure.worst_carry({3: 0.4, 63: 0.9}, [3, 63]) == 0.9
+    # a carry outside the set is not counted
+    assert measure.worst_carry({3: 0.4, 63: 0.5, 127: 2.0}, [3, 63]) == 0.5
+
+
+def test_worst_carry_fails_on_a_missing_or_garbled_energy():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_carry({3: 0.4}, [3, 251])
+    with pytest.raises(measure.MeasureError):
+        measure.worst_carry({3: 0.4, 251: math.nan}, [3, 251])
+    with pytest.raises(measure.MeasureError):
+        measure.worst_carry({}, [])
 
 
 # ---------------------------------------------------------------------------------------------

@@ -195,28 +195,27 @@ def glitch_run(code, bound=BOUND["glitch"]):
 
 
 def glitch_figures(run, columns, corner):
-    codes = measure.glitch_codes()
+    codes, steps = measure.glitch_steps()
     time, values = columns["time"], _differential(columns)
     delay = measure.latency(time, values, codes, run.edge(0))
     capture = captures(run, columns, len(codes), circuit.digital_supply(corner))
     levels = measure.settled_levels_at(time, values, capture + 0.9 * PERIOD)
     figures = {"latency_ns": delay * 1e9}
 
-    # each pair's three steps inside its own four codes
-    for order, pair in enumerate(measure.GLITCH_PAIRS):
-        first = len(measure.HELD_CODES) * measure.HOLD_PERIODS + 4 * order
-        steps = range(first + 1, first + 4)
-        worst = {}
-        for name, chosen in (("up", [index for index in steps if codes[index] > codes[index - 1]]),
-                             ("down", [index for index in steps if codes[index] < codes[index - 1]])):
-            worst[name] = measure.glitch_energy(time, values, capture[chosen],
-                                                levels[[index - 1 for index in chosen]], levels[chosen]) * 1e12
-        if order == 0:
+    # each carry's steps, the worse direction
+    energies = {}
+    for carry, (ups, downs) in steps.items():
+        worst = {name: measure.glitch_energy(time, values, capture[chosen], levels[[index - 1 for index in chosen]],
+                                             levels[chosen]) * 1e12
+                 for name, chosen in (("up", ups), ("down", downs))}
+        energies[carry] = max(worst.values())
+        if carry == measure.MIDSCALE_CARRY:
             figures["energy_up_pvs"] = worst["up"]
             figures["energy_down_pvs"] = worst["down"]
-            figures["energy_pvs"] = max(worst.values())
-        else:
-            figures[f"energy_{pair[0]}_{pair[1]}_pvs"] = max(worst.values())
+            figures["energy_pvs"] = energies[carry]
+    for carry in steps:
+        figures[f"energy_{carry}_{carry + 1}_pvs"] = energies[carry]
+    figures["carries_pvs"] = measure.worst_carry(energies)
 
     # Each held code is read in its third period, from a quarter period ahead of its capture
     # edge, so both tree clock edges fall inside and the code neither changes nor is launched.

@@ -200,10 +200,11 @@ SWITCH_WIDTH = mos_outline(SWITCH_W, SWITCH_L, SWITCH_NG)[0] + 0.28
 SWITCH_HEIGHT = 2 * mos_outline(SWITCH_W, SWITCH_L, SWITCH_NG)[1] + SPACE
 GATE_PIN = SWITCH_HEIGHT / 2
 
-# Latch and driver at the flip-flop's density (DEVICE_AREA) in three cell rows. The width leaves
-# room for two latches a row in the binary column's nine-switch pitch.
+# Latch and driver at the flip-flop's density (DEVICE_AREA) in three cell rows. The width holds
+# the latch's 30 devices and fits the 4.11 um pitch of two latches a row in the binary column's
+# nine-switch pitch; the slave clock's rhigh strip, 0.5 by 7 um, runs up the cell's height.
 LATCH_HEIGHT = 3 * ROW
-LATCH_WIDTH = 3.6
+LATCH_WIDTH = 4.1
 
 # Fixed for the latch bench: each latch sits over its switch, and gp and gn run straight up in
 # Metal3, 0.2 um wide and 1.0 um from the partner, 6.0 um to the near row and 22.0 um to the far.

@@ -30,18 +30,58 @@ def function_codes():
     return [0, 255, 1, 2, 3] + list(range(4, 253, 4)) + [127, 128, 127]
 
 
-# code pairs of the glitch run, 127 to 128 first; codes held for the clock feedthrough
-GLITCH_PAIRS = [(127, 128), (63, 64), (191, 192)]
+# Lower code of each LSB-to-unary carry (4k - 1 to 4k) whose worst energy is glitch.carries_pvs;
+# the set spans the code range with both ends. 127 to 128 runs first, up twice and down once,
+# and 63 to 64 and 191 to 192 have rows of their own.
+GLITCH_CARRIES = [3, 63, 127, 191, 251]
+MIDSCALE_CARRY = 127
+ROW_CARRIES = [63, 191]
 HELD_CODES = [0, 255]
 HOLD_PERIODS = 4
 
 
-def glitch_codes():
-    """Codes 0 and 255 held, then each pair twice: 0 0 0 0 255 255 255 255 127 128 127 128 ..."""
+def glitch_carries():
+    """Every carry of the glitch run, mid-scale first, each checked to be an LSB-to-unary carry."""
+    carries = [MIDSCALE_CARRY] + [carry for carry in dict.fromkeys(GLITCH_CARRIES + ROW_CARRIES) if carry != MIDSCALE_CARRY]
+    for carry in carries:
+        if not (isinstance(carry, int) and 0 < carry < 255 and carry % 4 == 3):
+            raise MeasureError(f"{carry!r} is not the lower code of an LSB-to-unary carry")
+    return carries
+
+
+def glitch_steps():
+    """Codes of the glitch run and, for each carry, the indices of its up and down steps.
+
+    Codes 0 and 255 are held first. The mid-scale carry is stepped low, high, low, high and every
+    other carry low, high, low, which gives each direction once at one period a carry.
+    """
     codes = [code for code in HELD_CODES for _ in range(HOLD_PERIODS)]
-    for low, high in GLITCH_PAIRS:
-        codes += [low, high, low, high]
-    return codes
+    steps = {}
+    for carry in glitch_carries():
+        pattern = [carry, carry + 1] * 2 if carry == MIDSCALE_CARRY else [carry, carry + 1, carry]
+        first = len(codes)
+        codes += pattern
+        indices = range(first + 1, len(codes))
+        steps[carry] = ([index for index in indices if codes[index] > codes[index - 1]],
+                        [index for index in indices if codes[index] < codes[index - 1]])
+    return codes, steps
+
+
+def glitch_codes():
+    """Codes 0 and 255 held, then the carries: 0 0 0 0 255 255 255 255 127 128 127 128 3 4 3 ..."""
+    return glitch_steps()[0]
+
+
+def worst_carry(energies, carries=None):
+    """The largest of the energies, by carry, over every carry of GLITCH_CARRIES."""
+    carries = GLITCH_CARRIES if carries is None else carries
+    missing = [carry for carry in carries if carry not in energies]
+    if missing or not carries:
+        raise MeasureError(f"no glitch energy for the carries {missing}" if missing else "no carries are given")
+    values = [energies[carry] for carry in carries]
+    if not all(math.isfinite(value) and value >= 0 for value in values):
+        raise MeasureError("a carry's glitch energy is not a number of zero or more")
+    return max(values)
 
 
 def _waveform(time, values):
