@@ -95,14 +95,16 @@ gave code error 0.1729, 0.1727 and 0.1726 LSB over the three settings.
 The trim bench runs the production search of five clocked readings, each a transient with both
 pins forced four-wire to avdd - 150 mV, and reads the final code again after 76 periods. The
 function, sfdr and glitch benches need only the code at their corner, and find it by the same
-search on short readings. A short reading is an operating point at code 255 with sel driven
-directly, the clock held low and every latch node held in its state by initial conditions,
-followed by 200 ps with the latches released. It fails unless every gp and gn pair then sits at
-opposite levels with gp high. Nodesets alone were tried first: the operating point fell back to
-gmin stepping and left every latch undecided, gp and gn both at 1.08 V with the current split
-evenly between the pins. The trim bench runs both searches at its corner, fails when they pick
-different codes, and prints the clocked and the short reading of the final code beside the
-recheck.
+search on short readings. A short reading is an operating point at code 255 of the blocks that
+carry DC current alone: the bias, the array, the loads and the 65 switch pairs, taken from
+txdac_analog with each switch's gates held at the static levels of its driver (gp at dvdd, gn
+at dvss). It takes about 1.2 s, against 12 s for the earlier short reading, which held all 65
+latches in their states by initial conditions and released them for 200 ps. Nodesets alone had
+been tried before that: the operating point fell back to gmin stepping and left every latch
+undecided, gp and gn both at 1.08 V with the current split evenly between the pins. The trim
+bench runs both searches at its corner, fails when they pick different codes, and prints the
+clocked and the short reading of the final code beside the recheck. In a trim bench run at tt
+(commit 7106a77) both searches found code 15, with 5.9882 mA from either reading of it.
 
 The short search at each corner, run by `find_code_static` on the frozen netlists outside
 sign-off, found the same code as the clocked search in the CI run of commit 3ad3c55: 15 at
