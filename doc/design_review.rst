@@ -395,3 +395,79 @@ found, with its fix or the reason it stays open.
        block.
      - Open in signoff/pending with the attempts (failure note 4.2). The power row is met.
      - sfdr.decoder_mw (flow/decoder_power.sh).
+
+5 Review of the whole code range
+================================
+
+A review of the landing of Section 4 ran the benches outside CI at codes, carries and clocks
+that no row named, and found that the dynamic errors depend on the output level, that the model
+could not see them, and that clk had no requirement. The table keeps each case with its fix and
+the run that shows it. Figures at ss_1v14_85C on the extracted array compare the slice of
+commit e70d4d8 with the slice of this section, each in one glitch bench run of the same code
+sequence.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 34 26
+
+   * - Id
+     - Finding
+     - Fix or status
+     - Run
+   * - T1
+     - The LSB-to-unary carries near both ends of the code range read 1.09 pV·s (3 to 4) and
+       0.99 pV·s (251 to 252) at ss_1v14_85C, against 0.45 at 127 to 128, with 0.57 LSB of
+       clock feedthrough at codes 0 and 255 in every period.
+     - The slave's clock edge is slowed so that its clocked devices' channel charge stays off
+       the switch gates (failure note 3.5): feedthrough 0.21 LSB at ss_1v14_85C. T1B_STATUS
+     - glitch bench at ss_1v14_85C (rows glitch_carries, clock_feedthrough_0 and _255); carry
+       sweep of all 63 carries (datasheet Section 3).
+   * - T2
+     - The model read sel at the clk pin's falling edge, before the slow corner's clock to sel
+       of 1.135 ns, and took a mix of old and new bits.
+     - Each cell captures at the pin's edge plus its own insertion. A test drives sel 1.18 ns
+       after the rising edge; a planted copy that captures at the pin takes every code a
+       period late there.
+     - tests/test_model.py with tests/planted/capture_at_pin_edge.patch.
+   * - T3
+     - sel has half a period, and the SDC and the latch bench assumed an exact 50 % clock with
+       no jitter; 82 ps of sel slack at ss_1v14_m40C left none for either.
+     - clk is required to hold 45 to 55 % duty and 20 ps of peak jitter (datasheet Section 4).
+       The SDC carries 0.12 ns of uncertainty on the latch clock, the latch bench runs a 45 %
+       clock and takes 20 ps off its slack, and the tree's chain grew to thirteen stages
+       (failure note 5.1).
+     - latch bench at every corner (row sel_setup_slack: 212.8 ps at ss_1v14_m40C with the
+       slice of this section); logic_flow.
+   * - T4
+     - The model took its parameters from an untrimmed part and left out the switching that
+       depends on the output level, so its SFDR sat at the quantisation ceiling, 2.45 dB over
+       the transistors at tt and 4.75 dB at ss_1v14_85C.
+     - The model bench trims first and takes each cell's switching as a polynomial in its
+       side's voltage from step runs at three output levels (datasheet Section 9).
+       T4_STATUS
+     - model bench at every corner; goals model_sfdr_gap_CORNER_db and
+       model_glitch_error_CORNER.
+   * - T5
+     - doc/crossings.rst showed sel slack from before the routed decoder's timing, and the
+       latch bench chose its Liberty corner from dvdd.
+     - The latch bench takes clock to sel from the process (failure note 5.2).
+       T5_STATUS
+     - `make crossings`, doc/crossings.rst.
+   * - T6
+     - The avss grid analysis held each bar at 0 V over its area, which no drawn strap gave;
+       tied at one end a bar spreads the sites by about 0.2 mV.
+     - A TopMetal2 strap on TopVia2 cuts over each bar is drawn and labelled avss, and the
+       analysis ties each strap at its two ends: 58.9 uV of spread with both tied, 85.9 uV
+       with one (failure note 5.3).
+     - `make irdrop`, doc/irdrop.rst; DRC and LVS of txdac_array.toml.
+   * - T7
+     - .ci/run stopped with an unbound variable where the flow was missing, the trim program
+       read mA as A, and doc/spectrum_tt.png came from a schematic run of an old commit.
+     - .ci/run and flow/decoder_flow.sh check the flow's files and name what is missing; a
+       trim reading outside 1 to 20 mA fails naming the unit (failure note 5.4); the spectrum
+       is plotted from the CI run of this section.
+     - tests/test_flow_errors.py, tests/test_trim.py; sfdr bench at tt in CI.
+   * - T8
+     - A clean-clone CI run took 176 minutes of CPU.
+     - T8_STATUS
+     - `time bash .ci/run`, doc/simulation_cost.rst Section 7.3.
