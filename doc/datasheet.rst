@@ -451,34 +451,42 @@ captures its sel bit at the clk pin's falling edge plus its own tree insertion, 
 do, so a sel bit that settles after the pin's edge but before its latch's edge is taken in the
 same period. A settled cell draws its current from its side with the output conductance of that
 side, I = I0 - g (avdd - V). A cell that changes sides draws, in each step of 1/256 of a period
-after its latch's edge, a share of its current from the side it turns on to and from the side
-it leaves. Each share is a polynomial in that side's voltage halfway through the step, through
-the shares measured at three output levels and held beyond the outermost, so that the cell's
-delay, edge rates and charge follow the output level. One period after its latch's edge the
-cell holds its settled current. At every clock edge each cell draws its feedthrough from its
-sides, and each output obeys C dV/dt = (avdd - V)/R - I, stepped exactly over each step. The
-model runs in Icarus (`iverilog -g2012`), uses no continuous-time construct, and writes the
-differential output at a fixed number of points a period.
+after its latch's edge, a share of its current from the side it turns on to and from the side it
+leaves. Each share is a polynomial in that side's voltage halfway through the step, through the
+shares measured at three output levels and held beyond the outermost, so that the cell's delay,
+edge rates and charge follow the output level. One period after its latch's edge the cell holds
+its settled current. A step also disturbs the array's shared bias lines, so every settled cell's
+current is scaled by 1 + b. Each step adds to b the current that it moves onto a side times a
+kick per ampere, a polynomial in that side's voltage halfway through the step through the kicks
+measured at three levels, and b decays with its own time constant. At every clock edge each cell
+draws its feedthrough from its sides, and each output obeys C dV/dt = (avdd - V)/R - I, stepped
+exactly over each step. The model runs in Icarus (`iverilog -g2012`), uses no continuous-time
+construct, and writes the differential output at a fixed number of points a period.
 
 The parameter set is a text file with one key a line: the period, avdd, each load's R and C,
 each cell's current, conductance and insertion, the shares of each kind of cell (unary, 1-LSB
-and 2-LSB) turning on and off at each measured level, and the feedthrough of one cell after
-each clock edge. The model bench (`model`) first trims the part at its corner with the short
-trim search and then takes every parameter from the trimmed part in three block runs: each
-cell's current with its output at avdd and at avdd - 0.3 V, the loads at 3 mA, and a run of the
-whole circuit in which the 1-LSB cell, the 2-LSB cell and four unary cells turn on in turn at
-low, middle and high output and codes 0 and 255 are held. txdac/model.py checks a set and
-writes it as the model's input, a line with the version and the count and then the values in
-the model's order, so the model reads it without parsing. A missing, short or garbled input
-stops the model. An SoC team compiles rtl/txdac_model.sv with its own bench, drives clk and the
-decoder's sel (or rtl/txdac_decoder.sv with din), and passes the input with
-+model_input=FILE. `python3 -m txdac.model --ideal --model-input --out FILE` writes the ideal
-set as input.
+and 2-LSB) turning on and off at each measured level, the feedthrough of one cell after each
+clock edge, and the bias memory's time constant and its kick at each level. The model bench
+(`model`) first trims the part at its corner with the short trim search and then takes every
+parameter from the trimmed part in three block runs: each cell's current with its output at avdd
+and at avdd - 0.3 V, the loads at 3 mA, and a run of the whole circuit in which the 1-LSB cell,
+the 2-LSB cell and four unary cells turn on in turn at low, middle and high output, code 0 is
+held and code 255 is held for six periods at the end. The decay of outp from one of these
+periods to the next gives the bias memory's time constant. Each unary step's kick is fitted to
+the late part of its shares, after the memory of every earlier step has been taken out of the
+period that the step is read against, and the fitted memory is then taken out of every share.
+txdac/model.py checks a set and writes it as the model's input, a line with the version and the
+count and then the values in the model's order, so the model reads it without parsing. A
+missing, short or garbled input stops the model. An SoC team compiles rtl/txdac_model.sv with
+its own bench, drives clk and the decoder's sel (or rtl/txdac_decoder.sv with din), and passes
+the input with +model_input=FILE. `python3 -m txdac.model --ideal --model-input --out FILE`
+writes the ideal set as input.
 
 The table below gives the model's figures at tt from the model bench, beside the transistors'
-figures of the sfdr and glitch benches and of the carry sweep at the same corner (runs on the
-sources of commit 9fc4a74, extracted array). Each glitch energy is the worse direction of its
-step, each in its own bench's code sequence.
+figures of the sfdr and glitch benches and of the carry sweep at the same corner (transistor
+runs on the sources of commit 9fc4a74, extracted array). The sfdr bench was also run once with
+the glitch bench's solver settings, a 20 ps bound and trtol 1, in place of its own 100 ps and 7.
+Each glitch energy is the worse direction of its step, each in its own bench's code sequence.
 
 .. list-table::
    :header-rows: 1
@@ -487,48 +495,57 @@ step, each in its own bench's code sequence.
      - Model
      - Transistors
    * - SFDR, bin 13 of the 128-point record
-     - 54.91 dBc
-     - 56.00 dBc (sfdr bench); gap 1.09 dB, goal at most 3 dB
+     - 55.80 dBc
+     - 56.00 dBc (sfdr bench), 55.84 dBc (20 ps and trtol 1); gap 0.20 dB, goal at most 3 dB
+   * - Third harmonic (bin 39) of the same record
+     - -55.80 dBc
+     - -56.00 dBc (sfdr bench), -55.84 dBc (20 ps and trtol 1)
    * - SFDR, bin 409 of the 1024-point record
-     - 59.96 dBc (at least 55)
+     - 64.09 dBc (at least 55)
      - not run
    * - Glitch energy, 127 to 128
-     - 0.303 pV·s
+     - 0.304 pV·s
      - 0.298 pV·s (glitch bench)
    * - Glitch energy, 3 to 4
-     - 0.619 pV·s
+     - 0.666 pV·s
      - 0.735 pV·s (carry sweep)
    * - Glitch energy, 63 to 64
-     - 0.426 pV·s
+     - 0.429 pV·s
      - 0.425 pV·s (glitch bench)
    * - Glitch energy, 191 to 192
-     - 0.426 pV·s
+     - 0.428 pV·s
      - 0.433 pV·s (glitch bench)
    * - Glitch energy, 251 to 252
-     - 0.623 pV·s
+     - 0.672 pV·s
      - 0.671 pV·s (carry sweep)
    * - INL under a 4 % gradient, cell map
      - 0.099 LSB (at most 0.25)
      -
    * - INL under the same gradient, raster order
-     - 1.276 LSB
+     - 1.273 LSB
      -
 
 The parameters at tt were: trim code 15, an output time constant of 84 ps (1.68 pF on each
 50.0 Ω load), tree insertion 597.3 ps with 0.20 ps of spread and unary cell output resistance
-5.81 MΩ. A unary cell's current moves onto its new side 167, 200 and 227 ps after its latch's
-edge at drops of that side of 13, 168 and 290 mV, and off its old side 191, 194 and 205 ps
-after it at drops of 9, 132 and 286 mV.
+5.81 MΩ. A unary cell's current moves onto its new side 167, 199 and 220 ps after its latch's
+edge at drops of that side of 13, 168 and 290 mV, and off its old side 191, 195 and 196 ps
+after it at drops of 9, 132 and 286 mV. The bias memory decays with 11.7 ns, and its kick is
++1027, +19 and -1148 ppm for each milliampere moved onto a side at drops of 13, 168 and 290 mV.
 
 The model's spectrum of the bin-13 record lies within 0.1 dB of the transistors' at every
-large spur but the third harmonic (bin 39), which the model puts 1.1 dB higher (-54.9 against
--56.0 dBc). The third harmonic comes from the level dependence of the switching. With the
-middle level's shares at every level the model reads -59.9 dBc there, and with the two outer
-levels alone (a line in the voltage) -54.1 dBc. The steps of the record move up to 20 unary
-cells at once, against four in the step run, and the model takes no account of the step's size.
+large spur, the third harmonic (bin 39) included. The third harmonic comes from the level
+dependence of the switching and from the bias memory. A kick that changes sign across the
+output range rises and falls at twice the tone's frequency, and it scales the difference of the
+two sides' currents, so it lands on the third harmonic. Without the bias memory, and with the
+step run's late offsets read as a drift of the solver, the model read -54.9 dBc there. The
+sfdr bench's solver settings move the transistors' third harmonic by 0.16 dB against the glitch
+bench's.
+
 The model's latency, 3.858 ns on the glitch bench's sequence, lies within 2 ps of the glitch
 bench's 3.856 ns. On the bin-13 record it reads 3.863 ns against the sfdr bench's 3.900 ns, a
-bench that runs with a 100 ps bound and trtol 7 against the glitch bench's 20 ps and 1.
+bench that runs with a 100 ps bound and trtol 7 against the glitch bench's 20 ps and 1. With
+the glitch bench's settings the sfdr bench reads 3.863 ns as well. Those settings took the sfdr
+bench 28 minutes at tt against about 14 minutes, so CI keeps its own.
 
 The second period after a latch's edge is left out of the measured shares because its reading,
 within a few tenths of a percent of the cell's current, lies at the solver's error. A half-scale

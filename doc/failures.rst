@@ -312,6 +312,21 @@ of it in the clock network. A clock tree of sg13g2_buf_2 and sg13g2_buf_4 in pla
 sg13g2_buf_8 gave 2.25 mW but left 42 ps of setup slack against 104 ps, so it was not taken.
 The line stays open in signoff/pending; the power row (11.8 mW against 25 mW) is met.
 
+4.3 Model's third harmonic 1.1 dB above the transistors'
+--------------------------------------------------------
+
+The model put the third harmonic of the bin-13 record at -54.9 dBc against the transistors'
+-56.0 dBc. After a unary step of the step run, the side that carries the array's current sat a
+few hundredths of a percent off its settled level for tens of nanoseconds, since every
+cell's current follows the array's shared bias lines as they recover from the step. The
+extraction read that offset as switching current and took it out as a drift that grows from
+the latch's edge, which left a different part of it in the shares at each level, so the
+switching's level dependence came out too strong. The model now carries a bias memory, a kick
+per ampere moved at each level that decays with a time constant read from the held last code,
+and the extraction takes the memory of every earlier step out of each step's reference period
+before it reads the shares. The model reads 55.80 dBc against 55.84 dBc on the transistors at
+the glitch bench's solver settings.
+
 5 Failures met in the review of the whole code range
 ====================================================
 

@@ -25,8 +25,8 @@ module txdac_model #(
   localparam int FAMILIES    = 2 * KINDS;       // each kind turning on and off
   localparam int MOST_POWERS = 4;
   localparam int MOST_REACH  = 2 * STEPS;
-  localparam int VERSION     = 3;
-  localparam int MOST_VALUES = 6 + 3 * CELLS + 2 + FAMILIES * (2 + MOST_POWERS * MOST_REACH) + 4 * HALF;
+  localparam int VERSION     = 4;
+  localparam int MOST_VALUES = 6 + 3 * CELLS + 2 + FAMILIES * (2 + MOST_POWERS * MOST_REACH) + 4 * HALF + 3 + MOST_POWERS;
 
   // ------------------------------------------------------------------------------------------
   // Parameters
@@ -51,6 +51,12 @@ module txdac_model #(
   // Clock feedthrough of one cell in each step after a pin edge, in amperes:
   // [rising, falling][on side, off side][step]
   real feedthrough [4 * HALF];
+
+  // Bias memory: a switching step moves every cell's current by the fraction
+  //   kick = moved x sum over p of bias_coefficient[p] x^p,   x as above at the on side's voltage
+  // which then decays with bias_tau, as the array's shared bias lines recover.
+  real bias_tau, bias_centre, bias_half_span;
+  real bias_coefficient [MOST_POWERS];
 
   // The runner (txdac/model.py) checks every value and writes them in this order, one number
   // a word after a line with the version and the count
@@ -106,6 +112,13 @@ module txdac_model #(
     end
     for (int index = 0; index < 4 * HALF; index++)
       feedthrough[index] = take();
+    bias_tau       = take();
+    if (bias_tau <= 0.0)
+      $fatal(1, "txdac_model: the bias memory needs a positive time constant");
+    bias_centre    = take();
+    bias_half_span = take();
+    for (int power = 0; power < powers; power++)
+      bias_coefficient[power] = take();
     if (taken != count)
       $fatal(1, "txdac_model: the model input holds %0d values, its layout %0d", count, taken);
   endtask
@@ -122,6 +135,16 @@ module txdac_model #(
     real x;
     x = (voltage - centre[family]) / half_span[family];
     return (x < -1.0) ? -1.0 : (x > 1.0) ? 1.0 : x;
+  endfunction
+
+  function real bias_kick(input real voltage);
+    real x, sum;
+    x = (voltage - bias_centre) / bias_half_span;
+    x = (x < -1.0) ? -1.0 : (x > 1.0) ? 1.0 : x;
+    sum = 0.0;
+    for (int power = powers - 1; power >= 0; power--)
+      sum = sum * x + bias_coefficient[power];
+    return sum;
   endfunction
 
   function real share(input int family, input int n, input real x);
@@ -151,6 +174,8 @@ module txdac_model #(
   real ring_current [2 * RING];
   real ring_base_current [2 * RING];
   real ring_base_conductance [2 * RING];
+  real ring_bias [RING];
+  real bias = 0.0;                              // fraction of every settled cell's current
   int  busy_until = 0;
   int  edge_step;
   int  last_edge = -1;
@@ -210,6 +235,7 @@ module txdac_model #(
       for (int to = 0; to < 2; to++) begin
         if (moved[2 * kind + to] == 0.0)
           continue;
+        ring_bias[first & (RING - 1)] += moved[2 * kind + to] * bias_kick(voltage[to]);
         for (int turning_off = 0; turning_off < 2; turning_off++) begin
           family = 2 * kind + turning_off;
           node   = turning_off ? 1 - to : to;
@@ -284,10 +310,11 @@ module txdac_model #(
   // Output nodes
   // ------------------------------------------------------------------------------------------
 
-  // Over one step the cells on a node draw their average current I and load it with G:
+  // Over one step the cells on a node draw their average current I, the settled cells' scaled
+  // by 1 + bias, and load it with G:
   //   C d(drop)/dt = I - (1/R + G) drop
-  // stepped with its exact exponential. Steps from busy_until on hold no entry, so a run of
-  // them has constant I and G and is taken in one exponential.
+  // stepped with its exact exponential. Steps from busy_until on hold no entry, so once the
+  // bias memory has decayed a run of them has constant I and G and is taken in one exponential.
   task take_steps(input int steps, input bit busy);
     int  entry;
     real drawn, load, settled;
@@ -297,7 +324,11 @@ module txdac_model #(
         base_current[node]     += ring_base_current[entry];
         base_conductance[node] += ring_base_conductance[entry];
       end
-      drawn   = base_current[node] + (busy ? ring_current[entry] : 0.0);
+      if (busy && node == OUTN) begin
+        bias += ring_bias[done & (RING - 1)];
+        ring_bias[done & (RING - 1)] = 0.0;
+      end
+      drawn   = base_current[node] * (1.0 + bias) + (busy ? ring_current[entry] : 0.0);
       load    = 1.0 / rload[node] + base_conductance[node];
       settled = drawn / load;
       drop[node] = (cout[node] > 0.0) ? settled + (drop[node] - settled) * $exp(-steps * step * load / cout[node])
@@ -308,13 +339,14 @@ module txdac_model #(
         ring_base_conductance[entry] = 0.0;
       end
     end
+    bias *= $exp(-steps * step / bias_tau);
     done += steps;
   endtask
 
   task advance(input int target);
     while (done < target)
-      if (done < busy_until)
-        take_steps(1, 1'b1);
+      if (done < busy_until || bias > 1.0e-9 || bias < -1.0e-9)
+        take_steps(1, done < busy_until);
       else
         take_steps(target - done, 1'b0);
     outp = avdd - drop[OUTP];

@@ -26,6 +26,8 @@ def folder(tmp_path_factory):
 def with_changes(**changes):
     params = model.ideal_parameters()
     params.update(changes)
+    if "switching" in changes and "bias" not in changes:
+        params["bias"] = model.no_bias(len(params["switching"][model.FAMILIES[0]]))
     return params
 
 
@@ -196,6 +198,23 @@ def test_switching_follows_the_drop_of_its_side(folder, delays, expected):
     cells[model.LSB_1] = (1.0e-3, 0.0, 0.0)
     params = with_changes(switching=level_switching(delays), cells=cells)
     assert on_delays(params, folder, "levels") == pytest.approx(expected, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("kick", [0.1, -0.1])
+def test_bias_memory_scales_the_settled_cells_and_decays(folder, kick):
+    # Code 0 to 255 moves 6 mA onto outp, which then carries 6 mA x (1 + bias) with bias =
+    # (what is left of the earlier steps' kicks + 6 mA x kick) x exp(-t / tau) from the capture
+    # edge on. Before it outn carries the 6 mA, so the output reads what is left. The ideal set
+    # has no pole.
+    tau = 10e-9
+    params = with_changes(bias={"tau": tau, "kicks": [(0.0, kick)]})
+    time, values = held(params, folder, [0, 255], f"bias_{kick:+g}", points=256)
+    capture = capture_edge(4)
+    left = -numpy.interp(capture - 0.1 * PERIOD, time, values) / 0.3 - 1
+    assert left * kick > 0
+    at = capture + numpy.asarray([1.0, 2.0, 3.0]) * PERIOD
+    bias = (left * math.exp(-0.1 * PERIOD / tau) + 6.0e-3 * kick) * numpy.exp(-(at - capture) / tau)
+    assert numpy.interp(at, time, values) == pytest.approx(0.3 * (1 + bias), abs=0.5e-6)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -369,6 +388,7 @@ def measured_like():
     params["switching"] = switching
     params["feedthrough"] = {edge: [1e-7 * math.sin(offset / 7.0) for offset in range(model.HALF)]
                              for edge in model.EDGES}
+    params["bias"] = {"tau": 40e-9, "kicks": [(0.004, 1.3), (0.15, -0.4), (0.29, -0.8)]}
     return params
 
 
@@ -384,6 +404,7 @@ def test_parameter_file_round_trip(tmp_path):
             assert drop == drop_expected and table == pytest.approx(table_expected, rel=1e-8, abs=1e-15)
     for edge in model.EDGES:
         assert read["feedthrough"][edge] == pytest.approx(expected["feedthrough"][edge], rel=1e-8)
+    assert read["bias"] == expected["bias"]
 
 
 def ideal_text(tmp_path):
@@ -403,7 +424,10 @@ BROKEN = {
     "missing_cell":   (lambda text: drop_line(text, "cell 64 "), "'cell' expected"),
     "missing_key":    (lambda text: drop_line(text, "cout "), "'cout' expected"),
     "short_table":    (lambda text: text.replace("switching 5 0.0 -1", "switching 5 0.0"), "'feedthrough' is not a number"),
-    "old_version":    (lambda text: text.replace("txdac_model_parameters 2", "txdac_model_parameters 1"), "version"),
+    "old_version":    (lambda text: text.replace("txdac_model_parameters 3", "txdac_model_parameters 2"), "version"),
+    "missing_bias":   (lambda text: drop_line(text, "bias "), "'bias' expected"),
+    "missing_kick":   (lambda text: drop_line(text, "kick "), "'kick' expected"),
+    "zero_bias_tau":  (lambda text: text.replace("bias 1e-08", "bias 0.0"), "positive tau"),
     "swapped_sign":   (lambda text: text.replace("switching 1 0.0 -1", "switching 1 0.0 1"), "ends at"),
 }
 
@@ -441,7 +465,9 @@ def test_model_input_is_the_checked_set_in_order(tmp_path):
     assert lines[0] == f"txdac_model_input {model.INPUT_VERSION} {len(values)}"
     assert values[:6] == [2e-9, 1.2, 50.0, 50.0, 8e-13, 7.9e-13]
     assert values[6:9] == list(params["cells"][0]) and values[201:203] == [512, 3]
-    assert values[-model.HALF:] == pytest.approx(params["feedthrough"][("fall", "off")])
+    bias = 3 + len(params["bias"]["kicks"])
+    assert values[-bias - model.HALF:-bias] == pytest.approx(params["feedthrough"][("fall", "off")])
+    assert values[-bias] == params["bias"]["tau"]
     # each family's polynomial gives back its measured tables at their voltages
     for family in model.FAMILIES:
         for drop, table in params["switching"][family]:
@@ -460,7 +486,7 @@ BROKEN_INPUT = {
     "short":         (lambda lines: lines[:-1], "missing or garbled"),
     "garbled_value": (lambda lines: lines[:3] + ["5O.0"] + lines[4:], "missing or garbled"),
     "value_after":   (lambda lines: lines + ["0.0"], "stands after the last value"),
-    "old_version":   (lambda lines: [lines[0].replace("input 3", "input 2")] + lines[1:], "not model input"),
+    "old_version":   (lambda lines: [lines[0].replace("input 4", "input 3")] + lines[1:], "not model input"),
     "parameter_set": (lambda lines: ["txdac_model_parameters 2"] + lines[1:], "not model input"),
     "count_short":   (lambda lines: [lines[0].rsplit(" ", 1)[0] + f" {len(lines) - 2}"] + lines[1:-1],
                       "ends after"),
@@ -522,6 +548,9 @@ def test_negative_conductance_only_while_the_load_stays_positive(folder):
     (lambda params: params["switching"][("lsb2", "off")].pop(), "same levels"),
     (lambda params: params["switching"][("lsb1", "on")].__setitem__(0, (0.004, [0.0] * 512)), "ends at"),
     (lambda params: params["feedthrough"].pop(("rise", "on")), "feedthrough needs"),
+    (lambda params: params["bias"]["kicks"].pop(), "one kick at each"),
+    (lambda params: params["bias"]["kicks"].reverse(), "must rise"),
+    (lambda params: params["bias"].__setitem__("tau", -1e-9), "positive tau"),
     (lambda params: params["cells"].__setitem__(3, (1e-4, 0.0, 1.2e-9)), "insertion under half a period"),
 ])
 def test_switching_and_feedthrough_tables_are_checked(change, message):

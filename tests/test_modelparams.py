@@ -150,6 +150,16 @@ INSERTION = 48 * model.step_of()
 RAMP = 150e-12
 DELAY_OFF = 140e-12
 FEEDTHROUGH = 0.1e-6
+BIAS_TAU = 20e-9
+
+
+def no_kick(drop):
+    return 0.0
+
+
+def kick(drop):
+    """Bias memory's kick per ampere moved onto a side at that drop."""
+    return 2.0 - 10.0 * drop
 
 
 def delay_on(drop):
@@ -167,11 +177,12 @@ def linear(time, middle, duration):
     return numpy.clip((time - middle) / duration + 0.5, 0, 1)
 
 
-def synthetic_run():
+def synthetic_run(bias_kick=no_kick):
     """The step run's outputs from known cells: each step's current moves onto its new side
     with a delay that grows with that side's drop halfway through the step and leaves the old
-    side at a fixed delay, and
-    every cell draws a 40 ps pulse from its on side at each falling latch edge."""
+    side at a fixed delay, and every cell draws a 40 ps pulse from its on side at each falling
+    latch edge. From its latch edge on, each step scales every current by moved x bias_kick of
+    the new side's drop, decaying with BIAS_TAU."""
     run = modelparams.step_run()
     unit = 6.0e-3 / 255
     time = numpy.arange(0, run.stop, 1e-12)
@@ -180,6 +191,7 @@ def synthetic_run():
         columns[f"xdut.ck{index}"] = square_clock(time, INSERTION)
     codes = [run.initial_code] + list(run.codes)
     drawn = [numpy.full_like(time, codes[0] * unit), numpy.full_like(time, (255 - codes[0]) * unit)]
+    bias = numpy.zeros_like(time)
     for index in range(len(run.codes)):
         before, after = codes[index], codes[index + 1]
         latch = run.edge(index) + 1.5 * PERIOD + INSERTION
@@ -193,6 +205,9 @@ def synthetic_run():
         level = LOAD * (before if to == 0 else 255 - before) * unit + 0.5 * LOAD * moved
         drawn[to] += moved * linear(time, latch + delay_on(level), RAMP)
         drawn[away] -= moved * linear(time, latch + DELAY_OFF, RAMP)
+        later = time >= latch
+        bias[later] += moved * bias_kick(level) * numpy.exp(-(time[later] - latch) / BIAS_TAU)
+    drawn = [side * (1 + bias) for side in drawn]
     columns["outp"] = SUPPLY - LOAD * modelparams.one_pole(time, drawn[0], TAU)
     columns["outn"] = SUPPLY - LOAD * modelparams.one_pole(time, drawn[1], TAU)
     return run, columns
@@ -207,9 +222,23 @@ def synthetic():
     current = numpy.asarray([4 * 6.0e-3 / 255] * 63 + [6.0e-3 / 255, 2 * 6.0e-3 / 255])
     conductance = numpy.zeros(circuit.CELLS)
     feedthrough = modelparams.feedthrough_tables(columns, pins, SUPPLY, (LOAD, LOAD), capacitance, conductance)
-    switching = modelparams.switching_tables(columns, pins, insertion, SUPPLY, (LOAD, LOAD), capacitance, current,
-                                             conductance, feedthrough)
+    switching, bias = modelparams.switching_tables(columns, pins, insertion, SUPPLY, (LOAD, LOAD), capacitance, current,
+                                                   conductance, feedthrough, BIAS_TAU)
+    assert all(abs(value) < 0.01 for _, value in bias["kicks"])
     return insertion, switching, feedthrough
+
+
+@pytest.fixture(scope="module")
+def synthetic_bias():
+    run, columns = synthetic_run(kick)
+    pins, latches = modelparams.clock_edges(run, columns, SUPPLY)
+    insertion = numpy.mean(latches - pins[:, None], axis=0)
+    capacitance = (TAU / LOAD, TAU / LOAD)
+    current = numpy.asarray([4 * 6.0e-3 / 255] * 63 + [6.0e-3 / 255, 2 * 6.0e-3 / 255])
+    feedthrough = modelparams.feedthrough_tables(columns, pins, SUPPLY, (LOAD, LOAD), capacitance, numpy.zeros(circuit.CELLS))
+    tau = modelparams.bias_tau(columns, pins, SUPPLY)
+    return tau, modelparams.switching_tables(columns, pins, insertion, SUPPLY, (LOAD, LOAD), capacitance, current,
+                                             numpy.zeros(circuit.CELLS), feedthrough, tau)
 
 
 def test_step_run_recovers_the_insertion(synthetic):
@@ -249,6 +278,25 @@ def test_step_run_recovers_the_feedthrough(synthetic):
     assert sum(feedthrough[("fall", "on")][start:start + 6]) > 0.8 * FEEDTHROUGH * 40e-12 / step
 
 
+def test_step_run_recovers_the_bias_memory(synthetic_bias):
+    tau, (switching, bias) = synthetic_bias
+    assert tau == pytest.approx(BIAS_TAU, rel=0.05)
+    assert bias["tau"] == tau and len(bias["kicks"]) == modelparams.LEVELS
+    # each unary step's kick, read with every earlier kick's decay taken out of its reference period
+    for drop, value in bias["kicks"]:
+        assert value == pytest.approx(kick(drop), abs=0.1)
+    # the tables no longer carry it: each ends at its own current
+    for drop, table in switching[("unary", "off")]:
+        assert table[-1] == pytest.approx(-1.0, abs=0.01)
+
+
+def test_held_code_without_a_decay_gives_no_bias_memory():
+    run, columns = synthetic_run()
+    pins, _ = modelparams.clock_edges(run, columns, SUPPLY)
+    with pytest.raises(modelparams.ParameterError, match="bias memory"):
+        modelparams.bias_tau(columns, pins, SUPPLY)
+
+
 def test_step_run_without_a_cell_step_fails(synthetic):
     run, columns = synthetic_run()
     pins, latches = modelparams.clock_edges(run, columns, SUPPLY)
@@ -257,4 +305,4 @@ def test_step_run_without_a_cell_step_fails(synthetic):
     with pytest.raises(modelparams.ParameterError):
         modelparams.switching_tables(columns, pins, numpy.full(circuit.CELLS, INSERTION), SUPPLY, (LOAD, LOAD),
                                      (TAU / LOAD, TAU / LOAD), numpy.full(circuit.CELLS, CELL),
-                                     numpy.zeros(circuit.CELLS), feedthrough)
+                                     numpy.zeros(circuit.CELLS), feedthrough, BIAS_TAU)

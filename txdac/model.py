@@ -37,8 +37,8 @@ LEAD_IN         = 8
 LATENCY_PERIODS = 2
 
 # Parameter file, and the model input that the runner writes from it for rtl/txdac_model.sv
-VERSION       = 2
-INPUT_VERSION = 3
+VERSION       = 3
+INPUT_VERSION = 4
 KINDS         = ("unary", "lsb1", "lsb2")
 TURNS         = ("on", "off")
 FAMILIES      = [(kind, turn) for kind in KINDS for turn in TURNS]
@@ -51,6 +51,9 @@ MOST_REACH    = 2 * STEPS
 # table (two periods) from the latest latch edge (half a period).
 HOLD        = 3
 STATIC_READ = 0.9
+# Code 0 is held this many periods first, so that the bias memory's kick of the step from the
+# reset code (tens of nanoseconds) has died before code 0 is read.
+STATIC_LEAD = 32
 
 # Lower code of each LSB-to-unary carry whose glitch the model bench prints, in the glitch
 # bench's order: mid-scale first
@@ -75,6 +78,9 @@ class ModelError(ValueError):
 #                              as a share of the cell's own current
 #   feedthrough[(edge, side)]  the current in A drawn by one cell from its on side or its off side
 #                              in each of the half period's steps after a rising or falling pin edge
+#   bias                       {"tau": s, "kicks": [(drop, kick), ...]}: a step that moves current M
+#                              onto a side at that drop halfway through it scales every settled
+#                              cell's current by 1 + M x kick (kick in 1/A), decaying with tau
 
 def step_of(period=PERIOD):
     return period / STEPS
@@ -107,7 +113,13 @@ def ideal_parameters(avdd=1.2):
     """Nominal currents, no conductance, no delay, no edge, no feedthrough, no pole."""
     cells = [(4 * UNIT, 0.0, 0.0)] * 63 + [(UNIT, 0.0, 0.0), (2 * UNIT, 0.0, 0.0)]
     return {"period": PERIOD, "avdd": avdd, "rload": (50.0, 50.0), "cout": (0.0, 0.0), "cells": cells,
-            "switching": ramp_switching(), "feedthrough": {edge: [0.0] * HALF for edge in EDGES}}
+            "switching": ramp_switching(), "feedthrough": {edge: [0.0] * HALF for edge in EDGES},
+            "bias": no_bias()}
+
+
+def no_bias(levels=1, tau=10e-9):
+    """A bias memory that never moves, with one level a switching level."""
+    return {"tau": tau, "kicks": [(0.1 * level, 0.0) for level in range(levels)]}
 
 
 def _finite(value, name):
@@ -122,7 +134,7 @@ def _numbers(values, count, name):
     return tuple(_finite(value, name) for value in values)
 
 
-KEYS = {"period", "avdd", "rload", "cout", "cells", "switching", "feedthrough"}
+KEYS = {"period", "avdd", "rload", "cout", "cells", "switching", "feedthrough", "bias"}
 
 
 def check_parameters(params):
@@ -161,7 +173,23 @@ def check_parameters(params):
     if not isinstance(feedthrough, dict) or set(feedthrough) != set(EDGES):
         raise ModelError(f"feedthrough needs the tables {EDGES}")
     checked["feedthrough"] = {edge: list(_numbers(feedthrough[edge], HALF, f"feedthrough {edge}")) for edge in EDGES}
+    checked["bias"] = _check_bias(params["bias"], len(checked["switching"][FAMILIES[0]]))
     return checked
+
+
+def _check_bias(bias, levels):
+    if not isinstance(bias, dict) or set(bias) != {"tau", "kicks"}:
+        raise ModelError("bias needs tau and kicks")
+    tau = _finite(bias["tau"], "bias tau")
+    if tau <= 0:
+        raise ModelError("the bias memory needs a positive tau")
+    kicks = bias["kicks"]
+    if isinstance(kicks, (str, bytes)) or not hasattr(kicks, "__len__") or len(kicks) != levels:
+        raise ModelError(f"bias needs one kick at each of the {levels} switching levels")
+    kicks = [_numbers(kick, 2, "bias kick") for kick in kicks]
+    if any(later[0] <= earlier[0] for earlier, later in zip(kicks, kicks[1:])):
+        raise ModelError("the drops of the bias kicks must rise")
+    return {"tau": tau, "kicks": kicks}
 
 
 def _check_switching(switching):
@@ -237,6 +265,9 @@ def model_input(params):
         values += [centre, half_span] + coefficients.ravel().tolist()
     for edge in EDGES:
         values += params["feedthrough"][edge]
+    kicks = [(drop, [kick]) for drop, kick in params["bias"]["kicks"]]
+    centre, half_span, coefficients = switching_polynomial(params["avdd"], kicks)
+    values += [params["bias"]["tau"], centre, half_span] + coefficients.ravel().tolist()
     return values
 
 
@@ -262,6 +293,8 @@ def write_parameters(params, path):
             lines.append(f"switching {number} {drop!r} " + " ".join(f"{value:.9g}" for value in table))
     for number, edge in enumerate(EDGES):
         lines.append(f"feedthrough {number} " + " ".join(f"{value:.9g}" for value in params["feedthrough"][edge]))
+    lines.append(f"bias {params['bias']['tau']!r}")
+    lines += [f"kick {drop!r} {kick!r}" for drop, kick in params["bias"]["kicks"]]
     lines.append("end")
     Path(path).write_text("\n".join(lines) + "\n", encoding="utf-8")
 
@@ -351,6 +384,11 @@ def read_parameters(path):
         if reader.count("the table") != number:
             raise ModelError(f"{path}: feedthrough table {number} {edge} is missing or out of order")
         params["feedthrough"][edge] = reader.numbers(HALF, f"feedthrough {edge}")
+    reader.key("bias")
+    params["bias"] = {"tau": reader.number("bias tau"), "kicks": []}
+    for _ in range(levels):
+        reader.key("kick")
+        params["bias"]["kicks"].append(tuple(reader.numbers(2, "bias kick")))
     reader.key("end")
     if reader.position != len(reader.words):
         number, word = reader.words[reader.position]
@@ -518,12 +556,13 @@ def sfdr(params, folder, length=128, carrier=13, points=32, amplitude=127.5, nam
 def static_read_times():
     """Read time of every code: STATIC_READ into the period after the pin's capture edge of
     its second period, just before the next code is captured."""
-    return numpy.asarray([edge(HOLD * code + HOLD - 1) + (1.5 + STATIC_READ) * PERIOD for code in range(256)])
+    return numpy.asarray([edge(STATIC_LEAD + HOLD * code + HOLD - 1) + (1.5 + STATIC_READ) * PERIOD
+                          for code in range(256)])
 
 
 def _static_inputs(params):
     params = check_parameters(params)
-    codes = [code for code in range(256) for _ in range(HOLD)]
+    codes = [0] * STATIC_LEAD + [code for code in range(256) for _ in range(HOLD)]
     return params, codes, len(codes) + LATENCY_PERIODS + 1
 
 

@@ -65,6 +65,10 @@ def main(arguments=None):
         for level, (drop, table) in zip(LEVEL_NAMES, params["switching"][("unary", turn)]):
             print(f"unary_{turn}_{level}_drop_mv = {drop * 1e3:.1f}")
             print(f"unary_{turn}_{level}_centroid_ps = {model.centroid(table) * 1e12:.2f}")
+    print(f"bias_tau_ns = {params['bias']['tau'] * 1e9:.2f}")
+    for level, (drop, kick) in zip(LEVEL_NAMES, params["bias"]["kicks"]):
+        print(f"bias_{level}_drop_mv = {drop * 1e3:.1f}")
+        print(f"bias_{level}_kick_ppm_per_ma = {kick * 1e3:.1f}")
     for low, energy in glitch.items():
         print(f"energy_{low}_{low + 1}_pvs = {energy * 1e12:.4f}")
     print(f"glitch_carries_pvs = {max(glitch.values()) * 1e12:.4f}")

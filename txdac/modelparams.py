@@ -24,13 +24,19 @@ STEP_CODES = [0, 0, 0, 1, 1, 3, 3, 19, 19,
               236, 236, 236, 237, 237, 239, 239, 255, 255, 255]
 HELD = {0: 2, 255: 27}
 LEVELS = 3
-# the step run ends this far after its last capture edge
-TAIL_PERIODS = 2
+# the step run ends this far after its last capture edge, so that the last code's quiet periods
+# show the bias memory's decay
+TAIL_PERIODS = 4
 # a switching cell has reached its new current this long after its latch's edge, and its
 # table ends one period after that edge
 SETTLED = 1.25e-9
 REACH = model.STEPS
 TAIL_WINDOW = 33
+# bias memory: the held last code's periods read from BIAS_READ after each pin edge, for
+# BIAS_WINDOW, on the side that carries the current
+BIAS_PERIODS = 4
+BIAS_READ = 1.4e-9
+BIAS_WINDOW = 1.0e-9
 # pole fit: time constants tried and the window after each capture edge
 TAU_GRID = numpy.arange(2e-12, 150e-12, 0.5e-12)
 FIT_WINDOW = 1.5e-9
@@ -309,13 +315,75 @@ def smooth_tail(table, settled, width=TAIL_WINDOW):
     return table
 
 
+def bias_tau(columns, pins, avdd, codes=STEP_CODES):
+    """Time constant of the bias memory from the quiet periods of the last code (255, every
+    cell on outp): outp's mean drop over the same window of each period falls by a constant
+    ratio from one period to the next."""
+    last = len(codes) - 1
+    first = last - next(count for count, code in enumerate(reversed(codes)) if code != codes[-1]) + 2
+    starts = [pins[min(index, last)] + (index - min(index, last)) * PERIOD + BIAS_READ
+              for index in range(first, first + BIAS_PERIODS)]
+    means = [float(numpy.mean(drops(columns, 0, start + numpy.linspace(0, BIAS_WINDOW, 101), avdd))) for start in starts]
+    change = numpy.diff(means)
+    ratio = float(numpy.sum(change[1:] * change[:-1]) / numpy.sum(change[:-1] ** 2)) if numpy.any(change) else 0.0
+    if not 0 < ratio < 1:
+        raise ParameterError(f"the held code's periods show no decaying bias memory (ratio {ratio:.3g} a period)")
+    return -PERIOD / math.log(ratio)
+
+
+def kick_basis(drops, at):
+    """Weights of the kicks measured at `drops` in the kick at drop `at`, through the polynomial
+    in the drop that the model evaluates, held beyond the outermost drop."""
+    drops = numpy.asarray(drops, dtype=float)
+    centre = 0.5 * (drops.max() + drops.min())
+    half_span = 0.5 * (drops.max() - drops.min()) or 1.0
+    x = min(max((at - centre) / half_span, -1.0), 1.0)
+    powers = numpy.vander((drops - centre) / half_span, drops.size, increasing=True)
+    return numpy.linalg.solve(powers.T, x ** numpy.arange(drops.size))
+
+
+def bias_steps(codes, pins, shift, avdd, resistance, columns, current, initial=circuit.Run.initial_code):
+    """(time, moved, drop) of every kick of the run, as the model draws them: the current moved
+    onto each side at each capture, and that side's drop halfway through the step."""
+    steps = []
+    for index, code in enumerate(codes):
+        before = codes[index - 1] if index else initial
+        onto = [0.0, 0.0]
+        for cell in changed_cells(before, code):
+            onto[0 if circuit.select_bits(code)[cell] else 1] += float(current[cell])
+        for side in (0, 1):
+            if onto[side] > 0:
+                drop = float(drops(columns, side, pins[index], avdd)) + 0.5 * resistance[side] * (onto[side] - onto[1 - side])
+                steps.append((pins[index] + shift * model.step_of(), onto[side], drop))
+    return steps
+
+
+def bias_memory(steps, drops_at, tau, at):
+    """Bias memory at the times `at` from each kick's weights on the kicks measured at
+    `drops_at`: one column a measured kick, so that the memory is columns @ kicks."""
+    at = numpy.asarray(at, dtype=float)
+    columns = numpy.zeros((at.size, len(drops_at)))
+    for time, moved, drop in steps:
+        later = at >= time
+        columns[later] += moved * numpy.exp(-(at[later] - time) / tau)[:, None] * kick_basis(drops_at, drop)[None, :]
+    return columns
+
+
 def switching_tables(columns, pins, insertion, avdd, resistance, capacitance, current, conductance, feedthrough,
-                     codes=STEP_CODES):
+                     tau, codes=STEP_CODES):
     """Each step's current drawn from the side turning on (outp) and from the side turning off
     (outn), as a share of the cells' current in each model step after the latches' edge (taken
-    to the nearest step, as the model takes it), over two periods. Each step is read against
-    the period before it, repeated; the cells' own feedthrough after they have changed sides,
-    the solver's error at later clock edges and the outputs' slow drift are taken out.
+    to the nearest step, as the model takes it), over two periods, and the bias memory's kick
+    of each level. Each step is read against the period before it, repeated; the cells' own
+    feedthrough after they have changed sides and the solver's error at later clock edges are
+    taken out.
+
+    A unary step leaves both sides' settled cells a few hundredths of a percent off their
+    current for tens of nanoseconds, as the array's shared bias lines recover. The kick per
+    ampere moved at each level is fitted to the late part of the unary tables, where each side
+    carries its settled cells' current times the memory of every step so far, decaying with
+    `tau`, less the same in the reference period. That memory, as the model adds it, is then
+    taken out of every table, and the outputs' slow drift that remains after it.
 
     From SETTLED on, the unary tables keep their slow tail as a running mean, while a binary
     cell's step (1.2 mV or 2.4 mV) leaves its tail within the solver's error, so its table
@@ -329,13 +397,16 @@ def switching_tables(columns, pins, insertion, avdd, resistance, capacitance, cu
     reach = model.MOST_REACH
     offsets = numpy.arange(reach + 1)
     settled = round(SETTLED / step)
-    switching = {family: [] for family in model.FAMILIES}
+    current = numpy.asarray(current, dtype=float)
+    events = []
     for index, cells in step_events(codes):
         shift = math.floor(numpy.mean(numpy.asarray(insertion)[cells]) / step + 0.5)
-        moved = float(numpy.sum(numpy.asarray(current)[cells]))
+        moved = float(numpy.sum(current[cells]))
         at = pins[index] + (shift + offsets) * step
         reference = at - PERIOD * (1 + (shift + offsets) // model.STEPS)
         on_cells = numpy.asarray(circuit.select_bits(codes[index - 1]), dtype=bool)
+        bases = (float(numpy.sum(current[on_cells])), float(numpy.sum(current[~on_cells])))
+        tables, levels = [], []
         for side, turn in ((0, "on"), (1, "off")):
             sign = 1.0 if turn == "on" else -1.0
             change = drops(columns, side, at, avdd) - drops(columns, side, reference, avdd)
@@ -346,14 +417,36 @@ def switching_tables(columns, pins, insertion, avdd, resistance, capacitance, cu
             if not 0.5 < sign * numpy.mean(table[settled:]) < 1.5:
                 raise ParameterError(f"the step at capture {index} moves {sign * numpy.mean(table[settled:]):.3f} "
                                      f"of cells {cells}' current {'onto' if turn == 'on' else 'off'} its side")
-            table = remove_drift(table, settled, sign)
-            if kind_of(cells[0]) == model.KINDS[0]:
+            tables.append(table)
+            levels.append(float(drops(columns, side, pins[index], avdd)) + sign * 0.5 * resistance[side] * moved)
+        events.append((kind_of(cells[0]), moved, bases, tables, levels, at[:-1], reference[:-1]))
+
+    # kicks at the unary steps' drops, fitted to their tables' late parts, where each side's
+    # settled cells carry base x (memory now - memory in the reference period)
+    unary = [event for event in events if event[0] == model.KINDS[0]]
+    drops_at = sorted(event[4][0] for event in unary)
+    shift = math.floor(numpy.mean(insertion) / step + 0.5)
+    steps = bias_steps(codes, pins, shift, avdd, resistance, columns, current)
+    rows, excess = [], []
+    for kind, moved, bases, tables, levels, at, reference in unary:
+        change = bias_memory(steps, drops_at, tau, at[settled:]) - bias_memory(steps, drops_at, tau, reference[settled:])
+        for sign, base, table in zip((1.0, -1.0), bases, tables):
+            rows.append(base * change)
+            excess.append((table[settled:] - sign) * moved)
+    kicks, *_ = numpy.linalg.lstsq(numpy.concatenate(rows), numpy.concatenate(excess), rcond=None)
+
+    switching = {family: [] for family in model.FAMILIES}
+    for kind, moved, bases, tables, levels, at, reference in events:
+        change = (bias_memory(steps, drops_at, tau, at) - bias_memory(steps, drops_at, tau, reference)) @ kicks
+        for turn, sign, base, table, level in zip(model.TURNS, (1.0, -1.0), bases, tables, levels):
+            table = remove_drift(table - base * change / moved, settled, sign)
+            if kind == model.KINDS[0]:
                 table = smooth_tail(table, settled)
             else:
                 table[settled:] = sign
-            level = float(drops(columns, side, pins[index], avdd)) + sign * 0.5 * resistance[side] * moved
-            switching[(kind_of(cells[0]), turn)].append((level, [float(value) for value in table[:REACH]]))
-    return {family: sorted(rows, key=lambda row: row[0]) for family, rows in switching.items()}
+            switching[(kind, turn)].append((level, [float(value) for value in table[:REACH]]))
+    switching = {family: sorted(rows, key=lambda row: row[0]) for family, rows in switching.items()}
+    return switching, {"tau": tau, "kicks": [(drop, float(value)) for drop, value in zip(drops_at, kicks)]}
 
 
 def feedthrough_tables(columns, pins, avdd, resistance, capacitance, conductance):
@@ -395,10 +488,10 @@ def extract(corner, folder, code):
     tau = output_tau(run, columns, pins, resistance)
     capacitance = [tau / value for value in resistance]
     feedthrough = feedthrough_tables(columns, pins, avdd, resistance, capacitance, conductance)
-    switching = switching_tables(columns, pins, insertion, avdd, resistance, capacitance, current, conductance,
-                                 feedthrough)
+    switching, bias = switching_tables(columns, pins, insertion, avdd, resistance, capacitance, current, conductance,
+                                       feedthrough, bias_tau(columns, pins, avdd))
     params = {"period": PERIOD, "avdd": avdd, "rload": tuple(resistance), "cout": tuple(capacitance),
               "cells": [(float(current[k]), float(conductance[k]), float(insertion[k])) for k in range(CELLS)],
-              "switching": switching, "feedthrough": feedthrough}
+              "switching": switching, "feedthrough": feedthrough, "bias": bias}
     figures = {"tau": tau, "insertion": insertion, "rout": output_resistance(conductance)}
     return model.check_parameters(params), figures
