@@ -150,6 +150,12 @@ carry_sweep: all
 slice: all
 	$(PYTHON) -m txdac.slicebench --corner $(CORNER) --out $(BUILD)/slice
 
+# one LSB-to-unary carry's glitch, its cells' timing and tails at the code-0, mid-scale and
+# code-255 output levels, at CORNER, outside CI
+.PHONY: carry
+carry: all
+	$(PYTHON) -m txdac.carrybench --corner $(CORNER) --out $(BUILD)/carry
+
 pending:
 	cat signoff/pending
 

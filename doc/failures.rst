@@ -282,7 +282,7 @@ headroom at tt fell from 88.5 to 77.7 mV in the function bench. The triode devic
 within 1 mV of the old one's in the nmos tables.
 
 3.5 Clock feedthrough at both ends of the code range
----------------------------------------------------
+----------------------------------------------------
 
 On the extracted array at ss_1v14_85C the glitch bench read 1.0 to 1.09 pV·s at the
 LSB-to-unary carries near codes 0 and 255, against 0.50 at 127 to 128. At tt it read 0.74 pV·s
@@ -306,11 +306,59 @@ keeps the setup at 197 ps. One held cell reads 12.9 uV in the latch bench (45.6 
 10 to 11 uV in the slice deck. The glitch bench at tt now reads 0.21 and 0.20 LSB of
 feedthrough at codes 0 and 255 and 0.57 pV·s at 3 to 4, 0.52 at 251 to 252 and 0.33 at 127 to
 128 (0.30 before). The latch's delay went from 229 to 374 ps and its energy from 82 to 120 fJ a transition,
-and the cell from 24 to 30 transistors and a resistor in a 4.1 um wide outline. The rest of each end carry's excess is
-the transition itself: at L 0.13 um the switch's current falls with its Vds, so a cell that
-steers onto the loaded output (0.9 V at tt) dips the common node by 38 mV, against 19 mV at
-mid-scale and 1 mV onto the light output (slice deck), and that charge is drawn through the
-outputs. It was left as it is.
+and the cell from 24 to 30 transistors and a resistor in a 4.1 um wide outline. The rest of each
+end carry's excess is the transition itself (3.6).
+
+3.6 Late handover onto the loaded output
+----------------------------------------
+
+With the slave clock of 3.5 the glitch bench at tt still read 0.57 pV·s at 3 to 4 and 0.52 at
+251 to 252 against 0.33 at 127 to 128, and the end carries at ss_1v14_85C reached 1.03 pV·s.
+A deck with the carry's unary cell and both binary cells on transistors at the output levels of
+codes 3, 127 and 251 (bench/carry.sp, make carry) reads each group's differential drain
+current. It gave 0.42 pV·s at the ends and 0.23 at mid-scale at tt, so it holds the level
+dependence. After the gates cross at about 1.16 V, the falling gate came down at about 2 mV/ps,
+because its pull-up stays partly on until the slowly rising slave node turns it off and only
+31 uA pulled it down. The current moved over about 150 ps. The switch onto the loaded output
+(0.9 V) needs about 20 mV more gate than the one onto the light output (1.2 V), and 18 mV at
+L 0.25 um, so on that slope the group steering onto the loaded output took its current late
+and the other group early. The binary cells' midpoint came 20 ps after the unary cell's at
+mid-scale, and 60 and -35 ps after it at code 3 (up and down). Each group's charge left
+behind its own midpoint (3.6 fC unary and 3.9 fC binary at mid-scale) cancels at mid-scale,
+since the groups move in opposite directions. At code 3 it came to 1.0 fC and 6.3 fC in the
+worse direction. The common node's own settling to a level 20 to 24 mV apart is a small part.
+The slow slave clock of 3.5 added 0.04 to 0.06 pV·s to every carry in the deck (0.18 to 0.22
+at mid-scale) through the later, slower handover. Its skew and the groups' charges hardly
+moved, and the window's second half, with the rising clock edge, held 0.01 pV·s.
+
+The driver's pull-down went from 0.15/0.5 um to 0.15/0.3 um (42 uA). The pair now crosses at
+1.149 V and the falling gate comes down faster, so the handover is shorter. The skew became
++55 and -15 ps at code 3 and +25 ps at mid-scale, and the worst carry in the deck 0.32 pV·s at
+both ends and 0.22 at mid-scale. No device was added. A wider switch only moved the excess
+from one direction to the other (12/0.18 um: 0.38 and 0.27 pV·s at 3 to 4, against 0.26 and
+0.42). A longer switch raised the common node without a smaller gate difference. A stronger
+slave cross pull-up delayed the write by up to 260 ps, and a raised low level through a shared
+diode left the following handover 190 to 690 ps late. In the glitch bench the end carries came
+down by 0.03 and 0.10 pV·s, but 191 to 192 rose by 0.05 pV·s and is now the third largest. The
+tt figures before and after the change are in the table below.
+
+======================================  ============  ============
+Figure (tt_1v20_27C)                    before        after
+======================================  ============  ============
+glitch 3 to 4 (pV·s)                    0.570         0.470
+glitch 63 to 64 (pV·s)                  0.414         0.382
+glitch 127 to 128 (pV·s)                0.327         0.340
+glitch 191 to 192 (pV·s)                0.383         0.436
+glitch 251 to 252 (pV·s)                0.515         0.483
+feedthrough at code 0, 255 (LSB)        0.205, 0.198  0.196, 0.190
+worst carry, carry deck (pV·s)          0.424         0.315
+mid-scale carry, carry deck (pV·s)      0.229         0.222
+crossing (V)                            1.165         1.149
+common-node dip (mV)                    19.9          27.1
+delay, spread (ps)                      374, 4.9      365, 4.9
+setup (ps)                              196.8         196.8
+transistors a latch                     30            30
+======================================  ============  ============
 
 4 Failures met in the model, the decoder's flow and the trim program
 ====================================================================

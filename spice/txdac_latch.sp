@@ -97,9 +97,14 @@ xms8 tb   t    dvss dvss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xmd1 gp   tb   dvdd dvdd sg13_lv_pmos w=2.5u  l=0.13u ng=1
 xmd2 gn   t    dvdd dvdd sg13_lv_pmos w=2.5u  l=0.13u ng=1
 
-* weak pull-down, 31 uA (210 uA/um at L 0.5u, nmos tt table), sets the crossing; a
-* stronger one fights the rising gate (0.3u at L 0.13u crossed at 1.06 V, 54 mV dip)
-xmd3 gp   gn   dvss dvss sg13_lv_nmos w=0.15u l=0.5u  ng=1
-xmd4 gn   gp   dvss dvss sg13_lv_nmos w=0.15u l=0.5u  ng=1
+* Weak pull-down: it sets the crossing and, once the pair has crossed, the falling gate's
+* slope, which the current's handover follows. The switch onto the loaded output needs about
+* 20 mV more gate than the one onto the light output, so on a slow slope it takes the current
+* late. 42 uA (281 uA/um at L 0.3u, nmos tt table) crosses at 1.149 V with a 27 mV dip and
+* brought the worst carry near code 0 from 0.42 to 0.32 pV s (carry deck, tt); 31 uA at L 0.5u
+* crossed at 1.165 V. A stronger one fights the rising gate (0.3u at L 0.13u crossed at 1.06 V,
+* 54 mV dip) and raises the mid-scale carry.
+xmd3 gp   gn   dvss dvss sg13_lv_nmos w=0.15u l=0.3u  ng=1
+xmd4 gn   gp   dvss dvss sg13_lv_nmos w=0.15u l=0.3u  ng=1
 
 .ends
