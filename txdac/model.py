@@ -55,9 +55,9 @@ STATIC_READ = 0.9
 # reset code (tens of nanoseconds) has died before code 0 is read.
 STATIC_LEAD = 32
 
-# Lower code of each LSB-to-unary carry whose glitch the model bench prints, in the glitch
-# bench's order: mid-scale first
-GLITCH_CARRIES = [127, 3, 63, 191, 251]
+# Carries whose glitch the model bench prints, those of the glitch bench in its order:
+# mid-scale first
+GLITCH_CARRIES = measure.glitch_carries()
 
 
 class ModelError(ValueError):
