@@ -226,6 +226,41 @@ skew at most 0.27 ps (at most 5), trim step 1.296 to 1.300 % (1.1 to 1.5) and lo
 0.5 LSB of its own waveform two periods later, so the clock's feedthrough at the same phase is
 left out of it.
 
+3.1 Glitch over the code range
+------------------------------
+
+The row glitch_carries takes the worst glitch over the LSB-to-unary carries 3 to 4, 63 to 64,
+127 to 128, 191 to 192 and 251 to 252, both ends of the code range included. The set was
+chosen from a sweep of all 63 carries on transistors at ss_1v14_85C (`make carry_sweep
+CORNER=ss_1v14_85C`, sources of commit e6ba025, the slice before the driver's pull-down of
+failure note 3.6, extracted array). The sweep's largest energies fall next to both ends and its
+smallest near mid-scale, so the set holds the carry that the sweep found worst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Carry
+     - Energy, ss_1v14_85C
+   * - 3 to 4 (worst of the sweep)
+     - 1.028 pV·s
+   * - 243 to 244
+     - 0.998 pV·s
+   * - 239 to 240
+     - 0.982 pV·s
+   * - 15 to 16
+     - 0.966 pV·s
+   * - 251 to 252
+     - 0.929 pV·s
+   * - 111 to 112 (least of the sweep)
+     - 0.344 pV·s
+
+With the final slice (commit fdb3e6b) the glitch bench at ss_1v14_85C reads 0.869 pV·s at 3 to
+4, 0.392 at 63 to 64, 0.395 at 127 to 128, 0.621 at 191 to 192 and 0.786 at 251 to 252, with
+0.21 LSB of clock feedthrough at codes 0 and 255. The sweep was not repeated on that slice, so
+a carry outside the set, such as 243 to 244, was not shown to stay below 3 to 4 there. The
+glitch-against-code plot of Section 10 gives the model's record of every step k to k + 1 at
+each corner with the transistors' sweep as marks.
+
 4 Timing
 ========
 

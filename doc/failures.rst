@@ -449,3 +449,32 @@ is 58.9 uV with both straps tied and 85.9 uV with one (irdrop analysis of the dr
 The trim program took a tester's readings written in mA as amperes and reported every part as
 outside the trim range. A reading outside 1 to 20 mA, far from any part's full scale, now fails
 with a message that names the unit.
+
+5.5 Model captured at the clk pin's edge
+----------------------------------------
+
+The model read sel at the clk pin's falling edge, while the latches capture about 0.5 to 0.8 ns
+later, after the clock tree. At the slow Liberty corner the routed decoder's clock to sel is
+1.135 ns, later than the pin's edge, so a model driven by the timed decoder took a mix of old
+and new bits. Each cell now captures at the pin's edge plus its own insertion from the step
+run. A test launches sel 1.18 ns after the rising edge, and a planted copy that captures at the
+pin takes every code a period late there while it passes at 0.72 ns.
+
+5.6 Model parameters from an untrimmed part
+-------------------------------------------
+
+The model bench took its parameters from a part at trim code 16, which is 13.5 % over full
+scale at ff_1v26_m40C and 9 % under at ss_1v14_85C, so every current, drop and level of the
+model was off at those corners. The bench now runs the short trim search at its corner first
+and takes every parameter from the trimmed part.
+
+5.7 Model at the slow corner
+----------------------------
+
+With the slice of notes 3.5 and 3.6, the model bench at ss_1v14_85C read 1.58 to 1.96 pV·s of
+glitch at the five carries of the glitch bench, against 0.41 to 0.87 pV·s on the transistors,
+and an SFDR near the quantisation ceiling. After the step from code 255 to 127 the model's
+output drifts by about 2 LSB over the next period, which the transistors do not show. Neither
+the bias memory of note 4.3 (its kicks set to zero) nor a switching table scaled to end at the
+cell's full current moved the figures, so the cause is not found. The goals that compare the
+model with the transistors away from tt stay open (signoff/pending).
