@@ -632,12 +632,24 @@ txdac.glitchplot`):
 
 .. image:: glitch_127_128.png
 
-SFDR of the 128-point record against output frequency from the model with the model bench's
-parameters at tt_1v20_27C and ss_1v14_85C (runs on the sources of commit 39e71b5, `make model_plot`), with the
-transistors' bin-13 figures of the CI run of commit 71af626 marked. The two model curves lie
-on each other: they are the quantisation and pole ceiling of Section 9.
+SFDR of the 128-point record against output frequency from the model at the four corners, with
+the transistors' bin-13 figures of the sfdr bench marked (`python3 -m txdac.modelrecords
+records` on the model bench's parameter files of runs on commit fdb3e6b, extracted array, and
+`python3 -m txdac.modelrecords plot`; the sfdr bench runs on the same sources). The model
+follows the transistors at tt (56.65 against 56.92 dBc) and ff_1v26_m40C (58.10 against
+58.14 dBc), but not at the slow corners (58.65 against 54.56 and 57.19 dBc), which stay open
+in signoff/pending (failure note 5.7).
 
 .. image:: model_sfdr.png
+
+Glitch energy of every step k to k + 1 from the model at the four corners (the same records),
+with the transistors' sweep of all 63 LSB-to-unary carries at ss_1v14_85C marked (Section 3.1,
+commit e6ba025; `python3 -m txdac.carryplot`). At tt and ff_1v26_m40C the model's carries lie
+within 0.05 pV·s of the glitch bench's. At the slow corners the model reads about 0.75 pV·s at
+every step and up to 1.8 pV·s where a thermometer row changes (32, 64, 96, 160, 192), against
+0.34 to 1.03 pV·s on the transistors, the same open item.
+
+.. image:: glitch_carries.png
 
 The drawn source and cascode array:
 
