@@ -419,7 +419,14 @@ sequence.
        0.99 pV·s (251 to 252) at ss_1v14_85C, against 0.45 at 127 to 128, with 0.57 LSB of
        clock feedthrough at codes 0 and 255 in every period.
      - The slave's clock edge is slowed so that its clocked devices' channel charge stays off
-       the switch gates (failure note 3.5): feedthrough 0.21 LSB at ss_1v14_85C. T1B_STATUS
+       the switch gates (failure note 3.5): feedthrough 0.21 LSB at ss_1v14_85C. The driver's pull-downs were shortened from L 0.5 to 0.3 um, so the gates hand over faster and
+       the loaded side's late current skews less (failure note 3.6). The glitch bench at
+       ss_1v14_85C reads 0.869 pV·s at 3 to 4 and 0.786 at 251 to 252 (at most 1; the 0.7 aimed
+       at is not met there), and 0.48, 0.45 and 0.43 pV·s at worst at tt, ss_1v14_m40C and
+       ff_1v26_m40C. The slower slave edge costs 150 ps of latch delay and 47 % of its energy,
+       and its 21 kOhm rhigh varies 2.4 % (sigma, 30 ngspice mismatch pairs of the kit's
+       resistor model), which spreads the cells' switching instants by an estimated 3 ps
+       sigma; no mismatch run of the latch was made.
      - glitch bench at ss_1v14_85C (rows glitch_carries, clock_feedthrough_0 and _255); carry
        sweep of all 63 carries (datasheet Section 3).
    * - T2
@@ -444,14 +451,16 @@ sequence.
        the transistors at tt and 4.75 dB at ss_1v14_85C.
      - The model bench trims first and takes each cell's switching as a polynomial in its
        side's voltage from step runs at three output levels (datasheet Section 9).
-       T4_STATUS
+       A bias memory of the array's shared lines was added (failure note 4.3). The goals hold at
+       tt (0.27 dB, glitch within 0.05 pV·s) and ff_1v26_m40C (0.04 dB, 0.02 pV·s) and miss at
+       both slow corners, which stay in signoff/pending (failure note 5.7).
      - model bench at every corner; goals model_sfdr_gap_CORNER_db and
        model_glitch_error_CORNER.
    * - T5
      - doc/crossings.rst showed sel slack from before the routed decoder's timing, and the
        latch bench chose its Liberty corner from dvdd.
      - The latch bench takes clock to sel from the process (failure note 5.2).
-       T5_STATUS
+       `make crossings` was rerun on commit 0c8a95f, which the document names.
      - `make crossings`, doc/crossings.rst.
    * - T6
      - The avss grid analysis held each bar at 0 V over its area, which no drawn strap gave;

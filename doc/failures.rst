@@ -468,13 +468,17 @@ scale at ff_1v26_m40C and 9 % under at ss_1v14_85C, so every current, drop and l
 model was off at those corners. The bench now runs the short trim search at its corner first
 and takes every parameter from the trimmed part.
 
-5.7 Model at the slow corner
-----------------------------
+5.7 Model at the slow corners
+-----------------------------
 
-With the slice of notes 3.5 and 3.6, the model bench at ss_1v14_85C read 1.58 to 1.96 pV·s of
-glitch at the five carries of the glitch bench, against 0.41 to 0.87 pV·s on the transistors,
-and an SFDR near the quantisation ceiling. After the step from code 255 to 127 the model's
-output drifts by about 2 LSB over the next period, which the transistors do not show. Neither
-the bias memory of note 4.3 (its kicks set to zero) nor a switching table scaled to end at the
-cell's full current moved the figures, so the cause is not found. The goals that compare the
-model with the transistors away from tt stay open (signoff/pending).
+With the slice of notes 3.5 and 3.6 (commit fdb3e6b), the model bench read 1.58 to 1.96 pV·s
+of glitch at the five carries of the glitch bench at ss_1v14_85C and 1.59 to 1.96 pV·s at
+ss_1v14_m40C, against 0.39 to 0.87 and 0.32 to 0.45 pV·s on the transistors, and an SFDR of
+58.65 dBc at both, against 54.56 and 57.19 dBc. At tt and ff_1v26_m40C it agrees within
+0.3 dB and 0.05 pV·s. In the glitch bench's sequence the model's output drifts by about 2 LSB
+over the period after the step from code 255 to 127, which the transistors do not show, and its
+record of every step reads about 0.75 pV·s everywhere with peaks of 1.8 pV·s where a
+thermometer row changes. Neither the bias memory of note 4.3 with its kicks set to zero nor
+switching tables scaled to end at the cell's full current moved the figures at ss_1v14_85C,
+so the cause is not found. The four goals that compare the model with the transistors at the
+slow corners stay open in signoff/pending.
