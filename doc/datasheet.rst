@@ -295,9 +295,10 @@ them at every corner (Section 4.1).
 
 The table below gives din's setup and hold times at the pins and the decoder's clock to sel,
 from OpenSTA on the routed decoder with its own clock tree, clock gates and extracted wires
-(`make timing`, flow/decoder_timing.sh, in the CI run of commit 71af626). Clock to sel takes a
-5 % late derate at the slow corner, and din's times take 5 % late and early derates at the
-slow and fast corners. A negative hold time lets din change that long ahead of the edge.
+(`make timing`, flow/decoder_timing.sh, on commit fdb3e6b; the decoder has not changed since
+commit e70d4d8). Clock to sel takes a 5 % late derate at the slow corner, and din's times take
+5 % late and early derates at the slow and fast corners. A negative hold time lets din change
+that long ahead of the edge.
 
 .. list-table::
    :header-rows: 1
@@ -307,32 +308,61 @@ slow and fast corners. A negative hold time lets din change that long ahead of t
      - slow_1p08V_125C
      - fast_1p32V_m40C
    * - din setup to the rising edge of clk
-     - 0.300 ns
-     - 0.567 ns
-     - 0.224 ns
+     - 0.283 ns
+     - 0.535 ns
+     - 0.213 ns
    * - din hold after the rising edge of clk
-     - -0.145 ns
-     - -0.174 ns
-     - -0.064 ns
+     - -0.141 ns
+     - -0.168 ns
+     - -0.060 ns
    * - Rising edge of clk to sel at the latch row
-     - 0.695 ns
-     - 1.135 ns
-     - 0.471 ns
+     - 0.720 ns
+     - 1.180 ns
+     - 0.483 ns
 
-The analog clock tree reaches the 65 latches 0.27 ns (ff_1v26_m40C) to 0.51 ns
-(ss_1v14_85C) after clk, with at most 0.27 ps of skew. The latch needs sel 140 to 255 ps
-ahead of its edge (setup) and lets it fall up to 73 to 168 ps ahead of the edge (hold, a
-negative hold time), in the latch bench (schematic, CI run of commit 71af626). The decoder's
-flow (`logic_flow` bench) constrains every sel output against that capture edge with the
-tree's insertion as capture latency, 269 ps of setup and 50 ps of hold; the routed block meets
-it with 0.104 ns of setup and 0.122 ns of hold slack and no route violation. In the latch
-bench, sel launched at the routed block's clock to sel reaches the latch 81.8 ps or more
-ahead of its setup time (ss_1v14_m40C).
+The analog clock tree reaches the 65 latches 0.43 ns (ff_1v26_m40C) to 0.82 ns (ss_1v14_85C)
+after clk, with at most 0.27 ps of skew (clktree bench, commit e70d4d8, schematic). Its chain
+of thirteen fanout-1 inverters sets most of that delay, so that the falling edge captures sel
+with a 45 % high time and 20 ps of jitter. The tree's edge at the latches is 50.0 ps at
+ss_1v14_85C, at the end of the 30 to 50 ps that the architecture budgets; no row judges it.
 
-The latency from the registering edge of din to the output's midpoint is 3.63 ns at tt and
-3.47 to 3.86 ns over the corners (glitch bench, CI run of commit 71af626, extracted array):
-1.5 periods, the tree, the latch, driver and switch, and the output pole. The full-scale step
-settles to within 0.5 LSB in 0.65 to 1.07 ns from its midpoint crossing.
+The latch bench runs a 45 % clock, launches sel at the routed block's clock to sel of the
+process's Liberty corner and takes 20 ps of jitter off the slack. With the slice of commit
+fdb3e6b it reads the figures below (schematic latch and tree).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v20_27C
+     - ss_1v14_m40C
+     - ff_1v26_m40C
+   * - Setup time of the latch
+     - 196.8 ps
+     - 261.0 ps
+     - 133.7 ps
+   * - Hold time of the latch
+     - -143.2 ps
+     - -123.4 ps
+     - -103.1 ps
+   * - sel slack to the setup time (row sel_setup_slack, at least 0)
+     - 529.0 ps
+     - 212.8 ps
+     - 672.0 ps
+   * - Delay from the latch's clock edge to the switch crossing
+     - 365 ps
+     - 525 ps
+     - 298 ps
+
+The decoder's flow (`logic_flow` bench) constrains every sel output against the capture edge
+with the tree's insertion as capture latency, 269 ps of setup, 50 ps of hold and 0.12 ns of
+clock uncertainty for the duty cycle and jitter; the routed block meets it with 0.155 ns of
+setup and 0.122 ns of hold slack and no route violation (commit e70d4d8).
+
+The latency from the registering edge of din to the output's midpoint is 3.99 ns at tt and
+3.75 to 4.35 ns over the corners (glitch bench on commit fdb3e6b, extracted array): 1.5
+periods, the tree, the latch, driver and switch, and the output pole. The full-scale step
+settles to within 0.5 LSB in at most 0.88 ns from its midpoint crossing (ss_1v14_85C).
 
 5 Trim procedure
 ================
