@@ -419,8 +419,9 @@ time moves the capture edge 100 ps earlier and 20 ps of peak jitter another 20 p
 slack does not cover. The SDC now gives the latch clock 0.12 ns of setup and hold uncertainty
 and clk 20 ps, the latch bench drives clk with a 900 ps high time and takes the 20 ps off its
 slack, and the clock tree's delay chain grew from five to thirteen inverters at fanout 1, which
-moves every capture edge 0.22 to 0.31 ns later. The latch bench now reads 207.2 ps of sel slack at
-ss_1v14_m40C and 231.2 ps at ss_1v14_85C. A full-period path (capture on the next rising edge)
+moves every capture edge 0.22 to 0.31 ns later. The latch bench read 207.2 ps of sel slack at
+ss_1v14_m40C and 231.2 ps at ss_1v14_85C on commit e70d4d8, and 212.8 ps at ss_1v14_m40C with
+the slice of notes 3.5 and 3.6. A full-period path (capture on the next rising edge)
 was weighed and not taken, because its hold check would need clock to sel later than the slow
 tree's insertion.
 
