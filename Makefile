@@ -3,6 +3,7 @@
 # =============================================================================================
 
 PYTHON ?= python3
+comma  := ,
 BUILD  ?= build
 CORNER ?= tt_1v20_27C
 JOBS   ?= 4
@@ -110,20 +111,26 @@ doc/glitch_127_128.png: txdac/glitchplot.py txdac/benches.py txdac/measure.py | 
 	signoff sim signoff/txdac.toml glitch --corner $(CORNER) -j 2 --out $(BUILD)/signoff/plot_glitch
 	$(PYTHON) -m txdac.glitchplot --run $(BUILD)/signoff/plot_glitch/spec/glitch/$(CORNER) --plot $@
 
-# The model's SFDR sweep at tt and at ss_1v14_85C, from parameters of the model bench at each
-# corner; the transistors' bin-13 figures of the same corners are marked (make model_plot SFDR_TT=
-# 55.8 SFDR_SS=53.5)
+# The model's SFDR against the carrier bin and its glitch against the code at the four corners,
+# from parameters of the model bench at each corner; the transistors' bin-13 figures are marked
+# (make model_plot SFDR_TT=56.92 SFDR_SS85=54.56 SFDR_SSM40=57.19 SFDR_FF=58.14), and the carry
+# sweep of make carry_sweep at ss_1v14_85C where CARRY_SWEEP names its table
 .PHONY: model_plot
-MODEL_CORNERS = tt_1v20_27C ss_1v14_85C
+MODEL_CORNERS = tt_1v20_27C ss_1v14_85C ss_1v14_m40C ff_1v26_m40C
+CARRY_SWEEP ?= $(BUILD)/carrysweep/carries_ss_1v14_85C.txt
 model_plot: all
-	signoff sim signoff/txdac.toml model --corner tt_1v20_27C,ss_1v14_85C -j 2 --out $(BUILD)/signoff/plot_model
+	signoff sim signoff/txdac.toml model --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) -j 4 --out $(BUILD)/signoff/plot_model
 	for corner in $(MODEL_CORNERS); do \
-	  $(MAKE) -s model_sweep PARAMS=$(BUILD)/signoff/plot_model/spec/model/$$corner/model_params.txt \
-	    MODEL_OUT=$(BUILD)/model/records_$$corner || exit 1; \
+	  $(PYTHON) -m txdac.modelrecords records --params $(BUILD)/signoff/plot_model/spec/model/$$corner/model_params.txt \
+	    --out $(BUILD)/model/records_$$corner || exit 1; \
 	done
 	$(PYTHON) -m txdac.modelrecords plot --out doc/model_sfdr.png \
 	  --sweeps $(foreach corner,$(MODEL_CORNERS),$(BUILD)/model/records_$(corner)/sweep.txt) --labels $(MODEL_CORNERS) \
-	  --mark tt_1v20_27C 50.781 $(SFDR_TT) --mark ss_1v14_85C 50.781 $(SFDR_SS)
+	  --mark tt_1v20_27C 50.781 $(SFDR_TT) --mark ss_1v14_85C 50.781 $(SFDR_SS85) \
+	  --mark ss_1v14_m40C 50.781 $(SFDR_SSM40) --mark ff_1v26_m40C 50.781 $(SFDR_FF)
+	$(PYTHON) -m txdac.carryplot --plot doc/glitch_carries.png \
+	  --model $(foreach corner,$(MODEL_CORNERS),$(corner)=$(BUILD)/model/records_$(corner)/carries.txt) \
+	  --transistors ss_1v14_85C=$(CARRY_SWEEP)
 
 # ---------------------------------------------------------------------------------------------
 # Tests and sign-off

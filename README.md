@@ -74,6 +74,8 @@ and pass the tests:
 | `make sim` | sfdr bench at tt with spectrum plot |
 | `make test` | pytest |
 | `make signoff` | `signoff run signoff/txdac.toml` |
+| `make carry_sweep` | The glitch energy of all 63 LSB-to-unary carries on transistors at CORNER=, in chunks through `signoff sim`, outside CI; writes build/carrysweep/carries_CORNER.txt |
+| `make slice`, `make carry` | One slice's clock feedthrough and common-node dip, and one carry's cells, at the code-0, mid-scale and code-255 output levels at CORNER=, outside CI |
 | `make crossings` | Block benches at the range crossings and the function bench at the supply splits, outside CI; writes doc/crossings.rst |
 
 ## 3 Tools
