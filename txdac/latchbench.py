@@ -61,19 +61,19 @@ def deck(corner, header, netlist):
 # Figures
 # ---------------------------------------------------------------------------------------------
 
-def figures(log):
+def figures(log, names=FIGURES, error=LatchBenchError):
     """Each figure that the deck echoes, exactly once and as a finite number."""
     result = {}
-    for name in FIGURES:
+    for name in names:
         found = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
         if len(found) != 1:
-            raise LatchBenchError(f"{len(found)} {name} lines in the log")
+            raise error(f"{len(found)} {name} lines in the log")
         try:
             value = float(found[0])
         except ValueError:
-            raise LatchBenchError(f"{name} {found[0]!r} is not a number") from None
+            raise error(f"{name} {found[0]!r} is not a number") from None
         if not math.isfinite(value):
-            raise LatchBenchError(f"{name} is {value}")
+            raise error(f"{name} is {value}")
         result[name] = value
     return result
 

@@ -4,12 +4,11 @@
 """Usage: python3 -m txdac.slicebench [--corner NAME] [--out FOLDER]"""
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
 
-from txdac import spice
+from txdac import latchbench, spice
 
 BENCH = spice.ROOT / "bench" / "slice.sp"
 PARENT = ".include ../spice/txdac_fsbias.sp"
@@ -39,19 +38,7 @@ def deck(corner, code, held, step):
 
 def figures(log):
     """Each figure that the deck echoes, exactly once and as a finite number."""
-    result = {}
-    for name in FIGURES:
-        found = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
-        if len(found) != 1:
-            raise SliceBenchError(f"{len(found)} {name} lines in the log")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise SliceBenchError(f"{name} {found[0]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise SliceBenchError(f"{name} is {value}")
-        result[name] = value
-    return result
+    return latchbench.figures(log, FIGURES, SliceBenchError)
 
 
 def main():
