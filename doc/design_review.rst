@@ -460,7 +460,9 @@ sequence.
      - doc/crossings.rst showed sel slack from before the routed decoder's timing, and the
        latch bench chose its Liberty corner from dvdd.
      - The latch bench takes clock to sel from the process (failure note 5.2).
-       `make crossings` was rerun on commit 0c8a95f, which the document names.
+       `make crossings` was rerun on commit 0c8a95f, which the document names: every row is met
+       at every crossing, with at least 97.7 ps of sel slack (ss_m40C_avdd114_dvdd126) and
+       738 ps for the fast die at 1.14 V (ff_1v14_85C).
      - `make crossings`, doc/crossings.rst.
    * - T6
      - The avss grid analysis held each bar at 0 V over its area, which no drawn strap gave;

@@ -41,7 +41,7 @@ The figures below come from the whole CI run of commit 71af626 (`bash .ci/run` o
 
 The design's own rows were met in the same run: INL and DNL at ss_1v14_m40C 0.407 and 0.123 LSB (worst of 20 samples, at most 0.5 and 0.25), stack headroom 67.6 mV (at least 50, ss_1v14_m40C), unary cell output resistance 5.36 MΩ (at least 2.0, ss_1v14_85C), common-node dip 24.7 mV (at most 50, ff_1v26_m40C), far-to-near latch delay spread 7.2 ps (at most 10, ss_1v14_85C), sel slack to the latch's setup 81.8 ps (at least 0, ss_1v14_m40C), clock skew 0.27 ps (at most 5), trim step 1.296 to 1.300 % (1.1 to 1.5), loads 45.2 to 55.0 Ω, glitch at 63 to 64 0.538 pV·s and at 191 to 192 0.791 pV·s (at most 1), clock feedthrough at codes 0 and 255 at most 0.75 LSB (at most 2, ff_1v26_m40C). All three planted faults of txdac.toml were caught, among them the vcas replica's triode device at a quarter of its width, which the cell output resistance row catches (1.30 MΩ at tt). The full-scale step settles to 0.5 LSB in 0.65 to 1.07 ns from its midpoint. The array's avss grid spreads the sites' drops by 47 µV at full scale (doc/irdrop.rst, an analysis of the drawn geometry). The block benches were also run at the eight range crossings and the function bench at the four supply splits (`make crossings` on commit ed7f6e4, doc/crossings.rst), with every row met there.
 
-The model's SFDR is the quantisation ceiling of the record at every corner; it leaves out the transistors' third harmonic (doc/datasheet.rst, Section 9). One item stays open in signoff/pending: the routed decoder takes 2.45 mW against its 2.0 mW line of the power budget (the power row is met).
+The model follows the transistors at tt and ff_1v26_m40C (SFDR within 0.3 dB, glitch within 0.05 pV·s) but not at the two slow corners, where its four goals stay open in signoff/pending with their best figures and three attempts (doc/failures.rst, note 5.7). The routed decoder's 2.45 mW against its 2.0 mW line of the power budget also stays open (the power row is met).
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Items in signoff/pending are printed at the end of every CI run.
 
