@@ -480,5 +480,8 @@ sequence.
      - tests/test_flow_errors.py, tests/test_trim.py; sfdr bench at tt in CI.
    * - T8
      - A clean-clone CI run took 176 minutes of CPU.
-     - T8_STATUS
+     - Not met. The short trim reading and the cells' own bench cut about 5 core-minutes a
+       corner, but the slowed slave clock and the model's longer step run added more: the CI
+       run of commit 0c8a95f took 271 minutes of CPU (53.7 minutes of wall time, exit 0),
+       against 150 aimed at (simulation cost Section 7.3).
      - `time bash .ci/run`, doc/simulation_cost.rst Section 7.3.

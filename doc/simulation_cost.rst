@@ -695,3 +695,88 @@ four corners for the vcas replica fault. The whole run took 26 minutes; its user
 not recorded. By the run folders, the benches and faults come to about 145 core-minutes, so on
 a machine with 2 cores the run is estimated at 85 to 95 minutes with the build and the tests,
 inside the 120-minute limit. It was not run on 2 cores.
+
+7.3 The review of the whole code range
+--------------------------------------
+
+The design with the slowed slave clock (failure notes 3.5 and 3.6), the model's level-dependent
+switching and bias memory, the row glitch_carries and the model's goals at every corner was run
+in one whole CI run of commit 0c8a95f (`time bash .ci/run` on a clean clone, empty HOME, on the
+8-core machine with `make crossings` running two jobs beside it). It ended SIGNOFF OPEN for
+signoff/txdac.toml, every open item a pending row, and SIGNOFF PASS for
+signoff/txdac_array.toml, and exited 0. It took 53.7 minutes of wall time and 271 minutes of
+CPU time (269.7 user, 1.3 system), against the 150 minutes aimed at and 176 in the run before
+this section's changes. The aim is not met. The table gives each bench's wall-clock time by its
+run folder in that run; with up to ten simulations on eight cores these overstate each bench's
+CPU time by about half (the glitch bench at ss_1v14_85C took 6.5 minutes alone on the same
+sources and 9.9 minutes here).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt_1v20_27C
+     - ss_1v14_85C
+     - ss_1v14_m40C
+     - ff_1v26_m40C
+     - Sum (min)
+   * - trim
+     - 13.1
+     - 11.6
+     - 13.8
+     - 13.8
+     - 52.3
+   * - function
+     - 9.1
+     - 8.1
+     - 9.3
+     - 10.6
+     - 37.1
+   * - sfdr
+     - 24.0
+     - 22.1
+     - 24.7
+     - 27.7
+     - 98.5
+   * - glitch
+     - 11.5
+     - 9.9
+     - 12.0
+     - 12.9
+     - 46.3
+   * - model
+     - 11.9
+     - 8.5
+     - 10.3
+     - 11.0
+     - 41.8
+   * - model_cells
+     - 0.1
+     - 0.1
+     - 0.2
+     - 0.2
+     - 0.7
+
+What was cut:
+
+- The short trim reading became an operating point of the blocks that carry DC current
+  (Section 3), 1.2 s a reading against 12 s, which took about 1 minute a corner off each of the
+  trim, function, sfdr, glitch and model benches.
+- The cells' output resistance has a bench of its own (model_cells, 15 s a corner), so its row
+  and the planted vcas fault no longer run the model bench's step run; the three faults took
+  29 s.
+
+What was added:
+
+- Each latch grew from 24 to 30 transistors and a resistor, and its slave clock's slow edge
+  (the 21 kOhm RC of failure note 3.5) holds the time step down over a longer part of every
+  period. The whole-circuit benches, almost all of their time in the latches, grew by more
+  than the device count: the glitch bench at ss_1v14_85C took 4.6 minutes alone on the old
+  slice and 6.5 minutes on the new one, with five carries in its sequence in both.
+- The glitch sequence holds five carries (28 periods against 24).
+- The model bench's step run covers three output levels and a held code for the bias memory (32
+  periods at a 20 ps bound, trtol 1), about 6 minutes a corner alone against 2.
+
+On a machine with 2 cores the run would take well over CI's 120 minutes. Bringing it back
+needs a slice that keeps the feedthrough low without the slow clock edge, or whole-circuit
+benches on a reduced latch netlist; neither was done.
