@@ -18,28 +18,30 @@ vref, trim[4:0] ► txdac_fsbias ── iref ──► txdac_casbias ── vbn,
 
 Every figure comes from transistor-level ngspice runs with the decoder in Icarus through d_cosim, unless it names the model or the routed decoder. The source and cascode array is drawn by txdac/arraylayout.py (36,752 µm², DRC clean, LVS matched, its avss a TopMetal1 grid) and every bench that holds it simulates its capacitance-only extraction, reduced to the schematic's devices; the other analog blocks are schematics with wire loads from the floorplan (doc/floorplan.png). The whole-circuit benches run at the trim code that the search finds at their own corner (15 at tt, 24 at ss_1v14_85C, 23 at ss_1v14_m40C, 7 at ff_1v26_m40C) and launch sel at the clock to sel of the routed decoder at the matching Liberty corner. The decoder goes through the kit's stock OpenROAD flow to a routed block.
 
-The figures below come from the whole CI run of commit 71af626 (`bash .ci/run` on a clean clone with an empty HOME, 26 minutes on 8 cores), each the worst over the corners or samples that its row names. Both configurations ended `SIGNOFF PASS`.
+The figures below come from the whole CI run of commit 0c8a95f (`bash .ci/run` on a clean clone with an empty HOME, 54 minutes on 8 cores), each the worst over the corners or samples that its row names. signoff/txdac_array.toml ended `SIGNOFF PASS`; signoff/txdac.toml ended `SIGNOFF OPEN`, with only the model's goals at the two slow corners failing, each a pending row.
 
 | Row | Specification | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_tt, function_corners | code error at most 0.5 LSB | 0.143 LSB | tt_1v20_27C | met, extracted array |
+| function_tt, function_corners | code error at most 0.5 LSB | 0.151 LSB | ss_1v14_85C | met, extracted array |
 | ifs_trimmed | 5.88 to 6.12 mA after trim | 5.988 to 6.023 mA | tt, ff_1v26_m40C | met, extracted array |
 | dnl | at most 0.25 LSB, worst of 20 samples | 0.102 LSB | tt, sample 10 | met, extracted array |
 | inl | at most 0.5 LSB, worst of 20 samples | 0.328 LSB | tt, sample 2 | met, extracted array |
-| array_dnl | at most 0.25 LSB, the array alone | 0.108 LSB | tt, sample 6 | met, extracted array (txdac_array.toml) |
-| sfdr_tt | at least 50 dBc, bin 13, tt | 55.8 dBc | tt_1v20_27C | met, extracted array |
-| sfdr_corners | at least 46 dBc, bin 13 | 53.5 dBc | ss_1v14_85C | met, extracted array |
-| glitch | at most 1 pV·s at 127 to 128 | 0.488 pV·s | ss_1v14_85C | met, extracted array |
-| power_tt | at most 25 mW, tt | 11.80 mW (7.88 avdd, 1.46 dvdd, 2.45 decoder) | tt_1v20_27C | met, extracted array and routed decoder |
+| sfdr_tt | at least 50 dBc, bin 13, tt | 56.9 dBc | tt_1v20_27C | met, extracted array |
+| sfdr_corners | at least 46 dBc, bin 13 | 54.6 dBc | ss_1v14_85C | met, extracted array |
+| glitch | at most 1 pV·s at 127 to 128 | 0.395 pV·s | ss_1v14_85C | met, extracted array |
+| glitch_carries (design) | at most 1 pV·s at 3-4, 63-64, 127-128, 191-192, 251-252 | 0.869 pV·s (3 to 4) | ss_1v14_85C | met, extracted array |
+| power_tt | at most 25 mW, tt | 12.90 mW | tt_1v20_27C | met, extracted array and routed decoder |
 | bias_phase_margin | at least 60°, trim codes 0, 16, 31 | 77.1° | ff_1v26_m40C | met |
 | bias_startup | at most 5 µs, trim codes 0, 16, 31 | 2.15 µs | ss_1v14_85C | met |
-| model_sfdr_gap_db (goal) | model within 3 dB of sfdr_tt | 2.45 dB (model 58.28 dBc) | tt_1v20_27C | met, model |
-| model_sfdr_bin409 (stretch) | at least 55 dBc, bin 409 of 1024 | 64.0 dBc | tt_1v20_27C | met, model |
-| model_inl_gradient (stretch) | at most 0.25 LSB under a 4 % gradient | 0.099 LSB (raster order 1.277 LSB) | tt_1v20_27C | met, model |
+| model_sfdr_gap_db (goal) | model within 3 dB of sfdr_tt | 0.27 dB (model 56.65 dBc) | tt_1v20_27C | met, model |
+| model_sfdr_gap_CORNER_db (design goals) | model within 1 dB of the sfdr bench | 0.27, 0.04 dB; 4.09, 1.46 dB | tt, ff; ss_1v14_85C, ss_1v14_m40C | met at tt and ff, open at the slow corners |
+| model_glitch_error_CORNER (design goals) | model within 20 % or 0.1 pV·s on glitch_carries' set | 0.46, 0.24; 6.3, 15.1 of the allowance | tt, ff; ss_1v14_85C, ss_1v14_m40C | met at tt and ff, open at the slow corners |
+| model_sfdr_bin409 (stretch) | at least 55 dBc, bin 409 of 1024 | 64.1 dBc | tt_1v20_27C | met, model |
+| model_inl_gradient (stretch) | at most 0.25 LSB under a 4 % gradient | 0.099 LSB | tt_1v20_27C | met, model |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | RTL and model in Icarus | met |
-| logic_route, logic_setup, logic_hold | no route violation, no negative slack, slow and fast, 5 % derate | 0 violations, 0.104 ns setup, 0.122 ns hold | routed decoder | met |
+| logic_route, logic_setup, logic_hold | no route violation, no negative slack, slow and fast, 5 % derate | 0 violations, 0.155 ns setup, 0.122 ns hold | routed decoder | met |
 
-The design's own rows were met in the same run: INL and DNL at ss_1v14_m40C 0.407 and 0.123 LSB (worst of 20 samples, at most 0.5 and 0.25), stack headroom 67.6 mV (at least 50, ss_1v14_m40C), unary cell output resistance 5.36 MΩ (at least 2.0, ss_1v14_85C), common-node dip 24.7 mV (at most 50, ff_1v26_m40C), far-to-near latch delay spread 7.2 ps (at most 10, ss_1v14_85C), sel slack to the latch's setup 81.8 ps (at least 0, ss_1v14_m40C), clock skew 0.27 ps (at most 5), trim step 1.296 to 1.300 % (1.1 to 1.5), loads 45.2 to 55.0 Ω, glitch at 63 to 64 0.538 pV·s and at 191 to 192 0.791 pV·s (at most 1), clock feedthrough at codes 0 and 255 at most 0.75 LSB (at most 2, ff_1v26_m40C). All three planted faults of txdac.toml were caught, among them the vcas replica's triode device at a quarter of its width, which the cell output resistance row catches (1.30 MΩ at tt). The full-scale step settles to 0.5 LSB in 0.65 to 1.07 ns from its midpoint. The array's avss grid spreads the sites' drops by 47 µV at full scale (doc/irdrop.rst, an analysis of the drawn geometry). The block benches were also run at the eight range crossings and the function bench at the four supply splits (`make crossings` on commit ed7f6e4, doc/crossings.rst), with every row met there.
+The design's own rows were met in the same run: INL and DNL at ss_1v14_m40C 0.407 and 0.123 LSB (worst of 20 samples), stack headroom 66.8 mV (at least 50, ss_1v14_85C), unary cell output resistance 5.07 MΩ (at least 2.0, ss_1v14_85C), common-node dip 32.7 mV (at most 50, ff_1v26_m40C), far-to-near latch delay spread 7.1 ps (at most 10, ss_1v14_85C), sel slack to the latch's setup with a 45 % clock and 20 ps of jitter 212.8 ps (at least 0, ss_1v14_m40C), clock skew 0.26 ps (at most 5), trim step 1.296 to 1.300 % (1.1 to 1.5), loads 45.2 to 55.0 Ω, glitch at 63 to 64 0.392 pV·s and at 191 to 192 0.621 pV·s (at most 1), clock feedthrough at codes 0 and 255 at most 0.21 LSB (at most 2, ss_1v14_85C). All three planted faults of txdac.toml and both of txdac_array.toml were caught. The array's avss grid, with a TopMetal2 strap over each bar tied at both ends, spreads the sites' drops by 58.9 µV at full scale (doc/irdrop.rst, an analysis of the drawn geometry). The block benches were also run at the eight range crossings and the function bench at the four supply splits (`make crossings` on commit 0c8a95f, doc/crossings.rst), with every row met there. The run took 271 minutes of CPU, over the 150 aimed at (doc/simulation_cost.rst, Section 7.3).
 
 The model follows the transistors at tt and ff_1v26_m40C (SFDR within 0.3 dB, glitch within 0.05 pV·s) but not at the two slow corners, where its four goals stay open in signoff/pending with their best figures and three attempts (doc/failures.rst, note 5.7). The routed decoder's 2.45 mW against its 2.0 mW line of the power budget also stays open (the power row is met).
 
@@ -108,4 +110,4 @@ The project needs these tools, as installed on the machine:
 
 ## 5 CI time
 
-The whole CI run of commit 71af626 took 26 minutes on this 8-core machine with an empty HOME and ended `SIGNOFF PASS` for both configurations. Its benches took 135 core-minutes by their run folders' file times, 109 of them in the whole-circuit benches (sfdr 46, trim 25, function 20, glitch 18), 9 in the model bench at four corners and 4 in the decoder's flow; the planted faults took 4 minutes more on 8 cores. On a machine with 2 cores that is about 75 minutes of benches, and with the build (the tables, the layout and the decoder's flow) and the tests the run is estimated at 85 to 95 minutes, inside the 120-minute limit; it was not run on 2 cores (doc/simulation_cost.rst, Section 7).
+The whole CI run of commit 0c8a95f took 54 minutes and 271 minutes of CPU on this 8-core machine (doc/simulation_cost.rst, Section 7.3). The run before it, of commit 71af626, took 26 minutes on this 8-core machine with an empty HOME and ended `SIGNOFF PASS` for both configurations. Its benches took 135 core-minutes by their run folders' file times, 109 of them in the whole-circuit benches (sfdr 46, trim 25, function 20, glitch 18), 9 in the model bench at four corners and 4 in the decoder's flow; the planted faults took 4 minutes more on 8 cores. On a machine with 2 cores that is about 75 minutes of benches, and with the build (the tables, the layout and the decoder's flow) and the tests the run is estimated at 85 to 95 minutes, inside the 120-minute limit; it was not run on 2 cores (doc/simulation_cost.rst, Section 7).
