@@ -89,7 +89,7 @@ The macro has the pins below. Both supplies run from 1.14 to 1.26 V over -40 to 
 ============================
 
 The table below gives the specification's rows and the design's own rows, with the figure at
-tt and the worst figure over the corners, from the whole CI run of commit 71af626 (`signoff run
+tt and the worst figure over the corners, from the whole CI run of commit 0c8a95f (`signoff run
 signoff/txdac.toml` in `bash .ci/run`). The view column gives what each bench simulated. The
 bias rows simulate the bias blocks with the extracted array as their load, and the latch and
 clock tree rows their schematics. DNL and INL are the worst of 20 fixed-seed mismatch samples.
@@ -106,8 +106,8 @@ clock tree rows their schematics. DNL and INL are the worst of 20 fixed-seed mis
    * - Code error against the endpoint line
      - 500 MS/s, sampled at 90 % of the period
      - at most 0.5 LSB
-     - 0.143 LSB
-     - 0.143 LSB, tt_1v20_27C
+     - 0.142 LSB
+     - 0.151 LSB, ss_1v14_85C
      - extracted array
    * - Full-scale current after trim
      - five-step search, code 255
@@ -130,20 +130,20 @@ clock tree rows their schematics. DNL and INL are the worst of 20 fixed-seed mis
    * - SFDR
      - bin 13 (50.78 MHz), 128-sample record
      - at least 50 dBc (tt), 46 dBc
-     - 55.8 dBc
-     - 53.5 dBc, ss_1v14_85C
+     - 56.9 dBc
+     - 54.6 dBc, ss_1v14_85C
      - extracted array
    * - Glitch energy
      - 127 to 128, worse direction
      - at most 1 pV·s
-     - 0.299 pV·s
-     - 0.488 pV·s, ss_1v14_85C
+     - 0.340 pV·s
+     - 0.395 pV·s, ss_1v14_85C
      - extracted array
    * - Power
      - full-scale bin-13 tone, 500 MS/s
      - at most 25 mW
-     - 11.80 mW
-     -
+     - 12.90 mW
+     - 
      - extracted array and routed block (Section 7)
    * - Bias loop phase margin
      - trim codes 0, 16 and 31
@@ -160,14 +160,14 @@ clock tree rows their schematics. DNL and INL are the worst of 20 fixed-seed mis
    * - Model SFDR, bin 13
      - 128-point record
      - within 3 dB of the transistors at tt (goal)
-     - 58.3 dBc (2.5 dB above)
-     -
+     - 56.65 dBc (0.27 dB below)
+     - 58.65 dBc at ss_1v14_85C, 4.09 dB above (open)
      - model
    * - Model SFDR, bin 409 (199.7 MHz)
      - 1024-point record
      - at least 55 dBc (stretch)
-     - 64.0 dBc
-     -
+     - 64.1 dBc
+     - 
      - model
    * - Model INL under a 4 % gradient
      - 0.5 % a site pitch, worst direction
@@ -184,47 +184,53 @@ clock tree rows their schematics. DNL and INL are the worst of 20 fixed-seed mis
    * - Stack headroom (Vds - Vdsat)
      - over the function run
      - at least 50 mV (design)
-     - 89.0 mV
-     - 67.6 mV, ss_1v14_m40C
+     - 88.4 mV
+     - 66.8 mV, ss_1v14_85C
      - extracted array
    * - Unary cell output resistance
      - outputs at avdd and avdd - 0.3 V
      - at least 2.0 MΩ (design)
-     - 5.76 MΩ
-     - 5.36 MΩ, ss_1v14_85C
+     - 5.81 MΩ
+     - 5.07 MΩ, ss_1v14_85C
      - extracted array
    * - Glitch energy at 63 to 64 and 191 to 192
      - worse direction
      - at most 1 pV·s (design)
-     - 0.431, 0.441 pV·s
-     - 0.538 pV·s, ss_1v14_m40C; 0.791 pV·s, ss_1v14_85C
+     - 0.382, 0.436 pV·s
+     - 0.392 pV·s, ss_1v14_85C; 0.621 pV·s, ss_1v14_85C
+     - extracted array
+   * - Glitch energy over the code range (glitch_carries)
+     - carries 3-4, 63-64, 127-128, 191-192, 251-252, worse direction
+     - at most 1 pV·s (design)
+     - 0.483 pV·s
+     - 0.869 pV·s (3 to 4), ss_1v14_85C
      - extracted array
    * - Clock feedthrough, code held
      - codes 0 and 255
      - at most 2 LSB (design)
-     - 0.64 LSB
-     - 0.75 LSB, ff_1v26_m40C
+     - 0.20 LSB
+     - 0.21 LSB, ss_1v14_85C
      - extracted array
    * - Settling of the full-scale step
      - midpoint to within 0.5 LSB
      -
-     - 0.84 ns
-     - 1.07 ns, ss_1v14_85C
+     - 0.68 ns
+     - 0.88 ns, ss_1v14_85C
      - extracted array
    * - Latency
      - registering edge to output midpoint
      -
-     - 3.63 ns
-     - 3.86 ns, ss_1v14_85C
+     - 3.99 ns
+     - 4.35 ns, ss_1v14_m40C
      - extracted array
 
-The remaining rows of the design were met in the same run: common-node dip at most 24.7 mV
-(ff_1v26_m40C, at most 50), far-to-near latch delay spread at most 7.2 ps (ss_1v14_85C, at
-most 10), sel slack to the latch's setup at least 81.8 ps (ss_1v14_m40C, at least 0), clock
-skew at most 0.27 ps (at most 5), trim step 1.296 to 1.300 % (1.1 to 1.5) and loads 45.2 to
-55.0 Ω. The settling time counts from the output's midpoint crossing until it stays within
-0.5 LSB of its own waveform two periods later, so the clock's feedthrough at the same phase is
-left out of it.
+The remaining rows of the design were met in the same run: common-node dip at most 32.7 mV
+(ff_1v26_m40C, at most 50), far-to-near latch delay spread at most 7.1 ps (ss_1v14_85C, at
+most 10), sel slack to the latch's setup with a 45 % clock and 20 ps of jitter at least 212.8 ps
+(ss_1v14_m40C, at least 0), clock skew at most 0.26 ps (at most 5), trim step 1.296 to 1.300 %
+(1.1 to 1.5) and loads 45.2 to 55.0 Ω. The settling time counts from the output's midpoint
+crossing until it stays within 0.5 LSB of its own waveform two periods later, so the clock's
+feedthrough at the same phase is left out of it.
 
 3.1 Glitch over the code range
 ------------------------------
@@ -646,10 +652,9 @@ The output spectrum of the sfdr bench at tt_1v20_27C:
 
 .. image:: spectrum_tt.png
 
-It was drawn by the main job (`make sim`, the sfdr bench at tt with trim code 15 on commit
-ed7f6e4), which simulates the schematic array: it reads 55.7 dBc there, against 55.8 dBc with
-the extracted array in the CI run of commit 71af626. The largest spur is the third harmonic in
-bin 39.
+It was drawn from the sfdr bench's run at tt in the whole CI run of commit 0c8a95f (trim code
+15, extracted array, `python3 -m txdac.plots WAVE tt_1v20_27C doc/spectrum_tt.png "extracted
+array"`): 56.9 dBc. The largest spur is the third harmonic in bin 39.
 
 INL and DNL of the sample with the largest INL of the 40 mismatch samples of the CI run of
 commit 71af626 (sample 2 at ss_1v14_m40C, extracted array, `python3 -m txdac.nonlinplot`):
