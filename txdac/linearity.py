@@ -71,33 +71,34 @@ def nonlinearity(output):
 # Cell currents from the transistors
 # ---------------------------------------------------------------------------------------------
 
-def deck(corner):
+def deck(corner, code=circuit.NOMINAL_TRIM):
+    """Every cell's current into a bus at avdd - SWING and at avdd, the bias at trim code."""
     netlist = circuit.netlist_text().split(".subckt txdac_analog")[0]
-    lines = ["* txdac cell currents", circuit.header_text(corner), netlist,
+    trims = " ".join(f"trim{bit}" for bit in reversed(range(5)))
+    lines = [f"* txdac cell currents at trim code {code}", circuit.header_text(corner), netlist,
              "vavdd avdd 0 {vdd}",
              "vdvdd dvdd 0 {vdd_digital}",
              f"vvref vrefsrc 0 {circuit.VREF}",
-             "rvref vrefsrc vref 1k",
-             "vtrim4 trim4 0 {vdd_digital}",
-             "xfsbias vref trim4 0 0 0 0 iref0 iref1 fb fb avdd 0 txdac_fsbias",
-             "xcasbias iref0 iref1 vbn vcas avdd 0 txdac_casbias",
-             "xarray " + " ".join(drain(index) for index in range(CELLS)) + " vbn vcas 0 txdac_array",
-             "vbus bus 0 {vdd}"]
+             "rvref vrefsrc vref 1k"]
+    lines += [f"vtrim{bit} trim{bit} 0 {circuit.digital_supply(corner) * ((code >> bit) & 1):g}" for bit in range(5)]
+    lines += [f"xfsbias vref {trims} iref0 iref1 fb fb avdd 0 txdac_fsbias",
+              "xcasbias iref0 iref1 vbn vcas avdd 0 txdac_casbias",
+              "xarray " + " ".join(drain(index) for index in range(CELLS)) + " vbn vcas 0 txdac_array",
+              "vbus bus 0 {vdd}"]
     for index in range(CELLS):
         lines.append(f"xswitch{index} {drain(index)} dvdd 0 out{index} spare{index} 0 txdac_switch")
         lines.append(f"vcell{index} bus out{index} 0")
         lines.append(f"rspare{index} spare{index} avdd 50")
     low = corner["vdd"] - SWING
-    lines += [".control",
-              "save " + " ".join(f"i(vcell{index})" for index in range(CELLS)),
-              f"dc vbus {low:g} {corner['vdd']:g} {SWING:g}",
-              "wrdata cells.txt " + " ".join(f"i(vcell{index})" for index in range(CELLS)),
-              ".endc", ".end"]
+    names = " ".join(f"i(vcell{index})" for index in range(CELLS))
+    lines += [".control", f"save {names}", f"dc vbus {low:g} {corner['vdd']:g} {SWING:g}",
+              f"wrdata cells.txt {names}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def cell_currents(corner, folder):
-    spice.run(deck(corner), folder, "cells")
+def cell_currents(corner, folder, code=circuit.NOMINAL_TRIM):
+    """Each cell's current with its output at avdd and at avdd - SWING."""
+    spice.run(deck(corner, code), folder, "cells")
     names = [f"cell{index}" for index in range(CELLS)]
     columns = spice.read_columns(Path(folder) / "cells.txt", names)
     if len(columns["scale"]) != 2:

@@ -8,7 +8,6 @@ from pathlib import Path
 import numpy
 
 from txdac import circuit, linearity, model, spice
-from txdac.analognet import drain
 
 PERIOD = circuit.PERIOD
 CELLS = circuit.CELLS
@@ -72,40 +71,12 @@ def loads(corner, folder):
     return avdd, resistance
 
 
-def cells_deck(corner, code):
-    """Every cell's current into a bus at avdd - 0.3 V and at avdd, the bias at trim code."""
-    netlist = circuit.netlist_text().split(".subckt txdac_analog")[0]
-    trims = " ".join(f"trim{bit}" for bit in reversed(range(5)))
-    lines = [f"* txdac cell currents at trim code {code}", circuit.header_text(corner), netlist,
-             "vavdd avdd 0 {vdd}",
-             "vdvdd dvdd 0 {vdd_digital}",
-             f"vvref vrefsrc 0 {circuit.VREF}",
-             "rvref vrefsrc vref 1k"]
-    lines += [f"vtrim{bit} trim{bit} 0 {circuit.digital_supply(corner) * ((code >> bit) & 1):g}" for bit in range(5)]
-    lines += [f"xfsbias vref {trims} iref0 iref1 fb fb avdd 0 txdac_fsbias",
-              "xcasbias iref0 iref1 vbn vcas avdd 0 txdac_casbias",
-              "xarray " + " ".join(drain(index) for index in range(CELLS)) + " vbn vcas 0 txdac_array",
-              "vbus bus 0 {vdd}"]
-    for index in range(CELLS):
-        lines.append(f"xswitch{index} {drain(index)} dvdd 0 out{index} spare{index} 0 txdac_switch")
-        lines.append(f"vcell{index} bus out{index} 0")
-        lines.append(f"rspare{index} spare{index} avdd 50")
-    low = corner["vdd"] - linearity.SWING
-    names = " ".join(f"i(vcell{index})" for index in range(CELLS))
-    lines += [".control", f"save {names}", f"dc vbus {low:g} {corner['vdd']:g} {linearity.SWING:g}",
-              f"wrdata cells.txt {names}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
 def cell_currents(corner, folder, code):
-    """Each cell's current with its output at avdd and at avdd - 0.3 V."""
-    spice.run(cells_deck(corner, code), folder, "cells")
-    names = [f"cell{index}" for index in range(CELLS)]
-    columns = spice.read_columns(Path(folder) / "cells.txt", names)
-    if len(columns["scale"]) != 2:
-        raise ParameterError("the cell sweep gave no two output voltages")
-    return (numpy.asarray([columns[name][1] for name in names]),
-            numpy.asarray([columns[name][0] for name in names]))
+    """Each cell's current with its output at avdd and at avdd - 0.3 V, at trim code."""
+    try:
+        return linearity.cell_currents(corner, folder, code)
+    except linearity.LinearityError as error:
+        raise ParameterError(str(error)) from None
 
 
 def cells(high, low, swing=linearity.SWING):
