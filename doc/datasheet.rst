@@ -83,7 +83,8 @@ The macro has the pins below. Both supplies run from 1.14 to 1.26 V over -40 to 
    * - outp, outn
      - output
      - Current outputs with their on-chip loads; v(outn) - v(outp) rises with the code, and
-       I(outp) - I(outn) at code 255 is the full-scale current
+       I(outp) - I(outn) at code 255 is the full-scale current. The dynamic figures of
+       Section 3 hold with 0.5 pF of pad capacitance on each
 
 3 Electrical characteristics
 ============================
@@ -93,6 +94,8 @@ tt and the worst figure over the corners, from the whole CI run of commit 0c8a95
 signoff/txdac.toml` in `bash .ci/run`). The view column gives what each bench simulated. The
 bias rows simulate the bias blocks with the extracted array as their load, and the latch and
 clock tree rows their schematics. DNL and INL are the worst of 20 fixed-seed mismatch samples.
+In the function, sfdr and glitch benches each output carries its on-chip load and 0.5 pF of pad
+capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +107,8 @@ clock tree rows their schematics. DNL and INL are the worst of 20 fixed-seed mis
      - Worst, corner
      - View
    * - Code error against the endpoint line
-     - 500 MS/s, sampled at 90 % of the period
+     - 500 MS/s, sampled 90 % of a period after the latches' capture edge (the falling edge
+       of clk plus the clock tree's insertion)
      - at most 0.5 LSB
      - 0.142 LSB
      - 0.151 LSB, ss_1v14_85C

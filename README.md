@@ -18,7 +18,7 @@ vref, trim[4:0] ► txdac_fsbias ── iref ──► txdac_casbias ── vbn,
 
 Every figure comes from transistor-level ngspice runs with the decoder in Icarus through d_cosim, unless it names the model or the routed decoder. The source and cascode array is drawn by txdac/arraylayout.py (36,752 µm², DRC clean, LVS matched, its avss a TopMetal1 grid under a TopMetal2 strap over each bar) and every bench that holds it simulates its capacitance-only extraction, reduced to the schematic's devices; the other analog blocks are schematics with wire loads from the floorplan (doc/floorplan.png). The whole-circuit benches run at the trim code that the search finds at their own corner (15 at tt, 24 at ss_1v14_85C, 23 at ss_1v14_m40C, 7 at ff_1v26_m40C) and launch sel at the clock to sel of the routed decoder at the matching Liberty corner. The decoder goes through the kit's stock OpenROAD flow to a routed block.
 
-The figures below come from the whole CI run of commit 0c8a95f (`bash .ci/run` on a clean clone with an empty HOME, 54 minutes on 8 cores), each the worst over the corners or samples that its row names. signoff/txdac_array.toml ended `SIGNOFF PASS`; signoff/txdac.toml ended `SIGNOFF OPEN`, with only the model's goals at the two slow corners failing, each a pending row.
+The figures below come from the whole CI run of commit 0c8a95f (`bash .ci/run` on a clean clone with an empty HOME, 54 minutes on 8 cores), each the worst over the corners or samples that its row names. In the function, sfdr and glitch benches each output carries its on-chip load and 0.5 pF of pad capacitance. signoff/txdac_array.toml ended `SIGNOFF PASS`; signoff/txdac.toml ended `SIGNOFF OPEN`, with only the model's goals at the two slow corners failing, each a pending row.
 
 | Row | Specification | Worst figure | Where | Status |
 |---|---|---|---|---|
