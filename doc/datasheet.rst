@@ -475,11 +475,14 @@ gives 1.5 mV, or 0.64 LSB, at mid-scale.
 7 Power by supply
 =================
 
-The table below gives the power at 500 MS/s with the full-scale bin-13 tone at tt, from the
-sfdr bench of the CI run of commit 71af626. avdd and dvdd come from the transistor-level run
-(extracted array); the decoder's standard cells are estimated by OpenSTA's report_power on the
-routed block with its extracted wires, at the activity of the same record simulated on its
-netlist in Icarus (flow/decoder_power.sh).
+The table below gives the power at 500 MS/s with the full-scale bin-13 tone, from the sfdr
+bench at the four corners in the CI run of commit d97d132 (`bash .ci/run`). That commit has the
+circuits, the decoder and the sfdr bench of the run of Section 3 (commit 0c8a95f), and its sfdr
+bench reads the same SFDR there (56.9 dBc at tt, 54.6 dBc at ss_1v14_85C) and the same 12.90 mW
+at tt. avdd and dvdd come from the transistor-level run (extracted array). The decoder's
+standard cells are estimated by OpenSTA's report_power on the routed block with its extracted
+wires, at typical Liberty and the activity of the same record simulated on its netlist in
+Icarus (flow/decoder_power.sh), and the bench adds that estimate at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -491,21 +494,21 @@ netlist in Icarus (flow/decoder_power.sh).
    * - avdd
      - Output current, bias loop and cascode bias
      - 7.88 mW
-     - 7.52 to 8.34 mW
+     - 7.52 to 8.33 mW
    * - dvdd
      - Clock tree, latches and drivers
-     - 1.46 mW
-     - 1.28 to 1.68 mW
+     - 2.58 mW
+     - 2.20 to 2.95 mW
    * - dvdd
      - Decoder (routed block, typical Liberty)
-     - 2.45 mW
-     - not run at other corners
+     - 2.44 mW
+     - 2.44 mW, typical Liberty at every corner
    * - Total
      -
-     - 11.80 mW
-     -
+     - 12.90 mW
+     - 12.16 to 13.72 mW
 
-The decoder's line exceeds its 2.0 mW line of the power budget; 0.79 mW of it is its clock
+The decoder's line exceeds its 2.0 mW line of the power budget, and 0.78 mW of it is its clock
 tree and clock gates (failure note 4.2, signoff/pending). The power row sets 25 mW at tt.
 
 8 Area

@@ -485,3 +485,8 @@ sequence.
        run of commit 0c8a95f took 271 minutes of CPU (53.7 minutes of wall time, exit 0),
        against 150 aimed at (simulation cost Section 7.3).
      - `time bash .ci/run`, doc/simulation_cost.rst Section 7.3.
+   * - T9
+     - The documents omitted the benches' 0.5 pF pads and the code error's sampling reference,
+       and Section 7 gave an older slice's power.
+     - Stated in datasheet Sections 2 and 3 and the README; Section 7 from the CI run of d97d132.
+     - sfdr bench.

@@ -386,10 +386,11 @@ next. With the sel load taken from the floorplan (5.5 fF) in place of a 30 fF bo
 synthesised estimate fell to 1.67 mW. Without the buffer after each clock gate, sel missed its
 setup to the latch row by 0.07 ns at the slow corner, and a clock tree built under each gate
 missed it by 0.39 ns, so the tree builder leaves the gated nets alone. The estimate counted no
-clock tree, and the routed block with its clock tree and extracted wires takes 2.45 mW, 0.79 mW
-of it in the clock network. A clock tree of sg13g2_buf_2 and sg13g2_buf_4 in place of
-sg13g2_buf_8 gave 2.25 mW but left 42 ps of setup slack against 104 ps, so it was not taken.
-The line stays open in signoff/pending; the power row (11.8 mW against 25 mW) is met.
+clock tree, and the routed block with its clock tree and extracted wires took 2.45 mW, 0.79 mW
+of it in the clock network (2.44 and 0.78 mW on the present block, datasheet Section 7). A
+clock tree of sg13g2_buf_2 and sg13g2_buf_4 in place of sg13g2_buf_8 gave 2.25 mW but left 42
+ps of setup slack against 104 ps, so it was not taken. The line stays open in signoff/pending,
+and the power row (12.90 mW against 25 mW) is met.
 
 4.3 Model's third harmonic 1.1 dB above the transistors'
 --------------------------------------------------------

@@ -43,7 +43,7 @@ The figures below come from the whole CI run of commit 0c8a95f (`bash .ci/run` o
 
 The design's own rows were met in the same run: INL and DNL at ss_1v14_m40C 0.407 and 0.123 LSB (worst of 20 samples), stack headroom 66.8 mV (at least 50, ss_1v14_85C), unary cell output resistance 5.07 MΩ (at least 2.0, ss_1v14_85C), common-node dip 32.7 mV (at most 50, ff_1v26_m40C), far-to-near latch delay spread 7.1 ps (at most 10, ss_1v14_85C), sel slack to the latch's setup with a 45 % clock and 20 ps of jitter 212.8 ps (at least 0, ss_1v14_m40C), clock skew 0.26 ps (at most 5), trim step 1.296 to 1.300 % (1.1 to 1.5), loads 45.2 to 55.0 Ω, glitch at 63 to 64 0.392 pV·s and at 191 to 192 0.621 pV·s (at most 1), clock feedthrough at codes 0 and 255 at most 0.21 LSB (at most 2, ss_1v14_85C). All three planted faults of txdac.toml and both of txdac_array.toml were caught. The array's avss grid, with a TopMetal2 strap over each bar tied at both ends, spreads the sites' drops by 58.9 µV at full scale (doc/irdrop.rst, an analysis of the drawn geometry). The block benches were also run at the eight range crossings and the function bench at the four supply splits (`make crossings` on commit 0c8a95f, doc/crossings.rst), with every row met there. The run took 271 minutes of CPU, over the 150 aimed at (doc/simulation_cost.rst, Section 7.3).
 
-The model follows the transistors at tt and ff_1v26_m40C (SFDR within 0.3 dB, glitch within 0.05 pV·s) but not at the two slow corners, where its four goals stay open in signoff/pending with their best figures and three attempts (doc/failures.rst, note 5.7). The routed decoder's 2.45 mW against its 2.0 mW line of the power budget also stays open (the power row is met).
+The model follows the transistors at tt and ff_1v26_m40C (SFDR within 0.3 dB, glitch within 0.05 pV·s) but not at the two slow corners, where its four goals stay open in signoff/pending with their best figures and three attempts (doc/failures.rst, note 5.7). The routed decoder's 2.44 mW against its 2.0 mW line of the power budget also stays open (the power row is met, datasheet Section 7).
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Items in signoff/pending are printed at the end of every CI run.
 
