@@ -238,6 +238,19 @@ stepping. A whole-circuit deck now runs once more with ngspice's own order where
 that source stepping failed, and keeps the first log beside the second (circuit.run_deck,
 tests/test_circuit.py).
 
+2.7 Decoder's flow bench over its time-out
+------------------------------------------
+
+The CI run of commit d97d132 ended SIGNOFF FAIL with no value for logic_route, logic_setup and
+logic_hold, because signoff stopped the logic_flow bench at its 10-minute time-out at the start
+of global route. The CI run of commit e0732cf met the same time-out in clock tree synthesis and
+was stopped there. Before the flow the bench simulates the clock tree and latch row at three
+corners for the SDC's capture latency. Those runs took about 7 minutes alone on commit d97d132,
+against 2.7 minutes in the CI run of commit 71af626, before the latch changes of notes 3.5 and
+3.6. The whole bench took 9.3 minutes alone (`signoff sim signoff/txdac.toml logic_flow` on
+commit d97d132, the flow 2.4 minutes of it), so beside the whole-circuit benches it ran over.
+The bench now has signoff's 30-minute default, and its rows are unchanged.
+
 3 Failures met in the review repairs
 ====================================
 
