@@ -476,13 +476,13 @@ gives 1.5 mV, or 0.64 LSB, at mid-scale.
 =================
 
 The table below gives the power at 500 MS/s with the full-scale bin-13 tone, from the sfdr
-bench at the four corners in the CI run of commit d97d132 (`bash .ci/run`). That commit has the
-circuits, the decoder and the sfdr bench of the run of Section 3 (commit 0c8a95f), and its sfdr
-bench reads the same SFDR there (56.9 dBc at tt, 54.6 dBc at ss_1v14_85C) and the same 12.90 mW
-at tt. avdd and dvdd come from the transistor-level run (extracted array). The decoder's
-standard cells are estimated by OpenSTA's report_power on the routed block with its extracted
-wires, at typical Liberty and the activity of the same record simulated on its netlist in
-Icarus (flow/decoder_power.sh), and the bench adds that estimate at every corner.
+bench at the four corners in the CI run of commit 1cefa58 (`bash .ci/run`, exit 0). That commit
+has the circuits, the decoder and the sfdr bench of the run of Section 3 (commit 0c8a95f), and
+its sfdr bench reads the same SFDR there (56.9 dBc at tt, 54.6 dBc at ss_1v14_85C) and the same
+12.90 mW at tt. avdd and dvdd come from the transistor-level run (extracted array). The
+decoder's standard cells are estimated by OpenSTA's report_power on the routed block with its
+extracted wires, at typical Liberty and the activity of the same record simulated on its
+netlist in Icarus (flow/decoder_power.sh), and the bench adds that estimate at every corner.
 
 .. list-table::
    :header-rows: 1

@@ -488,5 +488,5 @@ sequence.
    * - T9
      - The documents omitted the benches' 0.5 pF pads and the code error's sampling reference,
        and Section 7 gave an older slice's power.
-     - Stated in datasheet Sections 2 and 3 and the README; Section 7 from the CI run of d97d132.
+     - Stated in datasheet Sections 2 and 3 and the README; Section 7 from the CI run of 1cefa58.
      - sfdr bench.

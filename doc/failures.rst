@@ -249,7 +249,8 @@ corners for the SDC's capture latency. Those runs took about 7 minutes alone on 
 against 2.7 minutes in the CI run of commit 71af626, before the latch changes of notes 3.5 and
 3.6. The whole bench took 9.3 minutes alone (`signoff sim signoff/txdac.toml logic_flow` on
 commit d97d132, the flow 2.4 minutes of it), so beside the whole-circuit benches it ran over.
-The bench now has signoff's 30-minute default, and its rows are unchanged.
+The bench now has signoff's 30-minute default, and its rows are unchanged. In the CI run of
+commit 1cefa58 it took 13.5 minutes.
 
 3 Failures met in the review repairs
 ====================================
