@@ -453,7 +453,7 @@ def extract(corner, folder, code):
     current, conductance = cells(high, low)
     avdd, resistance = loads(corner, folder / "load")
     run = step_run(code)
-    columns, _ = circuit.simulate(run, corner, folder / "step", minutes=30)
+    columns, _ = circuit.simulate(run, corner, folder / "step")
     pins, latches = clock_edges(run, columns, digital)
     insertion = numpy.mean(latches - pins[:, None], axis=0)
     tau = output_tau(run, columns, pins, resistance)
