@@ -1,6 +1,6 @@
-=======================================
+========================================
 TX DAC design review: findings and fixes
-=======================================
+========================================
 
 1 Findings
 ==========
