@@ -483,8 +483,9 @@ sequence.
      - Not met. The short trim reading and the cells' own bench cut about 5 core-minutes a
        corner, but the slowed slave clock and the model's longer step run added more: the CI
        run of commit 0c8a95f took 271 minutes of CPU (53.7 minutes of wall time, exit 0),
-       against 150 aimed at (simulation cost Section 7.3).
-     - `time bash .ci/run`, doc/simulation_cost.rst Section 7.3.
+       against 150 aimed at (simulation cost Section 7.3). On 2 cores the run of commit
+       3e2a323 took 141 minutes and 268 of CPU, over CI's 120 (Section 7.4).
+     - `time bash .ci/run`, doc/simulation_cost.rst Sections 7.3 and 7.4.
    * - T9
      - The documents omitted the benches' 0.5 pF pads and the code error's sampling reference,
        and Section 7 gave an older slice's power.

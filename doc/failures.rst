@@ -255,16 +255,17 @@ commit 1cefa58 it took 13.5 minutes.
 2.8 Model bench over its time-out
 ---------------------------------
 
-The project's CI run of commit cd0678b, on a machine with 2 cores, ended SIGNOFF FAIL: signoff
-stopped the model bench at ff_1v26_m40C at its 20-minute time-out, so the goals
-model_sfdr_gap_ff_db and model_glitch_error_ff had no figure. The bench's whole-circuit step run
-grew with the final slice from about 2 minutes a corner alone to about 6 (32 periods at trtol 1,
-three output levels; TX DAC simulation cost and accuracy, Section 7.2), but the bench kept the
-20 minutes set for the shorter run. In the CI run of commit 1cefa58 on the 8-core machine the
-bench took 15.3 to 19.0 minutes a corner, 17.3 of the 19.0 at ff_1v26_m40C in the step run. The
-bench now has the 60 minutes of the other whole-circuit benches, and its step run the 60-minute
-ngspice time-out of the other whole-circuit runs in place of 30. Its rows and goals are
-unchanged.
+The project's CI run of commit cd0678b ended SIGNOFF FAIL after 87 minutes: signoff stopped the
+model bench at ff_1v26_m40C at its 20-minute time-out, so the goals model_sfdr_gap_ff_db and
+model_glitch_error_ff had no figure. The bench's whole-circuit step run grew with the final slice
+from about 2 minutes a corner alone to about 6 (32 periods at trtol 1, three output levels; TX DAC
+simulation cost and accuracy, Section 7.2), but the bench kept the 20 minutes set for the shorter
+run. In the CI run of commit 1cefa58 on the 8-core machine the bench took 15.3 to 19.0 minutes a
+corner, 17.3 of the 19.0 at ff_1v26_m40C in the step run. The bench now has the 60 minutes of the
+other whole-circuit benches, and its step run the 60-minute ngspice time-out of the other
+whole-circuit runs in place of 30. Its rows and goals are unchanged. In the CI run of commit
+3e2a323 on 2 cores it took 9.2 to 11.1 minutes a corner and gave every goal a figure (TX DAC
+simulation cost and accuracy, Section 7.4).
 
 3 Failures met in the review repairs
 ====================================

@@ -780,3 +780,84 @@ What was added:
 On a machine with 2 cores the run would take well over CI's 120 minutes. Bringing it back
 needs a slice that keeps the feedthrough low without the slow clock edge, or whole-circuit
 benches on a reduced latch netlist; neither was done.
+
+7.4 The run on 2 cores
+----------------------
+
+The design of Section 7.3, with the model bench at a 60-minute time-out (failure note 2.8), was
+run in one whole CI run of commit 3e2a323 (`bash .ci/run` on a clean clone, empty HOME, under
+`taskset -c 0,1` so that it had 2 of the 8 cores of this machine, nothing else running). It
+exited 0, with SIGNOFF OPEN for signoff/txdac.toml, every open item a pending row, and SIGNOFF
+PASS for signoff/txdac_array.toml. It took 141.2 minutes of wall time and 268 minutes of CPU time
+(266.8 user, 1.3 system), of which the build and the tests took 7.3 minutes, the sign-off of
+signoff/txdac.toml 132.5 and its planted faults 0.7. It is over CI's 120 minutes by 21 minutes.
+The table gives each bench's wall-clock time by its run folder, with two runs at a time on the
+two cores, so that these are close to each bench's CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt_1v20_27C
+     - ss_1v14_85C
+     - ss_1v14_m40C
+     - ff_1v26_m40C
+     - Sum (min)
+   * - trim
+     - 9.6
+     - 8.5
+     - 9.1
+     - 9.4
+     - 36.7
+   * - function
+     - 6.4
+     - 5.8
+     - 7.2
+     - 7.0
+     - 26.4
+   * - sfdr
+     - 17.6
+     - 15.4
+     - 19.2
+     - 23.9
+     - 76.1
+   * - glitch
+     - 9.2
+     - 8.6
+     - 10.0
+     - 10.9
+     - 38.7
+   * - model
+     - 10.8
+     - 9.2
+     - 10.5
+     - 11.1
+     - 41.6
+   * - latch
+     - 2.0
+     - 2.2
+     - 2.2
+     - 2.0
+     - 8.4
+   * - model_cells
+     - 0.2
+     - 0.1
+     - 0.1
+     - 0.2
+     - 0.6
+
+The decoder's flow bench (logic_flow) took 10.1 minutes, so the benches in the table and it come
+to 238.5 core-minutes, against the 265 that 132.5 minutes on two cores give; the rest is the
+short benches and the time that one core stood idle, most of it the 11 minutes in which the model
+bench at ff_1v26_m40C ran alone at the end. The model's goals at ff_1v26_m40C, which had no
+figure in the project's CI run of commit cd0678b, read an SFDR gap of 0.042 dB and a glitch error
+of 0.235 (model 0.4583 pV s against the transistors' 0.4348 pV s); the other goals read as in the
+pending list.
+
+Two runs of the same design on the whole 8-core machine, eight runs at a time, took far more CPU
+for the same work: the CI run of commit 1cefa58 took 82.6 minutes of wall time and 477 minutes of
+CPU time and exited 0, with the model bench at 15.3 to 19.0 minutes a corner against 9.2 to 11.1
+here. The project's CI run of commit cd0678b ended after 87 minutes with the model bench stopped
+at ff_1v26_m40C (failure note 2.8). Wall time on 2 cores is thus set by the CPU time of this
+table, which has to come down by about a fifth, to about 190 core-minutes of benches, for the
+run to fit CI's 120 minutes. The ways named at the end of Section 7.3 stand; neither was done.

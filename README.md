@@ -110,4 +110,4 @@ The project needs these tools, as installed on the machine:
 
 ## 5 CI time
 
-The whole CI run of commit 0c8a95f took 54 minutes and 271 minutes of CPU on this 8-core machine (doc/simulation_cost.rst, Section 7.3). The run before it, of commit 71af626, took 26 minutes on this 8-core machine with an empty HOME and ended `SIGNOFF PASS` for both configurations. Its benches took 135 core-minutes by their run folders' file times, 109 of them in the whole-circuit benches (sfdr 46, trim 25, function 20, glitch 18), 9 in the model bench at four corners and 4 in the decoder's flow; the planted faults took 4 minutes more on 8 cores. On a machine with 2 cores that is about 75 minutes of benches, and with the build (the tables, the layout and the decoder's flow) and the tests the run is estimated at 85 to 95 minutes, inside the 120-minute limit; it was not run on 2 cores (doc/simulation_cost.rst, Section 7).
+The whole CI run of commit 3e2a323 on 2 cores (`taskset -c 0,1` on this 8-core machine, clean clone, empty HOME) exited 0 after 141 minutes and 268 minutes of CPU: SIGNOFF OPEN for signoff/txdac.toml, every open item a pending row, and SIGNOFF PASS for signoff/txdac_array.toml. The run does not fit CI's 120-minute limit on a machine with 2 cores: it is 21 minutes over. The benches took 238.5 core-minutes, 219.5 of them in the whole-circuit benches (sfdr 76, model 42, glitch 39, trim 37, function 26), and the build and the tests 7 minutes (doc/simulation_cost.rst, Section 7.4). The same design on all 8 cores, in the CI run of commit 1cefa58, took 83 minutes and 477 minutes of CPU.
