@@ -851,8 +851,8 @@ to 238.5 core-minutes, against the 265 that 132.5 minutes on two cores give; the
 short benches and the time that one core stood idle, most of it the 11 minutes in which the model
 bench at ff_1v26_m40C ran alone at the end. The model's goals at ff_1v26_m40C, which had no
 figure in the project's CI run of commit cd0678b, read an SFDR gap of 0.042 dB and a glitch error
-of 0.235 (model 0.4583 pV s against the transistors' 0.4348 pV s); the other goals read as in the
-pending list.
+of 0.235 (model 0.4583 pV s against 0.4348 pV s from the transistor schematic with the extracted
+array); the other goals read as in the pending list.
 
 Two runs of the same design on the whole 8-core machine, eight runs at a time, took far more CPU
 for the same work: the CI run of commit 1cefa58 took 82.6 minutes of wall time and 477 minutes of
